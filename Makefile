@@ -1,0 +1,65 @@
+# retbit: netlists, stimuli, the main bench and the tests
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/retbit.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: all netlists stimuli checkerboard test pytest signoff pending margins offset-corners refcell cell-leakage offcurrent plots clean
+
+all: netlists stimuli
+
+netlists:
+	$(PYTHON) cells/generate.py
+	$(PYTHON) cells/generate_decoder.py
+
+stimuli:
+	$(PYTHON) -m retbit.stimulus benches/stimuli
+
+# main job: the whole macro writes and reads the checkerboard at typical
+checkerboard: netlists stimuli
+	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists stimuli
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# longer sweeps, not run in CI; results are recorded in doc/verification.md
+margins:
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) snm --corner $$corner; \
+	  $(SIGNOFF) sim $(CONFIG) wm --corner $$corner; \
+	done
+
+offset-corners:
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30; done
+
+refcell:
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) refratio --corner $$corner; done
+
+cell-leakage:
+	$(SIGNOFF) sim $(CONFIG) cell_leakage --corner ff_hot
+
+offcurrent:
+	$(SIGNOFF) sim $(CONFIG) offcurrent --corner ff_hot
+
+# datasheet plots, schematic runs at the corners named in each plot
+plots: netlists stimuli
+	$(SIGNOFF) sim $(CONFIG) snm --corner tt --out build/plots/snm_tt
+	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --out build/plots/snm_fs_hot
+	$(SIGNOFF) sim $(CONFIG) read_waves --corner tt --out build/plots/read_waves_tt
+	$(PYTHON) -m retbit.plots --runs build/plots --out doc/img
+
+clean:
+	rm -rf build

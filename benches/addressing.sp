@@ -1,0 +1,15 @@
+retbit own word at each of the 16 addresses, written then read back
+.include cells/retbit.sp
+.include cells/array.sp
+.include cells/column.sp
+.include cells/bitcolumn.sp
+.include benches/stimuli/addressing.sp
+.csparam vsup={vdd}
+
+.control
+set num_threads=1
+tran 100p 325n 0 200p
+.endc
+
+.include benches/stimuli/addressing_measure.sp
+.end

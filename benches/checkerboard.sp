@@ -1,0 +1,15 @@
+retbit checkerboard and inverse, 64 cycles at 100 MHz
+.include cells/retbit.sp
+.include cells/array.sp
+.include cells/column.sp
+.include cells/bitcolumn.sp
+.include benches/stimuli/checkerboard.sp
+.csparam vsup={vdd}
+
+.control
+set num_threads=1
+tran 100p 645n 0 200p
+.endc
+
+.include benches/stimuli/checkerboard_measure.sp
+.end

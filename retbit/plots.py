@@ -1,0 +1,76 @@
+"""Datasheet plots from the run folders that `make plots` leaves under build/plots."""
+
+import argparse
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from retbit.butterfly import read_curve, static_noise_margin  # noqa: E402
+
+READ_NAMES = ["clk", "w0", "w15", "rwl", "sae", "bl", "rbl", "replica", "q0"]
+
+
+def run_folder(root, bench, corner):
+    return pathlib.Path(root) / f"{bench}_{corner}" / "spec" / bench / corner
+
+
+def butterfly(root, out):
+    fig, ax = plt.subplots(figsize=(4.2, 4.2))
+    for corner, style in (("tt", "-"), ("fs_hot", "--")):
+        folder = run_folder(root, "snm", corner)
+        q_left, qb_left = read_curve(folder / "snm_left.txt")
+        qb_right, q_right = read_curve(folder / "snm_right.txt")
+        snm = static_noise_margin(q_left, qb_left, qb_right, q_right)
+        ax.plot(q_left, qb_left, "C0" + style, label=f"{corner}, SNM {snm * 1e3:.0f} mV")
+        ax.plot(q_right, qb_right, "C1" + style)
+    ax.set_xlabel("Q (V)")
+    ax.set_ylabel("QB (V)")
+    ax.set_title("Read butterfly, F = W = BL = VDD", fontsize=9)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.grid(alpha=0.3)
+    ax.text(0.02, 0.02, "schematic; run: signoff sim ... snm --corner tt, fs_hot",
+            transform=ax.transAxes, fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out / "butterfly.png", dpi=90)
+
+
+def read_cycle(root, out):
+    table = np.loadtxt(run_folder(root, "read_waves", "tt") / "waves.txt")
+    time = table[:, 0] * 1e9
+    waves = {name: table[:, 2 * index + 1] for index, name in enumerate(READ_NAMES)}
+    window = (time > 34.8) & (time < 37.5)
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    for name in ("clk", "w15", "rwl", "sae", "q0"):
+        axes[0].plot(time[window], waves[name][window], label=name.upper() if name != "w15" else "W15")
+    for name in ("bl", "rbl", "replica"):
+        axes[1].plot(time[window], waves[name][window], label=name.upper())
+    axes[0].legend(fontsize=7, ncol=5)
+    axes[1].legend(fontsize=7)
+    axes[1].set_xlabel("time (ns)")
+    for axis in axes:
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+    axes[0].set_title("Read of an all-0 word at row 15 after a read of all 1s, tt", fontsize=9)
+    axes[1].text(0.01, 0.03, "schematic; run: signoff sim ... read_waves --corner tt",
+                 transform=axes[1].transAxes, fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out / "read_cycle.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="build/plots")
+    parser.add_argument("--out", default="doc/img")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    butterfly(args.runs, out)
+    read_cycle(args.runs, out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,26 @@
+"""Read SNM from the butterfly curves of benches/snm.sp."""
+
+import sys
+
+from retbit.butterfly import CurveError, check_span, read_curve, static_noise_margin
+from retbit.post import run_folder, supply
+
+
+def main():
+    folder = run_folder()
+    vdd = supply()
+    try:
+        q_left, qb_left = read_curve(folder / "snm_left.txt")
+        qb_right, q_right = read_curve(folder / "snm_right.txt")
+        check_span(q_left, 0.0, vdd)
+        check_span(qb_right, 0.0, vdd)
+        snm = static_noise_margin(q_left, qb_left, qb_right, q_right)
+    except CurveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"snm_mv = {snm * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

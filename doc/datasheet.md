@@ -1,0 +1,74 @@
+# retbit datasheet
+
+retbit is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2, built from sg13_lv MOS for a
+1.2 V supply (1.08 to 1.32 V, -40 to 105 C). Each bit is a single-ended 7T cell on one bitline,
+read against a reference bitline that a half-strength copy of the read stack discharges. A read
+loads only the cell's QB node through one NMOS, so the pull-down stack is sized for read stability
+alone. A write drops F, which opens the cell's left inverter and turns on a PMOS access device
+beside the NMOS one, so both values are written rail to rail through the one bitline.
+
+Every figure here comes from the schematic with the kit's junction-area estimates and estimated
+wire loads, simulated in ngspice through `signoff sim` or `signoff run`. No layout exists yet, so
+no figure is extracted.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | A rising edge starts an access. High phase: access. Low phase: precharge, input latches open. |
+| EN | input | Access enable, sampled at the rising edge. With EN low the cycle only precharges. |
+| WEN | input | 1 writes D to word A, 0 reads word A. Sampled at the rising edge. |
+| A[3:0] | input | Word address, sampled at the rising edge. |
+| D[15:0] | input | Write data, sampled at the rising edge. |
+| Q[15:0] | output | Read data. Holds the last word read until the next read. Writes and idle cycles leave it unchanged. |
+| VDD | supply | 1.2 V for array and periphery. |
+| VSS | ground | |
+
+## Timing
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Clock period | 10 ns | 100 MHz, high phase 5 ns |
+| Setup of A, EN, WEN, D to the rising CLK | 0.5 ns | every corner |
+| Hold of A, EN, WEN, D after the rising CLK | 0.3 ns | every corner |
+| Input edges | 100 ps | through 500 ohm |
+| Q load | one sg13g2_inv_1 input and 10 fF | |
+
+The input latches are transparent while CLK is low, so the predecode settles during the low phase
+and the row enable, set by the rising edge, never meets a changing predecode when the setup is
+met. The whole-macro benches drive every input valid only from the setup time before each rising
+edge to the hold time after it, and drive the complement outside that window, so both values are
+exercised at every corner.
+
+## Operation
+
+A rising edge with EN high sets the row enable and turns the precharge off. In a read, the
+decoder raises the selected W and the reference wordline RWL. The cell discharges BL and the
+reference cell of each column discharges RBL at about half the rate. RWL also drives reference
+cells on a replica bitline in the control block, whose trip ends the read pulse (WLOFF) and raises
+SAE. Each column's current-latch amplifier compares BL with RBL and sets its Q latch. SAE falls and
+the precharge turns on when CLK falls.
+
+In a write, WDEN rises with the edge and each column's driver holds BL at its data bit. The decoder
+raises W and drops F on the selected row for a pulse set by a long-channel inverter chain. When the
+row enable is cleared, W falls and F rises, and a replica of the F line releases WDEN and lets the
+precharge turn on only once F is back high, because with F low a cell follows its bitline.
+
+SAE is raised on reads only, and only SAE loads Q.
+
+## Cell
+
+| Device | Type | W/L (um) | Connection |
+|---|---|---|---|
+| M1 | PMOS | 0.15/0.30 | VDD to QB, gate Q |
+| M3 | NMOS | 0.70/0.13 | QB to n1, gate Q |
+| A3 | NMOS | 0.70/0.13 | n1 to VSS, gate F |
+| M2 | PMOS | 0.30/0.13 | VDD to Q, gate QB |
+| M4 | NMOS | 0.20/0.13 | Q to VSS, gate QB |
+| A1 | NMOS | 0.15/0.25 | BL to QB, gate W |
+| A2 | PMOS | 0.20/0.13 | BL to QB, gate F |
+
+The control states are those of the published cell (Bisht and Mittal, "Process Corner Analysis of
+a Single-Ended 7T SRAM Cell at 32 nm Technology Node", Section II, Table II): hold F=1 W=0 BL=1,
+read F=1 W=1 BL=1, write-0 F=0 W=1 BL=0, write-1 F=0 W=1 BL=1. A word is a whole row, so F=0
+never half-selects a cell.
