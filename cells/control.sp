@@ -27,8 +27,8 @@ xrr14 replica rwl vdd vss refcell
 xrr15 replica rwl vdd vss refcell
 
 * trip and hold
-xrtp read_done replica vdd vdd sg13_lv_pmos w=2.40u l=0.13u  $ strong pmos, trips early in the fall
-xrtn read_done replica vss vss sg13_lv_nmos w=0.15u l=0.13u  $ strong pmos, trips early in the fall
+xrtp read_done replica vdd vdd sg13_lv_pmos w=2.40u l=0.13u  $ wide pmos against a minimum nmos puts the trip high, early in the fall
+xrtn read_done replica vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum nmos keeps the trip point high
 xrk1 replica read_done keeper vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum keeper, latches a trip until clk falls
 xrk2 keeper clk vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum keeper, released for the precharge
 xrop read_open read_done vdd vdd sg13_lv_pmos w=0.60u l=0.13u  $ drives one gate input
