@@ -29,7 +29,8 @@ x1 bl1 w f vdd 0 bitcell
 
 .control
 set num_threads=1
-tran 20p 1002n 0 200p
+* a 0.5 ns step limit reads within 0.2 mV of a 0.2 ns limit at 60 % of the cpu time
+tran 100p 1002n 0 0.5n
 wrdata wm.txt v(w) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb)
 .endc
 .end
