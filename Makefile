@@ -56,8 +56,8 @@ offcurrent:
 
 # datasheet plots, schematic runs at the corners named in each plot
 plots: netlists stimuli
-	$(SIGNOFF) sim $(CONFIG) snm --corner tt --out build/plots/snm_tt
-	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --out build/plots/snm_fs_hot
+	$(SIGNOFF) sim $(CONFIG) snm --corner tt --samples 0 --out build/plots/snm_tt
+	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --samples 0 --out build/plots/snm_fs_hot
 	$(SIGNOFF) sim $(CONFIG) read_waves --corner tt --out build/plots/read_waves_tt
 	$(PYTHON) -m retbit.plots --runs build/plots --out doc/img
 

@@ -68,6 +68,7 @@ xegn2 egs2 write_open egs3 vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, c
 xegn3 egs3 enl vss vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk on top
 xedp row_en row_en_b vdd vdd sg13_lv_pmos w=4.00u l=0.13u  $ 18 row gates and 10 fF of wire
 xedn row_en row_en_b vss vss sg13_lv_nmos w=2.00u l=0.13u  $ 18 row gates and 10 fF of wire
+crow_en row_en vss 10f  $ estimated wire load, 50 um
 
 * write select
 xw1p wenl_b wenl vdd vdd sg13_lv_pmos w=0.60u l=0.13u  $ drives one inverter
@@ -76,12 +77,12 @@ xw2p wr wenl_b vdd vdd sg13_lv_pmos w=2.00u l=0.13u  $ every f gate and both rep
 xw2n wr wenl_b vss vss sg13_lv_nmos w=1.00u l=0.13u  $ every f gate and both replica rows, settles while clk is low
 
 * sense enable, reads only
-xsgp0 sae_b read_done vdd vdd sg13_lv_pmos w=4.00u l=0.13u  $ read_done on top, fanout of five into the sae driver
-xsgp1 sae_b clk vdd vdd sg13_lv_pmos w=4.00u l=0.13u  $ read_done on top, fanout of five into the sae driver
-xsgn0 sae_b read_done sgs1 vss sg13_lv_nmos w=4.00u l=0.13u  $ read_done on top, fanout of five into the sae driver
-xsgn1 sgs1 clk vss vss sg13_lv_nmos w=4.00u l=0.13u  $ read_done on top, fanout of five into the sae driver
-xsdp sae sae_b vdd vdd sg13_lv_pmos w=24.00u l=0.13u  $ 16 amplifiers, about 250 fF with tails and charge-return devices
-xsdn sae sae_b vss vss sg13_lv_nmos w=12.00u l=0.13u  $ 16 amplifiers, about 250 fF with tails and charge-return devices
+xsgp0 sae_b read_done vdd vdd sg13_lv_pmos w=1.50u l=0.13u  $ read_done on top, fanout of three into the sae driver
+xsgp1 sae_b clk vdd vdd sg13_lv_pmos w=1.50u l=0.13u  $ read_done on top, fanout of three into the sae driver
+xsgn0 sae_b read_done sgs1 vss sg13_lv_nmos w=1.50u l=0.13u  $ read_done on top, fanout of three into the sae driver
+xsgn1 sgs1 clk vss vss sg13_lv_nmos w=1.50u l=0.13u  $ read_done on top, fanout of three into the sae driver
+xsdp sae sae_b vdd vdd sg13_lv_pmos w=6.00u l=0.13u  $ 16 amplifiers at 2 fF and 10 fF of wire, edge near 50 ps
+xsdn sae sae_b vss vss sg13_lv_nmos w=3.00u l=0.13u  $ 16 amplifiers at 2 fF and 10 fF of wire, edge near 50 ps
 
 * precharge, never on while frep is low
 xpgp0 idle clk vdd vdd sg13_lv_pmos w=0.30u l=0.13u  $ drives one gate input

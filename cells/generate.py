@@ -30,6 +30,10 @@ def array():
         lines.append(f"cw{row} w{row} vss 10f")
         lines.append(f"cf{row} f{row} vss 10f")
     lines.append("crwl rwl vss 10f")
+    lines.append("")
+    lines.append("* estimated wire load of the column controls, 50 um each")
+    for line in ("pre_b", "wden", "sae"):
+        lines.append(f"c{line} {line} vss 10f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

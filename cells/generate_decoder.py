@@ -63,10 +63,10 @@ def decoder():
                       "16 a3 and a2 gates and 10 fF of wire")
 
     lines += ["", "* read wordline replica, a row that never writes"]
-    lines += nand("rrg", "read_select_b", ["row_en", "vdd", "wr_b"], "1.35u", "0.90u",
+    lines += nand("rrg", "read_select_b", ["row_en", "vdd", "wr_b"], "2.00u", "1.35u",
                   "row gate scaled with the driver")
-    lines += inverter("rrw", "rwl", "read_select_b", "1.50u", "3.00u",
-                      "w driver scaled, rwl also carries the replica cells of control")
+    lines += inverter("rrw", "rwl", "read_select_b", "2.25u", "4.50u",
+                      "32 reference cells, sized so read-0 and read-1 keep like differentials over corners")
 
     lines += ["", "* f replica, a row that only writes"]
     lines += nand("frg", "write_select_b", ["row_en", "vdd", "wr"], "0.90u", "0.60u", "copy of the row gate")

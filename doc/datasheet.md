@@ -72,3 +72,19 @@ The control states are those of the published cell (Bisht and Mittal, "Process C
 a Single-Ended 7T SRAM Cell at 32 nm Technology Node", Section II, Table II): hold F=1 W=0 BL=1,
 read F=1 W=1 BL=1, write-0 F=0 W=1 BL=0, write-1 F=0 W=1 BL=1. A word is a whole row, so F=0
 never half-selects a cell.
+
+## Reference and sense amplifier
+
+Each column's RBL carries a reference cell, a copy of the cell's read stack with one more NMOS in
+series (0.15/0.44 um), whose current is set to half the cell's at tt. RBL also carries the
+diffusions of 16 cells, so it matches BL in capacitance, and a VSS shield runs between the two
+lines. The control block holds a replica bitline with 16 cell diffusions and 16 reference cells on
+RWL, whose trip ends the read pulse, so the pulse follows the cell current over corners.
+
+The sense amplifier is a current latch with an NMOS pair (4/0.5 um) on BL and RBL above a tail
+(0.4/0.3 um) switched by SAE, and a cross-coupled latch (NMOS 1/0.3 um, PMOS 0.3/0.13 um) whose
+outputs are reset to VDD while SAE is low. The pair drains have no reset, so they settle one latch
+threshold below the outputs, which cancels most of the latch NMOS mismatch. Off devices on RBL copy
+the write driver's drains on BL, so the kickback of the pair moves both lines alike. The Q latch is
+a NOR set-reset latch behind equal input inverters, so its load on the amplifier does not depend
+on the bit it holds.

@@ -56,3 +56,57 @@ At a relative tolerance of 1e-4 and with the dummy diffusions as separate device
 checkerboard did not finish in 30 minutes of CPU. With gear, the default tolerance and merged
 dummies it runs at about 1.7 s of CPU for each simulated nanosecond, and the bench is given 45
 minutes.
+
+## Matrix solver
+
+ngspice 45 solves with SPARSE 1.3 unless told otherwise. The energy bench on the whole macro took
+88.7 s of CPU with it and 71.5 s with KLU, and the two gave the same read energy to five digits.
+Every bench runs with `klu`. A longer step limit (500 ps in place of 200 ps) saved only 5 % on
+the same bench, so the step limits stay.
+
+## Read energy over the limit
+
+The first sense amplifier drew 4.11 pJ for the macro's read of an all-1 word at tt against the
+2.5 pJ limit. A breakdown by supply put 2.2 pJ in the 16 amplifiers (139 fJ each), 0.5 pJ in the
+SAE driver, 0.57 pJ in the Q latches and their loads and the rest in the decoder, control and
+precharge. The amplifier had 3 um2 input devices, 3 um2 latch NMOS and a two-phase tail, and every
+internal node was reset to VDD and discharged in every read. About twenty sizings were compared
+on one amplifier for energy, SAE load, offset sigma over 30 samples at tt and ff_hot and decision
+time at ss_cold. The amplifier that was kept has a 2 um2 pair, 0.3 um2 latch NMOS, minimum latch
+PMOS, one weak tail and no reset on the pair drains. It takes 32 fJ in a read at tt and puts
+1.9 fF on SAE, and its offset sigma is 5.9 mV at tt and 7.4 mV at ff_hot over 30 samples. The SAE
+driver was cut from 24/12 um to 6/3 um to suit. The macro's read energy at tt fell to 2.00 pJ.
+
+Resetting the pair drains to VDD raised the offset sigma by a third, because the drains then no
+longer settle one latch threshold below the outputs, which cancels most of the latch NMOS
+threshold mismatch.
+
+## Amplifier offset from unequal line loads
+
+The smaller amplifier showed -5 to -9 mV of offset at every corner with no mismatch. Its kickback
+is common to BL and RBL, but BL also carries the drains of the write driver, so the two lines
+stepped by different amounts. Off devices on RBL inside the amplifier copy the write driver's
+drains, less the reference cell's own, and bring the nominal offset below 0.2 mV at every corner.
+They must follow any change of the write driver.
+
+## Bitline swing after the amplifier shrank
+
+The old input pair carried a large part of the bitline capacitance. With the smaller pair, BL at
+SAE fell to 0.77 V at tt and 0.64 V at fs_hot in a read-0, below the VDD - 0.4 V of the timing
+budget. RWL was also slower than W, because it carries 32 reference cells, so RBL fell too little
+and read-1 kept the smaller differential. Four more replica reference cells (20) barely shortened
+the pulse and made RWL slower still. A stronger RWL driver (4.5/2.25 um, from 3/1.5 um) starts the
+reference cells and the replica together with W, and both shortens the pulse and balances read-0
+against read-1. A 6/3 um driver kept BL within 0.4 V at every corner but left 132 mV for a read-0
+at ss_cold, under the 140 mV budget. The 4.5/2.25 um driver keeps at least 156 mV at every corner
+and exceeds the swing budget by 3 mV at fs_hot and 26 mV at ff_hot, where BL still sits at 0.89 V.
+
+## Kickback of the smaller amplifier
+
+Once SAE rises, the channel charge of the input pair pulls BL and RBL down by about 0.55 V at tt,
+because the pair's gate capacitance is a large part of each line's. The decision is made by then,
+and the precharge restores both lines while CLK is low, within the 2.00 pJ read energy. The
+selected W is still high for about 0.25 ns after SAE, so a cell holding QB = 1 sees its bitline
+pulled down as in a weak write-0. Over 30 mismatch samples at fs_hot its QB dipped by at most
+20 mV. The sense bench now also checks that both cells still hold their bits after the reads, so
+the write_at_speed row counts a disturbed cell as an error.

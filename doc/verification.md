@@ -35,6 +35,36 @@ The read SNM is least at fs_hot, one of the two corners of the locked snm_read r
 margin is least at ss_cold (write-0, 260 mV), 14 mV below sf_cold, so the project row
 write_margin_ss_cold adds 200 mismatch samples there to the locked row's two corners.
 
+### Amplifier offset over corners, `make offset-corners`
+
+Each corner was run with 30 mismatch samples (`signoff sim ... offset --samples 30`).
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Offset sigma (mV) | 5.88 | 4.81 | 7.42 | 4.93 | 6.61 |
+| Least and greatest sample (mV) | -14.0, 11.2 | -10.1, 8.4 | -19.9, 15.2 | -11.0, 9.0 | -15.6, 12.4 |
+
+The sigma is largest at ff_hot, where the pair's overdrive is largest, so the project row
+sa_offset_worst takes 100 samples there beside the locked row at tt.
+
+### Read margin of one column over corners
+
+The sense bench was run without mismatch at the five corners (`signoff sim ... sense --samples 0`).
+The differential is BL minus RBL at SAE in the direction of the bit, and BL is its level at SAE
+in the read-0.
+
+| Corner | Read-0 (mV) | Read-1 (mV) | BL at SAE (V) | VDD - 0.4 V | Read pulse (ns) | Write pulse (ns) |
+|---|---|---|---|---|---|---|
+| tt | 208.1 | 186.1 | 0.808 | 0.80 | 0.521 | 1.312 |
+| ss_cold | 159.9 | 183.4 | 0.745 | 0.68 | 0.812 | 1.648 |
+| ff_hot | 246.7 | 165.4 | 0.894 | 0.92 | 0.386 | 1.187 |
+| sf_cold | 156.3 | 173.0 | 0.761 | 0.68 | 0.636 | 1.372 |
+| fs_hot | 223.0 | 165.0 | 0.677 | 0.68 | 0.675 | 1.783 |
+
+Every differential is above the 140 mV budget. In a read-0, BL stays above VDD - 0.4 V except at
+ff_hot, where it is 26 mV below at 0.89 V, and at fs_hot, where it is 3 mV below. That part of the
+timing budget is not met at those two corners. The design notes give the trade that was made.
+
 ### Reference current, `make refcell`
 
 | Corner | Cell read current (uA) | Reference current (uA) | Ratio |
@@ -66,8 +96,27 @@ A single cell leaks 8.86 nA holding QB = 0 and 5.73 nA holding QB = 1, with BL h
 
 ## Planted faults
 
-FAULTS
+One circuit fault is planted. `tests/faults/long_pulldown.patch` draws the cell's left pull-down
+stack (M3, A3) at 0.5 um, widened to keep the read ratio, as a designer might to cut leakage. In
+sg13_lv the NMOS threshold falls with length, so the array's hold leakage rises. signoff applies
+the patch to a copy and runs the leakage row alone at ff_hot, and the row must fail. In the CI run
+the patched array leaked FAULTLEAK nA a bit against the 15 nA limit, so the fault was caught.
+
+The fault that moves a model figure, the layout fault and the logic fault come with the model,
+the drawn column and the March C- engine. They stand in the pending list.
 
 ## Not run
 
-NOTRUN
+- No layout exists, so nothing is extracted. The rows that name an extracted column (t_access,
+  read_energy) are judged on the schematic with wire-load estimates, and the pending list holds
+  the column layout.
+- The real-number model, the March C- engine and its flow are not built, so the rows model_access,
+  bist_failures, bist_reset, flow_violations, flow_setup_slack and flow_hold_slack are not run.
+  They stand in the pending list.
+- The whole-macro benches (checkerboard, access, addressing, energy, retention) run without
+  mismatch. Mismatch is drawn on one cell (snm, wm), one amplifier (offset) and one column with
+  its row path and control (sense).
+- Leakage is run at ff_hot only, read energy at tt only and retention at ss_cold and 0 C only, as
+  their rows state. The addressing row runs at tt only.
+- The VDD - 0.4 V floor on BL at SAE is a budget, not a row. It is printed by the access bench at
+  every corner and is not met at ff_hot and fs_hot (see the read-margin table above).
