@@ -45,7 +45,8 @@ risks every landing, minor.
      - risks yield
      - Reference current set to half the cell's by simulation at tt and printed at five corners.
        RBL carries the diffusions of 16 cells and a VSS shield. Project row on the differential
-       at SAE over 200 mismatch samples at fs_hot.
+       at SAE over 200 mismatch samples at fs_hot, where read-1 is least, and at ss_cold and
+       sf_cold, where read-0 has the largest sigma.
      - sense bench, row read_differential, ``make refcell``
    * - DR5
      - A write-margin sweep of W alone with F = 0 finds no flip for write-1, and a DC sweep through

@@ -25,7 +25,29 @@ block a file under `cells/`, and is judged by its own benches under `benches/`.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (kit junction estimates and estimated wire loads) in
+the CI run, `signoff run signoff/retbit.toml` through `.ci/run` on a clean clone. No layout exists
+yet, so no figure is extracted, and the rows that name an extracted column are judged on the
+schematic.
+
+| Row | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| Checkerboard at 100 MHz, bit errors | 0 | 0 | all five | schematic, CI run |
+| Read access time | at most 5 ns (stretch 3 ns) | 1.56 ns | ss_cold | schematic, CI run |
+| Read SNM, mean - 3 sigma of 200 | at least 90 mV | 219.7 mV | fs_hot | schematic, CI run |
+| Write margin, mean - 3 sigma of 200 | at least 80 mV | 196.8 mV | ss_cold | schematic, CI run |
+| Amplifier offset sigma, 100 samples | at most 10 mV | 6.61 mV (8.11 mV at ff_hot) | tt | schematic, CI run |
+| Array leakage per bit | at most 15 nA | 8.65 nA | ff_hot | schematic, CI run |
+| Read energy | at most 2.5 pJ | 2.00 pJ | tt | schematic, CI run |
+| Standby retention at 0.8 V, bit errors (stretch) | 0 | 0 | ss_cold, 0 C | schematic, CI run |
+| BL - RBL at SAE, mean - 3 sigma of 200 | at least 60 mV | READDIFF | schematic, CI run |
+| Writes at speed, errors over 200 samples | 0 | 0 | fs_hot | schematic, CI run |
+| Distinct words at 16 addresses, bit errors | 0 | 0 | tt | schematic, CI run |
+| Model against transistors, access time | at most 15 % | not built | tt | |
+| March C- engine, bench and flow | | not built | | |
+
+The verification record gives every row at every corner, the CPU time of each bench and what
+was not run.
 
 ## Running
 

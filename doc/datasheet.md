@@ -88,3 +88,47 @@ threshold below the outputs, which cancels most of the latch NMOS mismatch. Off 
 the write driver's drains on BL, so the kickback of the pair moves both lines alike. The Q latch is
 a NOR set-reset latch behind equal input inverters, so its load on the amplifier does not depend
 on the bit it holds.
+
+## Electrical characteristics
+
+Schematic figures from the CI run (`signoff run signoff/retbit.toml` through `.ci/run`), without
+mismatch unless a statistic is named.
+
+| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| Read access time, CLK to last Q (ns) | 1.03 | 1.56 | 0.81 | 1.28 | 1.33 | 5 |
+| Least BL - RBL at SAE, access and checkerboard (mV) | 171.1 | 149.1 | 161.6 | 139.6 | 157.3 | |
+| Read pulse, selected W (ns) | 0.52 | 0.81 | 0.39 | 0.64 | 0.68 | at least 0.25 |
+| Write pulse, selected F low (ns) | 1.31 | 1.65 | 1.19 | 1.37 | 1.78 | at least 1 |
+| Read SNM, nominal (mV) | 327.2 | 299.9 | 336.3 | 303.0 | 259.7 | |
+| Write margin, nominal (mV) | 448.1 | 260.6 | 531.9 | 274.6 | 425.7 | |
+| Amplifier offset sigma, 30 samples (mV) | 5.88 | 4.81 | 7.42 | 4.93 | 6.61 | |
+
+| Parameter | Value | Condition | Limit |
+|---|---|---|---|
+| Read energy, worse of an all-0 and an all-1 word | 2.00 pJ | tt | 2.5 pJ |
+| Array leakage per bit, larger of all-0 and all-1 | 8.65 nA | ff_hot, BL at VDD | 15 nA |
+| Read SNM, mean - 3 sigma of 200 samples | 219.7 mV | fs_hot | 90 mV |
+| Write margin, mean - 3 sigma of 200 samples | 196.8 mV | ss_cold | 80 mV |
+| Amplifier offset sigma, 100 samples | 6.61 mV, 8.11 mV | tt, ff_hot | 10 mV |
+| Standby retention | every bit held | 0.8 V, ss_cold, 0 C | |
+
+The nominal SNM, write margin and offset lines come from the sweeps outside CI recorded in the
+verification record (`make margins`, `make offset-corners`), the read and write pulses from the
+sense bench.
+
+## Curves
+
+![Read butterfly at tt and fs_hot](img/butterfly.png)
+
+The read butterfly of one cell with F = W = BL = VDD, without mismatch, from the schematic at tt
+and fs_hot (`make plots`, which runs `signoff sim signoff/retbit.toml snm --samples 0` at both
+corners). The largest square gives 327 mV at tt and 260 mV at fs_hot.
+
+![Read cycle at tt](img/read_cycle.png)
+
+A read of an all-0 word at row 15 after a read of all 1s, column 0, from the schematic of the whole
+macro at tt (`make plots`, which runs `signoff sim signoff/retbit.toml read_waves --corner tt`).
+RWL and the replica end the pulse, SAE follows, and Q0 falls about 1 ns after CLK. After the
+decision the amplifier's kickback pulls both lines down. The precharge restores them once CLK
+falls.

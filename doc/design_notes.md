@@ -99,7 +99,12 @@ the pulse and made RWL slower still. A stronger RWL driver (4.5/2.25 um, from 3/
 reference cells and the replica together with W, and both shortens the pulse and balances read-0
 against read-1. A 6/3 um driver kept BL within 0.4 V at every corner but left 132 mV for a read-0
 at ss_cold, under the 140 mV budget. The 4.5/2.25 um driver keeps at least 156 mV at every corner
-and exceeds the swing budget by 3 mV at fs_hot and 26 mV at ff_hot, where BL still sits at 0.89 V.
+in the sense bench and exceeds the swing budget by 3 mV at fs_hot and 26 mV at ff_hot, where BL
+still sits at 0.89 V. In the whole macro the slowest row keeps 139.6 mV at sf_cold, 0.4 mV under
+the budget, and BL falls 8 mV and 28 mV under the floor at fs_hot and ff_hot. That part of the
+budget stays open. Closing it needs a reference ratio that moves less over corners than 0.46 to
+0.53, because the pulse cannot both lengthen for read-0 at the cold corners and shorten for the
+swing at the hot ones.
 
 ## Kickback of the smaller amplifier
 

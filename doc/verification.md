@@ -14,7 +14,66 @@ corner's `vdd` and `vstandby`.
 
 ## Benches and rows
 
-BENCHES
+`signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
+CPU minutes are the time of each single-threaded ngspice run (`set num_threads=1`), summed over
+the bench's runs in the CI run of `.ci/run` on a clean clone, with at most eight runs side by side
+on eight cores. The whole `.ci/run` took TOTALCPU CPU minutes (user and system time of all its
+processes) and WALL minutes on the wall, under the 180 CPU minutes allowed.
+
+| Bench | Circuit | Rows | Runs | CPU min |
+|---|---|---|---|---|
+| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 57.9 |
+| sense | one column with decoder and control | read_differential, write_at_speed, write_pulse, read_pulse | SENSERUNS | SENSECPU |
+| access | whole macro | t_access, t_access_stretch, q_hold | 5 corners | 7.4 |
+| offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 6.6 |
+| addressing | whole macro | addressing | tt | 5.7 |
+| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 5.5 |
+| retention | whole macro | standby_retention | ss_cold at 0 C | 4.0 |
+| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.1 |
+| energy | whole macro | read_energy | tt | 1.1 |
+| leakage | array | leakage | ff_hot | 0.3 |
+| leakage, planted fault | array with the fault patch | leakage must fail | ff_hot | 0.3 |
+
+The checkerboard takes 10.8 to 11.9 CPU minutes a corner, so its bench is given 25 minutes. Every
+other run takes under 6 minutes and keeps the default limit of 30.
+
+### Results of the CI run
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| checkerboard_tt | 0 bits | 0 | tt |
+| checkerboard | 0 bits | 0 | every corner |
+| t_access | 5 ns | 1.56 | ss_cold (tt 1.03, ff_hot 0.81) |
+| t_access_stretch | 3 ns | 1.56 | ss_cold |
+| snm_read | 90 mV | 219.7 | fs_hot, mean - 3 sigma of 200 |
+| write_margin | 80 mV | 210.8 | sf_cold, mean - 3 sigma of 200 |
+| write_margin_ss_cold | 80 mV | 196.8 | ss_cold, mean - 3 sigma of 200 |
+| sa_offset | 10 mV | 6.61 | tt, sigma of 100 |
+| sa_offset_worst | 10 mV | 8.11 | ff_hot, sigma of 100 |
+| leakage | 15 nA | 8.65 | ff_hot |
+| read_energy | 2.5 pJ | 2.00 | tt |
+| standby_retention | 0 bits | 0 | ss_cold, 0 C |
+| read_differential | 60 mV | READDIFF |
+| write_at_speed | 0 errors | 0 | fs_hot, every one of 200 samples |
+| write_pulse | 1 ns | 1.19 | ff_hot |
+| read_pulse | 0.25 ns | 0.386 | ff_hot |
+| addressing | 0 bits | 0 | tt |
+| q_hold | 0 bits | 0 | every corner |
+
+The access and checkerboard benches also print the least BL minus RBL at SAE and the lowest BL
+and RBL at SAE, against the timing budget of at least 140 mV with both lines above VDD - 0.4 V.
+
+| Corner | Access, least BL - RBL (mV) | Checkerboard, least BL - RBL (mV) | Lowest BL at SAE in either (V) | VDD - 0.4 V |
+|---|---|---|---|---|
+| tt | 185.5 | 171.1 | 0.801 | 0.80 |
+| ss_cold | 149.1 | 150.8 | 0.714 | 0.68 |
+| ff_hot | 175.0 | 161.6 | 0.892 | 0.92 |
+| sf_cold | 139.6 | 141.4 | 0.752 | 0.68 |
+| fs_hot | 173.3 | 157.3 | 0.672 | 0.68 |
+
+The budget is not met in full. The least differential is 0.4 mV under 140 mV at sf_cold, at the
+slowest row of the access bench, and BL falls 28 mV below VDD - 0.4 V at ff_hot and 8 mV below at
+fs_hot. Every read of these benches returned the right data. The design notes give the trade.
 
 ## Sweeps outside CI
 
@@ -100,7 +159,7 @@ One circuit fault is planted. `tests/faults/long_pulldown.patch` draws the cell'
 stack (M3, A3) at 0.5 um, widened to keep the read ratio, as a designer might to cut leakage. In
 sg13_lv the NMOS threshold falls with length, so the array's hold leakage rises. signoff applies
 the patch to a copy and runs the leakage row alone at ff_hot, and the row must fail. In the CI run
-the patched array leaked FAULTLEAK nA a bit against the 15 nA limit, so the fault was caught.
+the patched array leaked 79.5 nA a bit against the 15 nA limit, so the fault was caught.
 
 The fault that moves a model figure, the layout fault and the logic fault come with the model,
 the drawn column and the March C- engine. They stand in the pending list.
