@@ -6,7 +6,7 @@ CONFIG := signoff/retbit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists stimuli checkerboard test pytest signoff pending margins offset-corners refcell cell-leakage offcurrent plots clean
+.PHONY: all netlists stimuli checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent plots clean
 
 all: netlists stimuli
 
@@ -44,6 +44,9 @@ margins:
 
 offset-corners:
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30; done
+
+sense-corners:
+	@for corner in fs_hot sf_cold ss_cold; do $(SIGNOFF) sim $(CONFIG) sense --corner $$corner --samples 30; done
 
 refcell:
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) refratio --corner $$corner; done

@@ -40,7 +40,7 @@ schematic.
 | Array leakage per bit | at most 15 nA | 8.65 nA | ff_hot | schematic, CI run |
 | Read energy | at most 2.5 pJ | 2.00 pJ | tt | schematic, CI run |
 | Standby retention at 0.8 V, bit errors (stretch) | 0 | 0 | ss_cold, 0 C | schematic, CI run |
-| BL - RBL at SAE, mean - 3 sigma of 200 | at least 60 mV | READDIFF | schematic, CI run |
+| BL - RBL at SAE, mean - 3 sigma of 200 | at least 60 mV | 98.0 mV | ss_cold | schematic, CI run |
 | Writes at speed, errors over 200 samples | 0 | 0 | fs_hot | schematic, CI run |
 | Distinct words at 16 addresses, bit errors | 0 | 0 | tt | schematic, CI run |
 | Model against transistors, access time | at most 15 % | not built | tt | |
@@ -67,8 +67,8 @@ list) run with:
 
 `.ci/run` installs the Python packages and calls `make test`. Longer sweeps that CI does not run
 are `make margins` (snm and wm at five corners without mismatch), `make offset-corners`,
-`make refcell`, `make cell-leakage` and `make offcurrent`. Their results are recorded in the
-verification record.
+`make sense-corners`, `make refcell`, `make cell-leakage` and `make offcurrent`. Their results
+are recorded in the verification record. `make plots` redraws the datasheet's curves.
 
 ## Documents
 

@@ -15,26 +15,29 @@ corner's `vdd` and `vstandby`.
 ## Benches and rows
 
 `signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
-CPU minutes are the time of each single-threaded ngspice run (`set num_threads=1`), summed over
-the bench's runs in the CI run of `.ci/run` on a clean clone, with at most eight runs side by side
-on eight cores. The whole `.ci/run` took TOTALCPU CPU minutes (user and system time of all its
-processes) and WALL minutes on the wall, under the 180 CPU minutes allowed.
+CPU minutes of a bench are the times of its single-threaded ngspice runs (`set num_threads=1`),
+from the start of each run's deck to the end of its log, summed over the bench's runs in the CI
+run of `.ci/run` on a clean clone. At most eight runs shared the eight cores, so each run's time
+stands for its CPU time. The whole `.ci/run` took 169 CPU minutes (user and system time of all
+its processes, from `/usr/bin/time`) and 26 minutes on the wall, under the 180 CPU minutes
+allowed. The 600 mismatch samples of the sense bench take 45 % of it, and 11 CPU minutes are left
+for any further row.
 
 | Bench | Circuit | Rows | Runs | CPU min |
 |---|---|---|---|---|
-| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 57.9 |
-| sense | one column with decoder and control | read_differential, write_at_speed, write_pulse, read_pulse | SENSERUNS | SENSECPU |
-| access | whole macro | t_access, t_access_stretch, q_hold | 5 corners | 7.4 |
-| offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 6.6 |
-| addressing | whole macro | addressing | tt | 5.7 |
-| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 5.5 |
-| retention | whole macro | standby_retention | ss_cold at 0 C | 4.0 |
-| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.1 |
+| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 59.7 |
+| sense | one column with decoder and control | read_differential, write_at_speed, write_pulse, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners | 75.5 |
+| access | whole macro | t_access, t_access_stretch, q_hold | 5 corners | 7.6 |
+| offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 6.7 |
+| addressing | whole macro | addressing | tt | 5.9 |
+| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 5.9 |
+| retention | whole macro | standby_retention | ss_cold at 0 C | 3.9 |
+| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.3 |
 | energy | whole macro | read_energy | tt | 1.1 |
-| leakage | array | leakage | ff_hot | 0.3 |
-| leakage, planted fault | array with the fault patch | leakage must fail | ff_hot | 0.3 |
+| leakage | array | leakage | ff_hot | 0.25 |
+| leakage, planted fault | array with the fault patch | leakage must fail | ff_hot | 0.25 |
 
-The checkerboard takes 10.8 to 11.9 CPU minutes a corner, so its bench is given 25 minutes. Every
+The checkerboard takes 11.0 to 12.3 CPU minutes a corner, so its bench is given 25 minutes. Every
 other run takes under 6 minutes and keeps the default limit of 30.
 
 ### Results of the CI run
@@ -53,7 +56,7 @@ other run takes under 6 minutes and keeps the default limit of 30.
 | leakage | 15 nA | 8.65 | ff_hot |
 | read_energy | 2.5 pJ | 2.00 | tt |
 | standby_retention | 0 bits | 0 | ss_cold, 0 C |
-| read_differential | 60 mV | READDIFF |
+| read_differential | 60 mV | 98.0 | ss_cold, mean - 3 sigma of 200 (sf_cold 105.3, fs_hot 145.0) |
 | write_at_speed | 0 errors | 0 | fs_hot, every one of 200 samples |
 | write_pulse | 1 ns | 1.19 | ff_hot |
 | read_pulse | 0.25 ns | 0.386 | ff_hot |
@@ -123,6 +126,20 @@ in the read-0.
 Every differential is above the 140 mV budget. In a read-0, BL stays above VDD - 0.4 V except at
 ff_hot, where it is 26 mV below at 0.89 V, and at fs_hot, where it is 3 mV below. That part of the
 timing budget is not met at those two corners. The design notes give the trade that was made.
+
+### Read differential under mismatch, `make sense-corners`
+
+The sense bench was run with 30 mismatch samples at three corners
+(`signoff sim ... sense --samples 30`) to choose the corners of the read_differential row.
+
+| Corner | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) |
+|---|---|---|---|
+| fs_hot | 164.4 | 5.63 | 147.5 |
+| sf_cold | 151.3 | 17.09 | 100.0 |
+| ss_cold | 153.9 | 20.06 | 93.7 |
+
+Read-0 limits at the cold corners, where the cell current has its largest spread, and read-1 at
+fs_hot, where the reference current does. The row holds 200 samples at all three corners.
 
 ### Reference current, `make refcell`
 
