@@ -48,8 +48,8 @@ schematic.
 
 Every row of the table that is built is met. The timing budget at SAE (at least 140 mV, both
 lines above VDD - 0.4 V) is missed by 0.4 mV at sf_cold and by up to 28 mV of swing at ff_hot, and
-stands in the pending list. The verification record gives every row at every corner, the CPU time
-of each bench and what was not run.
+stands in the pending list. The datasheet gives the main figures at every corner, and the
+verification record gives every row, the CPU time of each bench and what was not run.
 
 ## Running
 

@@ -80,8 +80,9 @@ fs_hot. Every read of these benches returned the right data. The design notes gi
 
 ## Sweeps outside CI
 
-These runs are make targets. Each was run once with `signoff sim ... --samples 0` (nominal devices)
-at the corners shown, and its result is recorded here as it came out.
+These runs are make targets. Each was run once at the corners shown, with nominal devices
+(`signoff sim ... --samples 0`) unless a sample count is given, and its result is recorded here as
+it came out.
 
 ### Cell margins, `make margins`
 
