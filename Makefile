@@ -6,9 +6,9 @@ CONFIG := signoff/retbit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists stimuli checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent plots clean
+.PHONY: all netlists stimuli layout layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings plots clean
 
-all: netlists stimuli
+all: netlists stimuli layout
 
 netlists:
 	$(PYTHON) cells/generate.py
@@ -17,16 +17,24 @@ netlists:
 stimuli:
 	$(PYTHON) -m retbit.stimulus benches/stimuli
 
+# the drawn column, written to build/layout and never committed
+layout:
+	$(PYTHON) layout/column.py build/layout/column.gds
+
+# the project's own measure of LU.b and the wide-metal spacing rules on the drawn column
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/layout/column.gds --top column
+
 # main job: the whole macro writes and reads the checkerboard at typical
 checkerboard: netlists stimuli
 	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt
 
-test: pytest signoff pending
+test: pytest layout-rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists stimuli
+signoff: netlists stimuli layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -46,7 +54,7 @@ offset-corners:
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30; done
 
 sense-corners:
-	@for corner in fs_hot sf_cold ss_cold; do $(SIGNOFF) sim $(CONFIG) sense --corner $$corner --samples 30; done
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sense --corner $$corner --samples 30; done
 
 refcell:
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) refratio --corner $$corner; done
@@ -57,12 +65,23 @@ cell-leakage:
 offcurrent:
 	$(SIGNOFF) sim $(CONFIG) offcurrent --corner ff_hot
 
+# each block's shortest bench and the whole macro's access bench at the crossings of supply,
+# temperature and process that the corners leave out; results go to doc/verification.md
+crossings: netlists stimuli layout
+	@while read name corner settings; do \
+	  for bench in snm wm offset refratio leakage sense access; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$settings --samples 0 --out build/crossings/$$name/$$bench; \
+	  done; \
+	  $(SIGNOFF) sim signoff/column.toml column --corner $$corner $$settings --out build/crossings/$$name/column; \
+	done < benches/crossings.txt
+
 # datasheet plots, schematic runs at the corners named in each plot
-plots: netlists stimuli
+plots: netlists stimuli layout
 	$(SIGNOFF) sim $(CONFIG) snm --corner tt --samples 0 --out build/plots/snm_tt
 	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --samples 0 --out build/plots/snm_fs_hot
 	$(SIGNOFF) sim $(CONFIG) read_waves --corner tt --out build/plots/read_waves_tt
 	$(PYTHON) -m retbit.plots --runs build/plots --out doc/img
+	$(PYTHON) layout/plot.py build/layout/column.gds doc/img/column.png
 
 clean:
 	rm -rf build

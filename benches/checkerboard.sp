@@ -8,7 +8,7 @@ retbit checkerboard and inverse, 64 cycles at 100 MHz
 
 .control
 set num_threads=1
-tran 100p 645n 0 200p
+tran 100p 645n 0 1n
 .endc
 
 .include benches/stimuli/checkerboard_measure.sp

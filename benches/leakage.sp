@@ -1,4 +1,4 @@
-retbit array leakage in hold, bitlines held at vdd, all-0 then all-1
+retbit array leakage in hold, bl and rbl held at vdd, all-0 then all-1
 .include cells/bitcolumn.sp
 .csparam vsup={vdd}
 
@@ -7,22 +7,22 @@ vdd vdd 0 {vdd}
 vbl bl 0 pwl(0 0 2n 0 2.1n {vdd} 20n {vdd})
 vw w 0 pwl(0 0 0.2n 0 0.3n {vdd} 1.8n {vdd} 1.9n 0 20n 0 20.2n 0 20.3n {vdd} 21.8n {vdd} 21.9n 0)
 vf f 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 1.9n 0 2n {vdd} 20.1n {vdd} 20.2n 0 21.9n 0 22n {vdd})
-xarray0 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray1 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray2 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray3 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray4 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray5 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray6 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray7 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray8 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray9 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray10 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray11 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray12 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray13 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray14 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
-xarray15 bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray0 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray1 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray2 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray3 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray4 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray5 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray6 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray7 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray8 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray9 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray10 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray11 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray12 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray13 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray14 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
+xarray15 bl bl w w w w w w w w w w w w w w w w f f f f f f f f f f f f f f f f vdd 0 bitcolumn
 
 .control
 set num_threads=1

@@ -16,15 +16,16 @@ rsae ssae saein 1k
 xsaebuf sae saein vdd 0 sg13g2_buf_4
 
 * amplifier and latch with their loads
-xsa bl rbl sae out outb vdd 0 sense_amp
+xsa bl rbl sae vdd out outb vdd 0 sense_amp
 xq out outb q vdd 0 q_latch
 xqload qload q vdd 0 sg13g2_inv_1
 cq q 0 10f
 
 * bl load, precharge and write driver off
 * the 16 cells stand off with w low, so one merged dummy carries their a1 and a2 diffusions
-xpre bl rbl vdd vdd precharge
-xwd bl 0 0 vdd 0 write_driver
+xpre bl rbl vdd 0 0 vdd 0 precharge
+xwd bl rbl 0 0 vdd 0 write_driver
+xload bl rbl 0 line_load
 xcells bl vdd 0 dummy_cell cells=16
 cblw bl 0 8f    $ estimated wire load
 

@@ -25,15 +25,8 @@ def array():
         lines.append(f"+ {names('f', ROWS)}")
         lines.append(f"+ rwl pre_b wden sae d{bit} q{bit} vdd vss column")
     lines.append("")
-    lines.append("* estimated wire load of the row lines, 50 um each")
-    for row in range(ROWS):
-        lines.append(f"cw{row} w{row} vss 10f")
-        lines.append(f"cf{row} f{row} vss 10f")
-    lines.append("crwl rwl vss 10f")
-    lines.append("")
-    lines.append("* estimated wire load of the column controls, 50 um each")
-    for line in ("pre_b", "wden", "sae"):
-        lines.append(f"c{line} {line} vss 10f")
+    lines.append("* the row lines and column controls run across the abutted columns, so their wire is")
+    lines.append("* part of each extracted column")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out decoder.sp, the row decoder with its read and write replica rows."""
+"""Types out the row decoder: predecode, one row driver, the replica rows, and the decoder that holds them."""
 
 import pathlib
 
@@ -30,12 +30,9 @@ def nand(name, output, inputs, nwidth, pwidth, note):
     return lines
 
 
-def decoder():
-    wordlines = " ".join(f"w{row}" for row in range(ROWS))
-    flines = " ".join(f"f{row}" for row in range(ROWS))
+def predecode():
     lines = [BANNER,
-             f".subckt decoder a0 a1 a2 a3 row_en wr {wordlines}",
-             f"+ {flines} rwl frep vdd vss",
+             ".subckt predecode a0 a1 a2 a3 wr low0 low1 low2 low3 high0 high1 high2 high3 wr_b vdd vss",
              "",
              "* address and write complements"]
     for bit in range(4):
@@ -52,21 +49,26 @@ def decoder():
                           "series pair, twice the inverter nmos")
             lines += inverter(f"{line}d", line, f"{line}_b", "0.60u", "1.20u", "four row gates and 8 fF of wire")
             lines.append(f"c{line} {line} vss 8f  $ estimated wire load, 40 um")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
 
-    for row in range(ROWS):
-        lines += ["", f"* row {row}"]
-        lines += nand(f"r{row}g", f"select{row}_b", ["row_en", f"low{row % 4}", f"high{row // 4}"],
-                      "0.90u", "0.60u", "row_en on top, it arrives last")
-        lines += inverter(f"r{row}w", f"w{row}", f"select{row}_b", "1.00u", "2.00u",
-                          "16 a1 gates, the f gate and 10 fF of wire")
-        lines += nand(f"r{row}f", f"f{row}", [f"w{row}", "wr"], "1.60u", "1.60u",
-                      "16 a3 and a2 gates and 10 fF of wire")
 
-    lines += ["", "* read wordline replica, a row that never writes"]
+def row_driver():
+    lines = [BANNER, ".subckt row_driver row_en low high wr w f vdd vss", ""]
+    lines += nand("g", "select_b", ["row_en", "low", "high"], "0.90u", "0.60u", "row_en on top, it arrives last")
+    lines += inverter("w", "w", "select_b", "1.00u", "2.00u", "16 a1 gates, the f gate and the row's wire")
+    lines += nand("f", "f", ["w", "wr"], "1.60u", "1.60u", "16 a3 and a2 gates and the row's wire")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def row_replicas():
+    lines = [BANNER, ".subckt row_replicas row_en wr wr_b rwl frep vdd vss",
+             "", "* read wordline replica, a row that never writes"]
     lines += nand("rrg", "read_select_b", ["row_en", "vdd", "wr_b"], "2.00u", "1.35u",
                   "row gate scaled with the driver")
     lines += inverter("rrw", "rwl", "read_select_b", "2.25u", "4.50u",
-                      "32 reference cells, sized so read-0 and read-1 keep like differentials over corners")
+                      "24 reference cells, sized so read-0 and read-1 keep like differentials over corners")
 
     lines += ["", "* f replica, a row that only writes"]
     lines += nand("frg", "write_select_b", ["row_en", "vdd", "wr"], "0.90u", "0.60u", "copy of the row gate")
@@ -77,14 +79,33 @@ def decoder():
     lines.append(device("lw", "vss", "w_replica", "vss", NMOS, "2.40u", "16 copies of the a1 gate", "0.25u"))
     lines.append(device("lfn", "vss", "frep", "vss", NMOS, "11.20u", "16 copies of the a3 gate"))
     lines.append(device("lfp", "vdd", "frep", "vdd", PMOS, "3.20u", "16 copies of the a2 gate"))
-    lines += ["cw_replica w_replica vss 10f  $ estimated wire load, 50 um",
-              "cfrep frep vss 10f  $ estimated wire load, 50 um",
+    lines += ["cw_replica w_replica vss 36f  $ wire of 16 extracted columns on a w line",
+              "cfrep frep vss 46f  $ wire of 16 extracted columns on an f line",
               ".ends"]
     return "\n".join(lines) + "\n"
 
 
+def decoder():
+    wordlines = " ".join(f"w{row}" for row in range(ROWS))
+    flines = " ".join(f"f{row}" for row in range(ROWS))
+    lines = [BANNER,
+             f".subckt decoder a0 a1 a2 a3 row_en wr {wordlines}",
+             f"+ {flines} rwl frep vdd vss",
+             "",
+             "xpre a0 a1 a2 a3 wr low0 low1 low2 low3 high0 high1 high2 high3 wr_b vdd vss predecode"]
+    for row in range(ROWS):
+        lines.append(f"xrow{row} row_en low{row % 4} high{row // 4} wr w{row} f{row} vdd vss row_driver")
+    lines.append("xreplicas row_en wr wr_b rwl frep vdd vss row_replicas")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+BLOCKS = {"predecode": predecode, "row_driver": row_driver, "row_replicas": row_replicas, "decoder": decoder}
+
+
 def main():
-    (HERE / "decoder.sp").write_text(decoder())
+    for name, block in BLOCKS.items():
+        (HERE / f"{name}.sp").write_text(block())
 
 
 if __name__ == "__main__":

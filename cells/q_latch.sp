@@ -17,9 +17,9 @@ xb3 qb set vss vss sg13_lv_nmos w=0.30u l=0.13u       $ overrides the stored zer
 xb4 qb qi vss vss sg13_lv_nmos w=0.15u l=0.13u        $ keeper only
 
 * output buffer, one kit inverter and 10 fF
-xbp q qb vdd vdd sg13_lv_pmos w=1.00u l=0.13u         $ drives about 14 fF in under 0.1 ns
-xbn q qb vss vss sg13_lv_nmos w=0.50u l=0.13u         $ drives about 14 fF in under 0.1 ns
-xdp qd qi vdd vdd sg13_lv_pmos w=1.00u l=0.13u        $ dummy buffer, equal latch loads
-xdn qd qi vss vss sg13_lv_nmos w=0.50u l=0.13u        $ dummy buffer, equal latch loads
+xbp q qb vdd vdd sg13_lv_pmos w=0.60u l=0.13u         $ drives about 14 fF in about 0.1 ns
+xbn q qb vss vss sg13_lv_nmos w=0.30u l=0.13u         $ drives about 14 fF in about 0.1 ns
+xdp qd qi vdd vdd sg13_lv_pmos w=0.60u l=0.13u        $ dummy buffer, equal latch loads
+xdn qd qi vss vss sg13_lv_nmos w=0.30u l=0.13u        $ dummy buffer, equal latch loads
 
 .ends

@@ -1,11 +1,11 @@
-.subckt sense_amp bl rbl sae out outb vdd vss
+.subckt sense_amp bl rbl sae pre_b out outb vdd vss
 
 * tail
 xtail tail sae vss vss sg13_lv_nmos w=0.40u l=0.30u   $ weak, so the pair integrates near weak inversion, and still decides in 0.7 ns at ss_cold
 
 * input pair, drawn mirrored
-xinb db bl tail vss sg13_lv_nmos w=4.00u l=0.50u      $ 2 um2 for offset, its channel charge sets most of the read energy
-xinr dr rbl tail vss sg13_lv_nmos w=4.00u l=0.50u     $ 2 um2 for offset, its channel charge sets most of the read energy
+xinb db bl tail vss sg13_lv_nmos w=3.20u l=0.50u      $ 1.6 um2, its channel charge sets most of the read energy and its area the offset
+xinr dr rbl tail vss sg13_lv_nmos w=3.20u l=0.50u     $ 1.6 um2, its channel charge sets most of the read energy and its area the offset
 
 * cross-coupled latch
 * db and dr have no reset device. They settle one latch threshold below the reset outputs, which
@@ -15,14 +15,19 @@ xnr out outb dr vss sg13_lv_nmos w=1.00u l=0.30u      $ largest offset term afte
 xpb outb out vdd vdd sg13_lv_pmos w=0.30u l=0.13u     $ engages late, so small
 xpr out outb vdd vdd sg13_lv_pmos w=0.30u l=0.13u     $ engages late, so small
 
+* bleed during the precharge
+* A write-0 swings bl rail to rail, and the pair's gate-drain charge then pumps the floating db
+* above vdd while dr stays put, which turned the first read after a write into a wrong decision.
+* A weak path to vss while the lines are precharged lets the latch nmos settle db and dr again
+* from above. An equalizer in its place, or a tail held at vdd, raised the offset sigma by a third.
+* The switch is minimum size and the long device's gate never moves, so pre_b carries little load.
+xbsb db pre_b bx vdd sg13_lv_pmos w=0.15u l=0.13u      $ switch
+xbrb bx vss vss vdd sg13_lv_pmos w=0.15u l=4.00u       $ sets the bleed under 1 ua
+xbsr dr pre_b rx vdd sg13_lv_pmos w=0.15u l=0.13u      $ switch
+xbrr rx vss vss vdd sg13_lv_pmos w=0.15u l=4.00u       $ sets the bleed under 1 ua
+
 * reset while sae is low
 xrb outb sae vdd vdd sg13_lv_pmos w=0.20u l=0.13u     $ restores outb well inside the low phase
 xrr out sae vdd vdd sg13_lv_pmos w=0.20u l=0.13u      $ restores out well inside the low phase
-
-* rbl load balance
-* These copy the write driver's drains on bl, less the reference cell's a1 on rbl. The pair's kickback
-* is common to both lines, and unequal line loads turned it into about -4 mV of offset.
-xbn rbl vss vss vss sg13_lv_nmos w=0.85u l=0.13u      $ write driver pull-down less the reference a1
-xbp rbl vdd vdd vdd sg13_lv_pmos w=0.80u l=0.13u      $ write driver pull-up
 
 .ends

@@ -114,3 +114,63 @@ risks every landing, minor.
      - Short offset runs at all five corners found the worst corner, and a project row holds
        100 samples there to the same 10 mV limit.
      - offset bench, row sa_offset_worst
+   * - DR14
+     - W and RWL stayed high for 0.2 to 0.5 ns after SAE. The pair's kickback then pulled the
+       bitline of a read-1 column down while A1 was still on, which a cell with a weak M1 sees as
+       a weak write-0 in every read.
+     - risks yield
+     - SAE is the AND of read_done, CLK and RWL having fallen (a NAND3 with an inverter on RWL),
+       so the amplifier fires only once the row is closed.
+     - access bench (sae_after_w_ps, project row sae_after_w at every corner) and the sense bench
+       (qb_read1_min_v, the read-1 cell's lowest QB during its read over the mismatch samples at
+       fs_hot)
+   * - DR15
+     - The write driver held BL high for a write-1 with a PMOS of its own, so it was not the
+       NMOS write driver that the specification names.
+     - minor
+     - The write-1 hold is a PMOS of the precharge, gated by a NAND of D and WDEN. The write
+       driver keeps its NMOS alone. The RBL balance devices moved with the hold and the driver,
+       out of the amplifier.
+     - checkerboard and write_at_speed on the changed column
+   * - DR16
+     - The read pulse was mostly gate delay after an early replica trip, so the differential
+       spread over corners, and the reference ratio moved from 0.456 to 0.534 because its series
+       device had another length than A1.
+     - risks a row
+     - The replica drives the row-enable gate directly. A MOS line capacitor on BL, RBL and the
+       replica sets the swing. The reference's series device has A1's geometry, and its ratio
+       now stays within 0.484 to 0.510. After three recorded attempts the read-margin budget
+       stays pending with its figures.
+     - access bench (diff_min_mv, bl_min_v at every corner), sense bench, row read_differential
+   * - DR17
+     - A column was BL, VSS and RBL on Metal2, so on abutment one column's RBL faced the next
+       column's BL, and a column extracted alone would never show that coupling.
+     - risks yield
+     - VSS on Metal2 at both column edges, drawn half in each column and shared on abutment, and
+       between BL and RBL. Every bitline faces only VSS or its own column's line.
+     - DRC, LVS and extraction of the column (signoff/column.toml), the drawing script
+   * - DR18
+     - The kickback turns any difference between the BL and RBL capacitances into offset, about
+       5 mV for each percent, and no mismatch sample draws wire capacitance.
+     - risks yield
+     - The dummy slice repeats the cell's diffusion and gate tracks on RBL, and the periphery
+       mirrors its loads about the column axis. A simulated discharge of the extracted column
+       holds BL and RBL within 2%.
+     - column bench (bl_rbl_cap_ratio, row line_match) and read_differential on the extracted
+       column
+   * - DR19
+     - A model whose bitlines stop at the replica's trip, with no delay from the trip to W
+       falling or from RWL falling to SAE, reads 13 to 31% fast and gives about a fifth of the
+       real differential. A C_BL summed from extracted capacitors holds only the wiring.
+     - risks a row
+     - The model's bitlines move until W and RWL fall, both delays are parameters taken at the
+       access bench's 50% points, and C_BL comes from a simulated discharge of the extracted
+       column (the column bench already prints it).
+     - row model_access, not built yet (pending)
+   * - DR20
+     - An engine that launches EN, WEN, A and D on the rising edge puts its clock-to-output
+       inside the macro's 0.3 ns hold window at the fast corner.
+     - risks yield
+     - The engine launches its outputs to the macro on the falling edge, and its constraints
+       give both the maximum and the minimum output delay.
+     - rows flow_setup_slack and flow_hold_slack, not built yet (pending)

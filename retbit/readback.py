@@ -37,6 +37,12 @@ def read_sae(path):
     return table[:, 1], table[:, 2::2], table[:, 3::2]
 
 
+def read_wfall(path):
+    """Per read: SAE time and the time the selected W fell."""
+    table = read_columns(path, 3)
+    return table[:, 1], table[:, 2]
+
+
 def level_bits(values, vdd):
     """1 above 90 % of VDD, 0 below 10 %, -1 in between (undecided, always wrong)."""
     bits = np.full(values.shape, -1)

@@ -105,14 +105,14 @@ ENERGY_ZERO_CYCLE = 5
 ENERGY_ONE_CYCLE = 4
 
 
-SENSE_ZERO_ROW = 3
-SENSE_ONE_ROW = 12
+SENSE_ROW = 3
+SENSE_WORD = 0x0002
+SENSE_OFFSET = 1.5e-9 - FIRST_EDGE
 
 
 def sense():
-    """Write-0 over a 1, write-1 over a 0 (set by .ic), then read both back."""
-    return [write(SENSE_ZERO_ROW, 0x0000), write(SENSE_ONE_ROW, 0xFFFF),
-            read(SENSE_ZERO_ROW), read(SENSE_ONE_ROW)]
+    """One row written and read back: bit 0 writes 0 over a 1, bit 1 writes 1 over a 0 (set by .ic)."""
+    return [write(SENSE_ROW, SENSE_WORD), read(SENSE_ROW)]
 
 
 def retention_reads():
@@ -230,18 +230,21 @@ def column_node(bit, net):
 
 def saves():
     nodes = ["clk", "xdut.sae"] + [f"q{b}" for b in range(BITS)]
+    nodes += [f"xdut.w{r}" for r in range(ROWS)]
     nodes += [column_node(b, net) for b in range(BITS) for net in ("bl", "rbl")]
     return [f".save v({node})" for node in nodes]
 
 
 def measure_file(reads):
-    """Control block that writes q.txt (Q on the transient's output grid) and sae.txt
-    (read number, SAE time, then BL and RBL of every column, at each rising SAE)."""
+    """Control block that writes q.txt (Q on the transient's output grid), sae.txt
+    (read number, SAE time, then BL and RBL of every column, at each rising SAE) and wfall.txt
+    (read number, SAE time and the time the selected W fell, for each read)."""
     qs = " ".join(f"v(q{b})" for b in range(BITS))
     lines = [BANNER.rstrip("\n"), ".control", "let half = vsup/2", "let count = length(time)"]
     for bit in range(BITS):
         lines.append(f"let bl{bit} = v({column_node(bit, 'bl')})")
         lines.append(f"let rbl{bit} = v({column_node(bit, 'rbl')})")
+    lines.append("let wsum = " + " + ".join(f"v(xdut.w{r})" for r in range(ROWS)))
     lines += ["let read = 1", f"while read <= {reads}",
               "  unlet tsae",
               "  meas tran tsae when v(xdut.sae)=$&half rise=$&read",
@@ -257,7 +260,12 @@ def measure_file(reads):
     for index in range(0, len(values), 8):
         lines.append("+ " + " ".join(values[index:index + 8]))
     lines[-1] += " >> sae.txt"
-    lines += ["  let read = read + 1", "end",
+    # the selected w falls within a few ns of its edge, and the row before it earlier still
+    lines += ["  unlet twfall",
+              "  let wfrom = tsae - 3n",
+              "  meas tran twfall when wsum=$&half fall=1 td=$&wfrom",
+              "  echo $&read $&tsae $&twfall >> wfall.txt",
+              "  let read = read + 1", "end",
               f"linearize {qs}", f"wrdata q.txt {qs}", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -328,7 +336,8 @@ def write_all(folder):
     for name, sequence in SEQUENCES.items():
         (folder / f"{name}.sp").write_text(stimulus_file(sequence()))
         (folder / f"{name}_measure.sp").write_text(measure_file(read_count(sequence())))
-    (folder / "sense.sp").write_text(BANNER + "\n".join(sources(sense(), scramble=False)) + "\n")
+    # sense: the first edge comes early, because the precharged state is the operating point
+    (folder / "sense.sp").write_text(BANNER + "\n".join(sources(sense(), SENSE_OFFSET, scramble=False)) + "\n")
     # energy: one input change a cycle, as in use
     (folder / "energy.sp").write_text(stimulus_file(energy(), scramble=False))
     (folder / "leakage_measure.sp").write_text(leakage_measure_file())

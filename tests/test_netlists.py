@@ -15,7 +15,8 @@ def load(name):
 
 @pytest.mark.parametrize("generator, outputs", [
     ("generate", {"array.sp": "array", "retbit.sp": "top"}),
-    ("generate_decoder", {"decoder.sp": "decoder"}),
+    ("generate_decoder", {"decoder.sp": "decoder", "predecode.sp": "predecode",
+                          "row_driver.sp": "row_driver", "row_replicas.sp": "row_replicas"}),
 ])
 def test_committed_netlists_match_the_generator(generator, outputs):
     module = load(generator)

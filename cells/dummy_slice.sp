@@ -1,0 +1,7 @@
+.subckt dummy_slice rbl vdd vss
+
+* the cell's a1 and a2 with their gates off, so rbl carries the diffusion of bl row by row
+xa1 rbl vss vss vss sg13_lv_nmos w=0.15u l=0.25u
+xa2 rbl vdd vdd vdd sg13_lv_pmos w=0.20u l=0.13u
+
+.ends

@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+"""Bitcell array of one column: 16 cells on BL, their dummy slices on RBL and the reference row."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import floorplan  # noqa: E402
+from floorplan import box  # noqa: E402
+
+ROWS = 16
+PITCH = 2.17
+
+# reference cell as in its netlist, the devices in series between a1 and m3 as (W, L) in um and
+# the width of its m3 and a3, which keep the cell's length
+SERIES = [(0.15, 0.25)]
+PULLDOWN_WIDTH = 0.30
+
+# The reference row starts 0.19 um up, which keeps its FEOL and wiring clear of the periphery's
+# half of the 0.6 um boundary rail. The first VDD rail sits high enough for the NWell under it
+# to keep 0.31 um from the reference pull-down (NW.d), and its NWell tie clears the reference's
+# gate pads however long the series stack grows.
+REF_BASE = 0.19
+
+# cell frame (VSS rail centre at y = 0, VDD rail centre at y = PITCH, BL end on the left)
+N_BOTTOM = 0.27
+N_TOP = 0.97
+P_BOTTOM = 1.60
+P_TOP = 1.90
+N_CONTACT = 0.42
+P_CONTACT = 1.75
+ENDCAP = 0.18
+
+# The P+ diffusions keep 0.31 um from the column edges, so one column passes NW.c alone, and the
+# bitline stub keeps 0.24 um from the shared edge VSS line (Mn.e).
+X_BL = 0.54
+X_A1 = 0.95
+X_QB = 1.36
+X_M3 = 1.79
+X_A3 = 2.19
+X_VSS = 2.475
+X_M4 = 2.76
+X_Q = 3.15
+X_VDD = 2.32
+
+Y_W = 0.85
+Y_F = 1.33
+Y_QB = 0.80
+Y_F_CONTACT = 1.19
+Y_F_VIA = 1.165
+X_F_VIA = 1.78
+Y_Q = 1.53
+
+# column
+TAP_X = 3.75
+EDGE_VIA_X = (0.1, 7.1)
+RAIL = 0.3
+WELL_REACH = 0.89
+
+
+def cut(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contact(cell, x, y):
+    cut(cell, floorplan.CONT, x, y, 0.16)
+
+
+def via(cell, layer, x, y):
+    cut(cell, layer, x, y, 0.19)
+
+
+def poly_contact(cell, x, y):
+    box(cell, floorplan.GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    contact(cell, x, y)
+
+
+def narrow_gate(cell, x, length, width, bottom=N_BOTTOM, top=None):
+    """Channel strip of a device narrower than a contacted diffusion, drawn 0.07 um past the gate."""
+    if top is None:
+        box(cell, floorplan.ACTIV, x - length / 2 - 0.07, bottom, x + length / 2 + 0.07, bottom + width)
+    else:
+        box(cell, floorplan.ACTIV, x - length / 2 - 0.07, top - width, x + length / 2 + 0.07, top)
+
+
+def bitline_end(cell, pmos=True, stub=0.0):
+    """BL side of a1 (and a2) and its Metal2 stub to the bitline, the same in the dummy and the reference."""
+    box(cell, floorplan.ACTIV, X_BL - 0.15, N_BOTTOM, X_A1 - 0.195, N_BOTTOM + 0.30)
+    narrow_gate(cell, X_A1, 0.25, 0.15)
+    contact(cell, X_BL, N_CONTACT)
+    box(cell, floorplan.METAL1, X_BL - (0.145 if pmos else 0.30), 0.335, X_BL + 0.145, 0.545)
+    via(cell, floorplan.VIA1, X_BL, 0.44)
+
+    # The stub runs over the VSS rail, where the mirrored row shares it, so the bitline meets no
+    # cell node on its way.
+    box(cell, floorplan.METAL2, X_BL - 0.10, stub - 0.10, X_BL + 0.10, 0.585)
+    box(cell, floorplan.METAL2, X_BL - 0.10, stub - 0.10, floorplan.M2_BL[0], stub + 0.10)
+    if pmos:
+        box(cell, floorplan.ACTIV, X_BL - 0.15, P_BOTTOM, X_A1 - 0.135, P_TOP)
+        narrow_gate(cell, X_A1, 0.13, 0.20, top=P_TOP)
+        contact(cell, X_BL, P_CONTACT)
+        box(cell, floorplan.METAL1, X_BL - 0.08, 0.44, X_BL + 0.08, P_CONTACT + 0.08)
+        box(cell, floorplan.METAL1, X_BL - 0.13, P_CONTACT - 0.08, X_BL + 0.13, P_CONTACT + 0.08)
+
+
+def gate_stack(cell, x, y, line=True):
+    """Gate contact taken up to a Metal3 line at the same height."""
+    poly_contact(cell, x, y)
+    box(cell, floorplan.METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    via(cell, floorplan.VIA1, x, y)
+    box(cell, floorplan.METAL2, x - 0.145, y - 0.12, x + 0.455, y + 0.12)
+    if line:
+        via(cell, floorplan.VIA2, x, y)
+
+
+def core_wiring(cell):
+    """Tracks of the cell that pass under the bitline, and the return of f to the F pad."""
+    box(cell, floorplan.METAL1, X_QB, Y_QB - 0.08, X_M4 + 0.13, Y_QB + 0.08)
+    box(cell, floorplan.METAL1, X_M3 - 0.13, Y_Q - 0.08, X_Q, Y_Q + 0.08)
+    box(cell, floorplan.METAL1, X_Q - 0.13, N_CONTACT - 0.08, X_Q + 0.13, N_CONTACT + 0.08)
+    box(cell, floorplan.METAL1, X_Q - 0.08, N_CONTACT - 0.08, X_Q + 0.08, P_CONTACT + 0.08)
+    box(cell, floorplan.METAL1, X_Q - 0.13, Y_Q - 0.08, X_Q + 0.13, P_CONTACT + 0.08)
+    box(cell, floorplan.METAL1, X_F_VIA - 0.145, 1.06, X_A3 + 0.215, 1.27)
+    via(cell, floorplan.VIA1, X_F_VIA, Y_F_VIA)
+    box(cell, floorplan.METAL2, X_F_VIA - 0.10, Y_F_VIA - 0.145, X_F_VIA + 0.10, Y_F + 0.12)
+    box(cell, floorplan.METAL2, X_A1, Y_F - 0.12, X_F_VIA + 0.10, Y_F + 0.12)
+
+
+def pulldown(cell, x_m3, tall_from, tall_to=None, width=N_TOP - N_BOTTOM, tie_under_rail=True):
+    """The m3-a3 stack at the cell's spacing, with its source tied to vss."""
+    if width > N_TOP - N_BOTTOM:
+        raise ValueError(f"pull-down {width} um wide: the gate pads leave room for {N_TOP - N_BOTTOM:.2f} um")
+    top = N_BOTTOM + width
+    x_a3 = x_m3 + (X_A3 - X_M3)
+    x_vss = x_m3 + (X_VSS - X_M3)
+    if width >= 0.30:
+        box(cell, floorplan.ACTIV, tall_from, N_BOTTOM, tall_to or x_vss + 0.15, top)
+    else:
+        box(cell, floorplan.ACTIV, x_m3 - 0.135, N_BOTTOM, x_a3 + 0.135, top)
+        box(cell, floorplan.ACTIV, x_a3 + 0.135, N_BOTTOM, tall_to or x_vss + 0.15, N_BOTTOM + 0.30)
+    if tie_under_rail:
+        box(cell, floorplan.ACTIV, x_vss - 0.15, -0.15, x_vss + 0.15, N_BOTTOM)
+        contact(cell, x_vss, 0)
+    else:
+        box(cell, floorplan.ACTIV, x_vss - 0.15, N_BOTTOM, x_vss + 0.15, N_BOTTOM + 0.30)
+        contact(cell, x_vss, N_CONTACT)
+        box(cell, floorplan.METAL1, x_vss - 0.08, 0, x_vss + 0.08, N_CONTACT + 0.13)
+    box(cell, floorplan.GATPOLY, x_m3 - 0.065, N_BOTTOM - ENDCAP, x_m3 + 0.065, top + ENDCAP)
+    box(cell, floorplan.GATPOLY, x_a3 - 0.065, N_BOTTOM - ENDCAP, x_a3 + 0.065, 1.34)
+
+    # a3 gate pad, set off away from m3
+    box(cell, floorplan.GATPOLY, x_a3 - 0.065, 1.04, x_a3 + 0.235, 1.34)
+    contact(cell, x_a3 + 0.085, Y_F_CONTACT)
+    return x_a3
+
+
+def bitcell(layout):
+    cell = layout.create_cell("array_bitcell")
+    bitline_end(cell)
+
+    # nmos chain from a1 to m4
+    # The wide part of the diffusion stops 0.14 um short of the qb contact on the m4/m2 gate.
+    box(cell, floorplan.ACTIV, X_A1 + 0.195, N_BOTTOM, X_M4 - 0.135, N_BOTTOM + 0.30)
+    pulldown(cell, X_M3, X_A1 + 0.22, X_M4 - 0.22)
+    narrow_gate(cell, X_M4, 0.13, 0.20)
+    box(cell, floorplan.ACTIV, X_M4 + 0.135, N_BOTTOM, X_Q + 0.15, N_BOTTOM + 0.30)
+
+    # pmos chain from a2 to m2, vdd tied up under the VDD rail
+    box(cell, floorplan.ACTIV, X_A1 + 0.135, P_BOTTOM, X_M3 - 0.22, P_TOP)
+    narrow_gate(cell, X_M3, 0.30, 0.15, top=P_TOP)
+    box(cell, floorplan.ACTIV, X_M3 + 0.22, P_BOTTOM, X_M4 - 0.135, P_TOP)
+    box(cell, floorplan.ACTIV, X_VDD - 0.15, P_TOP, X_VDD + 0.15, PITCH + 0.15)
+    contact(cell, X_VDD, PITCH)
+    box(cell, floorplan.ACTIV, X_M4 - 0.135, P_BOTTOM, X_Q + 0.15, P_TOP)
+
+    # gates
+    box(cell, floorplan.GATPOLY, X_A1 - 0.125, N_BOTTOM - ENDCAP, X_A1 + 0.125, Y_W)
+    gate_stack(cell, X_A1, Y_W)
+    box(cell, floorplan.GATPOLY, X_A1 - 0.065, Y_F, X_A1 + 0.065, P_TOP + ENDCAP)
+    gate_stack(cell, X_A1, Y_F)
+    box(cell, floorplan.GATPOLY, X_M3 - 0.15, 1.38, X_M3 + 0.15, P_TOP + ENDCAP)
+    box(cell, floorplan.GATPOLY, X_M3 - 0.065, N_TOP, X_M3 + 0.065, 1.38)
+    contact(cell, X_M3, Y_Q)
+    box(cell, floorplan.GATPOLY, X_M4 - 0.065, N_BOTTOM - ENDCAP, X_M4 + 0.065, P_TOP + ENDCAP)
+    poly_contact(cell, X_M4, Y_QB)
+
+    # qb strap, q strap, the tracks between them and f of a3 back to the F pad of a2
+    contact(cell, X_QB, 0.82)
+    contact(cell, X_QB, P_CONTACT)
+    box(cell, floorplan.METAL1, X_QB - 0.08, 0.69, X_QB + 0.08, P_CONTACT + 0.08)
+    box(cell, floorplan.METAL1, X_QB - 0.13, P_CONTACT - 0.08, X_QB + 0.13, P_CONTACT + 0.08)
+    contact(cell, X_Q, N_CONTACT)
+    contact(cell, X_Q, P_CONTACT)
+    core_wiring(cell)
+    return cell
+
+
+def dummy(layout):
+    cell = layout.create_cell("array_dummy")
+    bitline_end(cell)
+
+    # a1 off, far side to vss
+    box(cell, floorplan.ACTIV, X_A1 + 0.195, N_BOTTOM, X_QB + 0.15, N_BOTTOM + 0.30)
+    box(cell, floorplan.ACTIV, X_QB - 0.15, -0.15, X_QB + 0.15, N_BOTTOM)
+    contact(cell, X_QB, 0)
+    box(cell, floorplan.GATPOLY, X_A1 - 0.125, 0, X_A1 + 0.125, Y_W)
+    poly_contact(cell, X_A1, 0)
+
+    # a2 off, far side to vdd
+    box(cell, floorplan.ACTIV, X_A1 + 0.135, P_BOTTOM, X_QB + 0.15, P_TOP)
+    contact(cell, X_QB, P_CONTACT)
+    box(cell, floorplan.METAL1, X_QB - 0.13, P_CONTACT - 0.08, X_QB + 0.13, P_CONTACT + 0.08)
+    box(cell, floorplan.METAL1, X_QB - 0.08, P_CONTACT - 0.08, X_QB + 0.08, PITCH)
+    box(cell, floorplan.GATPOLY, X_A1 - 0.065, Y_F, X_A1 + 0.065, PITCH)
+    poly_contact(cell, X_A1, PITCH)
+
+    # The cell's gate pads and the tracks that pass under BL are repeated here on vss (a1 gate and
+    # q strap, tied down to the VSS rail) and vdd (a2 gate), so RBL sees the wiring that BL sees.
+    gate_stack(cell, X_A1, Y_W, line=False)
+    gate_stack(cell, X_A1, Y_F, line=False)
+    core_wiring(cell)
+    box(cell, floorplan.METAL1, X_Q - 0.08, 0, X_Q + 0.08, N_CONTACT)
+    box(cell, floorplan.METAL1, X_M4 + 0.13, Y_QB - 0.08, X_Q, Y_QB + 0.08)
+    return cell
+
+
+def refcell(layout):
+    """Reference cell in the cell's frame, a1 and m3-a3 drawn as in the cell with SERIES between."""
+    cell = layout.create_cell("array_refcell")
+
+    # The stub is lifted 0.1 um to keep clear of the periphery's Metal2 below the boundary.
+    bitline_end(cell, pmos=False, stub=0.10)
+    box(cell, floorplan.GATPOLY, X_A1 - 0.125, N_BOTTOM - ENDCAP, X_A1 + 0.125, Y_W)
+    gate_stack(cell, X_A1, Y_W)
+
+    # series devices on the rwl bar
+    # Consecutive gates keep 0.30 um apart, so a step in the diffusion between devices of
+    # different width stays 0.23 um from either gate (Act.c).
+    strip_end = X_A1 + 0.195
+    pad_end = X_A1 + 0.15
+    for width, length in SERIES:
+        if width > 0.30:
+            raise ValueError(f"series device {width} um wide: only devices up to 0.30 um are drawn")
+        half = max(length / 2, 0.15)
+        x = max(pad_end + 0.18 + half, strip_end + 0.23 + length / 2)
+        box(cell, floorplan.ACTIV, strip_end, N_BOTTOM, x - length / 2 - 0.07, N_BOTTOM + 0.30)
+        narrow_gate(cell, x, length, width)
+        box(cell, floorplan.GATPOLY, x - length / 2, N_BOTTOM - ENDCAP, x + length / 2, Y_W)
+        box(cell, floorplan.GATPOLY, x - half, Y_W - 0.15, x + half, Y_W + 0.15)
+        contact(cell, x, Y_W)
+        strip_end = x + length / 2 + 0.07
+        pad_end = x + half
+    box(cell, floorplan.METAL1, X_A1, Y_W - 0.08, x + 0.13, Y_W + 0.08)
+
+    # m3-a3 at the cell's spacing, gates to vdd
+    x_m3 = x + (X_M3 - X_A1)
+    box(cell, floorplan.ACTIV, strip_end, N_BOTTOM, x_m3 - 0.135, N_BOTTOM + 0.30)
+    x_a3 = pulldown(cell, x_m3, pad_end + 0.07, width=PULLDOWN_WIDTH, tie_under_rail=False)
+    box(cell, floorplan.GATPOLY, x_m3 - 0.065, N_BOTTOM, x_m3 + 0.065, 1.04)
+    box(cell, floorplan.GATPOLY, x_m3 - 0.235, 1.04, x_m3 + 0.065, 1.34)
+    contact(cell, x_m3 - 0.085, Y_F_CONTACT)
+    box(cell, floorplan.METAL1, x_m3 - 0.215, Y_F_CONTACT - 0.08, x_a3 + 0.215, reference_height())
+    return cell
+
+
+def reference_height():
+    """Reference row from its frame origin to the centre of the first VDD rail."""
+    well = N_BOTTOM + max(PULLDOWN_WIDTH, 0.30) + 0.31 + 0.46
+    tie = 1.34 + 0.07 + 0.15
+    return round(max(well, tie), 3)
+
+
+def draw(layout):
+    top = layout.create_cell("bitarray")
+    cells = bitcell(layout), dummy(layout), refcell(layout)
+    dbu = layout.dbu
+    width = floorplan.WIDTH
+
+    def place(child, mirror_x, mirror_y, y):
+        code = {(False, False): db.Trans.R0, (False, True): db.Trans.M0,
+                (True, False): db.Trans.M90, (True, True): db.Trans.R180}[mirror_x, mirror_y]
+        dx = round(width / dbu) if mirror_x else 0
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans(code, dx, round(y / dbu))))
+
+    # rows, mirrored in pairs about their VSS rail
+    first_vdd = REF_BASE + reference_height()
+    vdd_y = [first_vdd + 2 * PITCH * pair for pair in range(ROWS // 2 + 1)]
+    vss_y = [y + PITCH for y in vdd_y[:-1]]
+    height = vdd_y[-1] + 0.46
+    ports = {}
+    for row in range(ROWS):
+        centre = vss_y[row // 2]
+        lower = row % 2 == 0
+        place(cells[0], False, lower, centre)
+        place(cells[1], True, lower, centre)
+        sign = -1 if lower else 1
+        for name, offset in (("w", Y_W), ("f", Y_F)):
+            y = centre + sign * offset
+            box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
+            ports[f"{name}{row}"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
+    place(cells[2], True, False, REF_BASE)
+    y = REF_BASE + Y_W
+    box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
+    ports["rwl"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
+
+    # boundary rail and VSS rails with the substrate ties
+    # The rails reach 5 nm past the column edges for the V1 enclosure at the edge lines. The edge
+    # via alternates between the left and right line from rail to rail, because the neighbouring
+    # column's via on the same shared line would stand 0.01 um away.
+    box(top, floorplan.METAL1, -0.005, 0, width + 0.005, floorplan.BOUNDARY_RAIL / 2)
+    for y in vss_y:
+        box(top, floorplan.METAL1, -0.005, y - RAIL / 2, width + 0.005, y + RAIL / 2)
+        box(top, floorplan.ACTIV, TAP_X - 0.21, y - 0.15, TAP_X + 0.21, y + 0.15)
+        box(top, floorplan.PSD, TAP_X - 0.24, y - 0.27, TAP_X + 0.24, y + 0.27)
+        contact(top, TAP_X, y)
+    for index, y in enumerate([floorplan.BOUNDARY_RAIL / 4] + vss_y):
+        via(top, floorplan.VIA1, EDGE_VIA_X[index % 2], y)
+        via(top, floorplan.VIA1, floorplan.M2_VSS_MID[0], y)
+
+    # VDD rails with the NWell ties, wells and straps
+    for index, y in enumerate(vdd_y):
+        box(top, floorplan.METAL1, -0.005, y - RAIL / 2, width + 0.005, y + RAIL / 2)
+        box(top, floorplan.ACTIV, TAP_X - 0.21, y - 0.15, TAP_X + 0.21, y + 0.15)
+        contact(top, TAP_X, y)
+        well_low = y - (0.46 if index == 0 else WELL_REACH)
+        well_high = y + (0.46 if index == len(vdd_y) - 1 else WELL_REACH)
+        psd_low = y - (0.33 if index == 0 else WELL_REACH)
+        psd_high = y + (0.33 if index == len(vdd_y) - 1 else WELL_REACH)
+        box(top, floorplan.NWELL, 0, well_low, width, well_high)
+        box(top, floorplan.PSD, 0, psd_low, TAP_X - 0.24, psd_high)
+        box(top, floorplan.PSD, TAP_X + 0.24, psd_low, width, psd_high)
+        for x, strap_width in floorplan.M4_VDD:
+            via(top, floorplan.VIA1, x, y)
+            box(top, floorplan.METAL2, x - strap_width / 2, y - 0.145, x + strap_width / 2, y + 0.145)
+            via(top, floorplan.VIA2, x, y)
+            box(top, floorplan.METAL3, x - strap_width / 2, y - 0.145, x + strap_width / 2, y + 0.145)
+            via(top, floorplan.VIA3, x, y)
+
+    # vertical Metal2 tracks and Metal4 straps
+    box(top, floorplan.METAL2, 0, 0, floorplan.M2_VSS_LEFT[1] / 2, height)
+    box(top, floorplan.METAL2, width - floorplan.M2_VSS_RIGHT[1] / 2, 0, width, height)
+    for x, line_width in (floorplan.M2_BL, floorplan.M2_VSS_MID, floorplan.M2_RBL):
+        box(top, floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, height)
+    for x, strap_width in floorplan.M4_VDD:
+        box(top, floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, height)
+
+    lines = {"bl": floorplan.M2_BL, "rbl": floorplan.M2_RBL, "vss": floorplan.M2_VSS_MID}
+    for name, (x, line_width) in lines.items():
+        ports[name] = (floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, 0.3)
+    x, strap_width = floorplan.M4_VDD[0]
+    ports["vdd"] = (floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, 0.6)
+    return top, ports
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: bitarray.py OUT.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, ports = draw(layout)
+    for name, (layer, x1, y1, x2, y2) in ports.items():
+        floorplan.label(cell, layer, x1, y1, x2, y2, name)
+    layout.write(sys.argv[1])
+    print(f"{cell.name}: {floorplan.WIDTH:.2f} x {cell.dbbox().top:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

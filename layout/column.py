@@ -1,0 +1,45 @@
+"""Drawn column: the bitcell array above its periphery, with every port labelled."""
+
+import pathlib
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import bitarray  # noqa: E402
+import floorplan  # noqa: E402
+import periphery  # noqa: E402
+
+PORTS = ([f"w{row}" for row in range(16)] + [f"f{row}" for row in range(16)]
+         + ["rwl", "pre_b", "wden", "sae", "d", "q", "vdd", "vss"])
+
+
+def draw(layout):
+    top = layout.create_cell("column")
+    array_cell, array_ports = bitarray.draw(layout)
+    periphery_cell, periphery_ports = periphery.draw(layout)
+
+    # both halves meet at y = 0 on the shared vss rail
+    top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(periphery_cell.cell_index(), db.Trans()))
+
+    ports = {**periphery_ports, **array_ports}
+    for name in PORTS:
+        layer, x1, y1, x2, y2 = ports[name]
+        floorplan.label(top, layer, x1, y1, x2, y2, name)
+    return top
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(path)
+    box = top.dbbox()
+    print(f"column: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/column.gds")

@@ -1,0 +1,61 @@
+"""Column floorplan shared by the drawing scripts, in um (database unit 1 nm)."""
+
+# gds layer and datatype
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+
+# column outline; 16 columns abut side by side at this pitch
+WIDTH = 7.2
+
+# vertical metal2 tracks (centre x, width), full height of the column
+# The edge lines are drawn half in each column and are shared on abutment, so every bitline
+# faces only vss or its own column's other line.
+M2_VSS_LEFT = (0.0, 0.4)
+M2_BL = (2.4, 0.3)
+M2_VSS_MID = (3.6, 0.3)
+M2_RBL = (4.8, 0.3)
+M2_VSS_RIGHT = (WIDTH, 0.4)
+
+# vertical metal4 vdd straps (centre x, width), full height of the column
+M4_VDD = ((1.2, 0.6), (6.0, 0.6))
+
+# horizontal metal3 control lines run the full width, so they connect on abutment
+M3_WIDTH = 0.2
+
+# the periphery sits below the array; the boundary carries a vss metal1 rail drawn half on
+# each side
+BOUNDARY_RAIL = 0.6
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    """Draw a rectangle given in um on a (layer, datatype) pair."""
+    dbu = cell.layout().dbu
+    index = cell.layout().layer(*layer)
+    cell.shapes(index).insert(_db().Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+
+
+def label(cell, layer, x1, y1, x2, y2, name):
+    """Label a port on metal: a pin box on datatype 2 and the text on datatype 25."""
+    db = _db()
+    dbu = cell.layout().dbu
+    box(cell, PIN[layer], x1, y1, x2, y2)
+    text = db.Text(name, db.Trans(db.Point(round((x1 + x2) / 2 / dbu), round((y1 + y2) / 2 / dbu))))
+    cell.shapes(cell.layout().layer(*TEXT[layer])).insert(text)
+
+
+def _db():
+    import klayout.db
+    return klayout.db

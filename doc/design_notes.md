@@ -115,3 +115,48 @@ selected W is still high for about 0.25 ns after SAE, so a cell holding QB = 1 s
 pulled down as in a weak write-0. Over 30 mismatch samples at fs_hot its QB dipped by at most
 20 mV. The sense bench now also checks that both cells still hold their bits after the reads, so
 the write_at_speed row counts a disturbed cell as an error.
+
+## Whole read pulse on the bitline once SAE waits for the row
+
+With SAE held until RWL has fallen (DR14), the bitline keeps falling for the whole W pulse instead
+of being sampled part way through it. At tt a read-0 bitline fell to 0.37 V at SAE (0.83 V of
+swing) and BL minus RBL rose to 404 mV, because the pulse was 0.53 ns of which the replica's trip
+was only 0.1 ns and the gate path back to W the rest. Three changes were tried in turn, each run
+with the sense bench at five corners without mismatch (`signoff sim ... sense --samples 0`):
+
+| Try | Change | Least BL - RBL | Lowest BL at SAE against VDD - 0.4 V |
+|---|---|---|---|
+| 1 | The replica drives the row-enable gate directly, two stages sooner | 304 mV (sf_cold) | 0.27 V at fs_hot (0.68 V) |
+| 2 | A MOS capacitor of 3.0/1.0 um on BL, on RBL and on the replica | 146 mV (sf_cold) | 0.918 V at ff_hot (0.92 V) |
+| 3 | The reference's series device at A1's geometry, pull-down 0.30 um wide | 148 mV (sf_cold) | every corner above the floor |
+
+The third try moved the reference ratio from 0.456 to 0.534 over the corners to 0.484 to 0.510
+(`make refcell`). On the extracted column the wire of BL is 23.1 fF rather than the 8 fF that was
+estimated, so the line capacitor was cut to 1.6/1.0 um to keep the swing. The trip is still the
+smaller part of the pulse, because the row path from the replica to W falling is four gates.
+The read-margin budget stays pending with the figures of the verification record.
+
+## First read after a write-0 read wrong
+
+The access bench read all ones as zeros in its first read after a write-0 to the same columns.
+The pair drains db and dr float while SAE is low. A write-0 drives BL to 0 V and the precharge
+brings it back, and the pair's channel charge pumped db to 1.54 V while dr stayed at 0.91 V, so
+the BL side started the next decision late. An equalizer between db and dr raised the offset sigma
+at ff_hot from 7.9 to 10.9 mV, and a tail held at VDD raised it to 10.7 mV, because both undo the
+settling of db and dr one latch threshold below the outputs. A weak bleed from each drain to VSS
+during the precharge lets the latch NMOS settle the drains again from above, and keeps the sigma
+at 7.7 mV. The bleed was first one PMOS of 0.15/4.0 um gated by PRE_b, whose gates and feed added
+about 0.3 pJ to the read energy. It is now a minimum switch on PRE_b in series with a long device
+whose gate is tied to VSS.
+
+## Read energy on the extracted column
+
+The read energy at tt was 2.00 pJ on the schematic and 2.88 pJ on the first extracted column,
+against the 2.5 pJ limit. A split of the supply showed 1.75 pJ in the columns, 1.05 pJ in the
+decoder and control and 0.08 pJ in the input latches. The real wire of PRE_b, SAE, W and RWL is
+three to eight times the estimates, and PRE_b also carried the bleed gates. The changes were the
+bleed switch above, an input pair of 3.2/0.5 um instead of 4.0/0.5 um (its channel charge is
+pulled from both lines in every read), a replica of half a bitline with 8 reference cells, a
+smaller SAE driver, and a write timer that stays still in reads. A tail returned to a diode above
+VSS cut the energy by a further 0.3 pJ and lowered the offset, but left the latch outputs too high
+to set Q at ss_cold, so it was not kept.
