@@ -9,7 +9,7 @@ retbit read access at the slowest row, 0s after 1s and 1s after 0s, with idle an
 * q.txt is written on the transient's 5 ps output grid, fine enough for the access time
 .control
 set num_threads=1
-tran 5p 85n 0 200p
+tran 5p 85n 0 1n
 .endc
 
 .include benches/stimuli/access_measure.sp

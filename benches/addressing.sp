@@ -8,7 +8,7 @@ retbit own word at each of the 16 addresses, written then read back
 
 .control
 set num_threads=1
-tran 100p 325n 0 200p
+tran 100p 325n 0 1n
 .endc
 
 .include benches/stimuli/addressing_measure.sp

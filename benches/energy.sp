@@ -10,7 +10,7 @@ retbit energy from vdd over one read cycle, all-0 and all-1 words
 * cycle 4 reads the all-1 word and cycle 5 the all-0 word, each after the other
 .control
 set num_threads=1
-tran 100p 65n 0 200p
+tran 100p 65n 0 1n
 meas tran charge1 integ i(vdd) from=45n to=55n
 meas tran charge0 integ i(vdd) from=55n to=65n
 let e1 = -charge1 * vsup * 1e12

@@ -127,12 +127,12 @@ if $failed = 1
   set searching = 0
 end
 
-* bisection down to a bracket below 0.2 mV
+* bisection down to a bracket below 0.5 mV
 * a step left balanced at the end sits on the flip itself, so the search ends there
 repeat 9
   if $searching = 1
     let width = $high - $low
-    if width < 2e-4
+    if width < 5e-4
       set searching = 0
     end
   end

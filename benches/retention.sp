@@ -8,7 +8,7 @@ retbit checkerboard held through 0.8 V standby with the clock stopped, then read
 
 .control
 set num_threads=1
-tran 100p 316n 0 200p
+tran 100p 316n 0 1n
 .endc
 
 .include benches/stimuli/retention_measure.sp

@@ -81,10 +81,11 @@ csae sae 0 38.9f
 .save v(xcol0.xcells.x3.qb) v(xcol1.xcells.x3.qb)
 
 * edges at 1.5 ns (write) and 11.5 ns (read)
+* the 100 ps step limit keeps a mismatch sample at ss_cold from stopping with 'timestep too small'
 * both cells must still hold their bits after the read, so a read that disturbs a cell is an error
 .control
 set num_threads=1
-tran 10p 16n 0 200p
+tran 10p 16n 0 100p
 let half = vsup / 2
 meas tran tsae when v(sae)=$&half rise=1
 let line0 = v(xcol0.bl) - v(xcol0.rbl)

@@ -28,26 +28,27 @@ xrk1 replica read_done keeper vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum keeper
 xrk2 keeper clk vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum keeper, released for the precharge
 
 * write timer, 8 slow stages from the rising clk of a write
+* The 0.6 um channels keep the pulse above 1 ns at ff, 1.32 V and -40 C.
 * The timer also closes the row window of a write, so a clock that is already high at power-up
 * raises no row for long. It stays still in reads, which the replica ends, to save read energy.
-xwt0p delay1 clk vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt0q delay1 wenl vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt0n delay1 clk wts0 vss sg13_lv_nmos w=0.30u l=0.50u  $ series pair at twice the width
-xwt0m wts0 wenl vss vss sg13_lv_nmos w=0.30u l=0.50u  $ series pair at twice the width
-xwt1p delay2 delay1 vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt1n delay2 delay1 vss vss sg13_lv_nmos w=0.15u l=0.50u  $ long channel for delay, tracks gate speed
-xwt2p delay3 delay2 vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt2n delay3 delay2 vss vss sg13_lv_nmos w=0.15u l=0.50u  $ long channel for delay, tracks gate speed
-xwt3p delay4 delay3 vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt3n delay4 delay3 vss vss sg13_lv_nmos w=0.15u l=0.50u  $ long channel for delay, tracks gate speed
-xwt4p delay5 delay4 vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt4n delay5 delay4 vss vss sg13_lv_nmos w=0.15u l=0.50u  $ long channel for delay, tracks gate speed
-xwt5p delay6 delay5 vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt5n delay6 delay5 vss vss sg13_lv_nmos w=0.15u l=0.50u  $ long channel for delay, tracks gate speed
-xwt6p delay7 delay6 vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt6n delay7 delay6 vss vss sg13_lv_nmos w=0.15u l=0.50u  $ long channel for delay, tracks gate speed
-xwt7p clock_late delay7 vdd vdd sg13_lv_pmos w=0.30u l=0.50u  $ long channel for delay, tracks gate speed
-xwt7n clock_late delay7 vss vss sg13_lv_nmos w=0.15u l=0.50u  $ long channel for delay, tracks gate speed
+xwt0p delay1 clk vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt0q delay1 wenl vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt0n delay1 clk wts0 vss sg13_lv_nmos w=0.30u l=0.60u  $ series pair at twice the width
+xwt0m wts0 wenl vss vss sg13_lv_nmos w=0.30u l=0.60u  $ series pair at twice the width
+xwt1p delay2 delay1 vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt1n delay2 delay1 vss vss sg13_lv_nmos w=0.15u l=0.60u  $ long channel for delay, tracks gate speed
+xwt2p delay3 delay2 vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt2n delay3 delay2 vss vss sg13_lv_nmos w=0.15u l=0.60u  $ long channel for delay, tracks gate speed
+xwt3p delay4 delay3 vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt3n delay4 delay3 vss vss sg13_lv_nmos w=0.15u l=0.60u  $ long channel for delay, tracks gate speed
+xwt4p delay5 delay4 vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt4n delay5 delay4 vss vss sg13_lv_nmos w=0.15u l=0.60u  $ long channel for delay, tracks gate speed
+xwt5p delay6 delay5 vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt5n delay6 delay5 vss vss sg13_lv_nmos w=0.15u l=0.60u  $ long channel for delay, tracks gate speed
+xwt6p delay7 delay6 vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt6n delay7 delay6 vss vss sg13_lv_nmos w=0.15u l=0.60u  $ long channel for delay, tracks gate speed
+xwt7p clock_late delay7 vdd vdd sg13_lv_pmos w=0.30u l=0.60u  $ long channel for delay, tracks gate speed
+xwt7n clock_late delay7 vss vss sg13_lv_nmos w=0.15u l=0.60u  $ long channel for delay, tracks gate speed
 xwkp0 write_open clock_late vdd vdd sg13_lv_pmos w=0.30u l=0.13u  $ drives two gate inputs
 xwkp1 write_open clk vdd vdd sg13_lv_pmos w=0.30u l=0.13u  $ drives two gate inputs
 xwkn0 write_open clock_late wks1 vss sg13_lv_nmos w=0.30u l=0.13u  $ drives two gate inputs

@@ -290,12 +290,13 @@ def retention_file():
     lines.append("vcore vcore 0 pwl(0 {vdd} 10n {vdd} 30n {vstandby} 110n {vstandby} 130n {vdd})")
     lines += sources(retention_reads(), RETENTION_OFFSET, rest=0)
     lines += saves()
+    # the columns are simulated extracted, where a cell's nodes are flat names of the column
     for row in range(ROWS):
         word = checker_word(row)
         for bit in range(BITS):
             level = (word >> bit) & 1
-            cell = f"xdut.xarray.xcol{bit}.xcells.x{row}"
-            lines.append(f".ic v({cell}.qb)={{{level}*vdd}} v({cell}.q)={{{1 - level}*vdd}}")
+            cell = f"xdut.xarray.xcol{bit}.xcells_x{row}"
+            lines.append(f".ic v({cell}_qb)={{{level}*vdd}} v({cell}_q)={{{1 - level}*vdd}}")
     return "\n".join(lines) + "\n"
 
 

@@ -160,3 +160,12 @@ pulled from both lines in every read), a replica of half a bitline with 8 refere
 smaller SAE driver, and a write timer that stays still in reads. A tail returned to a diode above
 VSS cut the energy by a further 0.3 pJ and lowered the offset, but left the latch outputs too high
 to set Q at ss_cold, so it was not kept.
+
+## Write pulse short at the fast cold crossing
+
+The crossing runs (`make crossings`) put the write pulse at 0.90 ns with the fast process at
+1.32 V and -40 C, under the 1 ns budget, while every locked corner gave at least 1.2 ns. The
+long-channel write timer is fastest there, and no locked corner combines the high supply with the
+cold. The timer's channels went from 0.50 to 0.60 um, which gives 1.15 ns at that crossing and
+2.37 ns at fs_hot, well inside the 5 ns high phase. The project row write_pulse_ff_cold holds the
+crossing.
