@@ -55,7 +55,7 @@ def read_cycle(root, out):
         axis.set_ylabel("V")
         axis.grid(alpha=0.3)
     axes[0].set_title("Read of an all-0 word at row 15 after a read of all 1s, tt", fontsize=9)
-    axes[1].text(0.01, 0.03, "schematic; run: signoff sim ... read_waves --corner tt",
+    axes[1].text(0.01, 0.03, "extracted column, schematic decoder and control; run: signoff sim ... read_waves --corner tt",
                  transform=axes[1].transAxes, fontsize=6)
     fig.tight_layout()
     fig.savefig(out / "read_cycle.png", dpi=90)

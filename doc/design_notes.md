@@ -1,8 +1,8 @@
 # Design notes
 
-Each entry is a failure met while designing retbit, its cause and the fix. Figures are from the
-schematic (kit junction estimates and wire-load estimates), run with `signoff sim` at the corner
-given.
+Each entry is a failure met while designing retbit, its cause and the fix. Figures are from
+`signoff sim` at the corner given, on the schematic in the earlier entries and on the extracted
+column where an entry says so.
 
 ## Cell read current too high at minimum access length
 
@@ -159,7 +159,9 @@ bleed switch above, an input pair of 3.2/0.5 um instead of 4.0/0.5 um (its chann
 pulled from both lines in every read), a replica of half a bitline with 8 reference cells, a
 smaller SAE driver, and a write timer that stays still in reads. A tail returned to a diode above
 VSS cut the energy by a further 0.3 pJ and lowered the offset, but left the latch outputs too high
-to set Q at ss_cold, so it was not kept.
+to set Q at ss_cold, so it was not kept. The Q latch's output buffer and its dummy went from
+1.0/0.5 um to 0.6/0.3 um. The read energy of the extracted macro at tt is now 2.43 pJ (CI run),
+and the offset sigma at ff_hot 9.20 mV over 100 samples against the 10 mV limit.
 
 ## Write pulse short at the fast cold crossing
 
@@ -169,3 +171,15 @@ long-channel write timer is fastest there, and no locked corner combines the hig
 cold. The timer's channels went from 0.50 to 0.60 um, which gives 1.15 ns at that crossing and
 2.37 ns at fs_hot, well inside the 5 ns high phase. The project row write_pulse_ff_cold holds the
 crossing.
+
+## CI time with the extracted column
+
+The whole `.ci/run` took 206 CPU minutes before the column was drawn, over the 180 allowed, and the
+extracted column raised the checkerboard from 12 to 16 CPU minutes a corner. The sense bench
+now writes both values into two columns in one cycle and reads both in the next, instead of four
+cycles of one column. With the whole decoder it took 10 CPU seconds a sample on the extracted
+column, and with only the selected row driver drawn from the decoder (which was split into
+predecode, row driver and replica rows for this) it takes 5.6 seconds. The whole-macro benches
+step at most 1 ns, and the offset search stops at a 0.5 mV bracket. The CI run then took 176.8 CPU
+minutes. One ss_cold sample of the sense bench stopped once with 'timestep too small' at 4.5 ns,
+and a 100 ps step limit on that bench alone ran it through.

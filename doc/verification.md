@@ -1,8 +1,13 @@
 # retbit verification record
 
-Every figure here comes from the schematic (kit junction estimates and estimated wire loads),
-simulated by ngspice 45 through `signoff sim` or `signoff run` with `signoff/retbit.toml`. No layout
-exists yet, so nothing is extracted. The run that made a figure is named beside it.
+The figures here come from ngspice 45 through `signoff sim` or `signoff run`. Every bench that
+holds a column (sense, access, checkerboard, addressing, energy, retention and the column bench)
+simulates the column as extracted from its drawing by Magic (capacitance only, coupling included),
+through `build/layout/column.gds`. The decoder, control, input latches and output loads are
+schematics with estimated wire loads where their wire is not part of the column. The one-cell
+benches (snm, wm), the amplifier offset bench and the array leakage bench use the schematic. signoff
+reports every row as "met on the schematic" because the decoder and control are not drawn. The run
+that made a figure is named beside it.
 
 ## Stimulus and loads
 
@@ -12,33 +17,58 @@ Every input comes from a source with 100 ps edges through 500 ohm. An input hold
 outside that window. Each Q drives one sg13g2_inv_1 input and 10 fF. Supplies and levels use the
 corner's `vdd` and `vstandby`.
 
+The sense bench holds two extracted columns on one row with the predecode, the row driver of that
+row, the replica rows and the control block. The other 15 row drivers and 14 columns stand as their
+gate loads with 14 times the wire of one extracted column. In one write cycle bit 0 writes 0 over a
+1 and bit 1 writes 1 over a 0, and in the next cycle both are read, so each sample holds a write of
+both values at speed, a read-0 and a read-1. The column bench drives one extracted column from
+sources through 200 ohm with 100 ps edges, as the macro drives W, F, RWL, PRE_b, WDEN, SAE and D.
+
+## Drawn column
+
+`layout/column.py` draws the column (7.2 x 66.1 um, 476 um2) from `layout/bitarray.py` and
+`layout/periphery.py`. `signoff run signoff/column.toml` in the CI run passed DRC (the kit's deck,
+no violation), LVS (196 devices and 40 ports match `cells/column.sp`), extraction (172 fF of wiring)
+and both rows of the column bench at the five corners:
+
+| Row | Limit | Result |
+|---|---|---|
+| column_write_read | 0 bits | 0 at every corner |
+| line_match, BL to RBL capacitance by a 10 uA discharge | 0.98 to 1.02 | 0.997 at tt (56.1 fF and 56.3 fF) |
+
+`layout/rules.py` measures LU.b and the wide-metal spacing of Metal1 to TopMetal2 on the column's
+GDS in CI (`make layout-rules`), and reported 0 and 0. Its tests (`tests/test_layout_rules.py`)
+build a clean layout and one layout for each rule broken, and the kit's own deck was run on the same
+small layouts once: it flagged every case except two wide lines facing each other (Metal1 and
+Metal4, which its shielded spacing check skips), an N+ strip only partly out of reach and a tie
+without a contact, which the project's script flags. Antenna and density rules are not run.
+
 ## Benches and rows
 
 `signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
-CPU minutes of a bench are the times of its single-threaded ngspice runs (`set num_threads=1`),
-from the start of each run's deck to the end of its log, summed over the bench's runs in the CI
-run of `.ci/run` on a clean clone. At most eight runs shared the eight cores, so each run's time
-stands for its CPU time. The whole `.ci/run` took 169 CPU minutes (user and system time of all
-its processes, from `/usr/bin/time`) and 26 minutes on the wall, under the 180 CPU minutes
-allowed. The 600 mismatch samples of the sense bench take 45 % of it, and 11 CPU minutes are left
-for any further row.
+whole `.ci/run` on a clean clone with an empty HOME took 176.8 CPU minutes (user and system time of
+all its processes, from `/usr/bin/time`) and 29.3 minutes on the wall with eight cores. The CPU
+minutes of a bench below are the times of its single-threaded ngspice runs, from the start of each
+run's deck to the end of its log, summed over its runs in that CI run.
 
 | Bench | Circuit | Rows | Runs | CPU min |
 |---|---|---|---|---|
-| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 59.7 |
-| sense | one column with decoder and control | read_differential, write_at_speed, write_pulse, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners | 75.5 |
-| access | whole macro | t_access, t_access_stretch, q_hold | 5 corners | 7.6 |
-| offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 6.7 |
-| addressing | whole macro | addressing | tt | 5.9 |
-| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 5.9 |
-| retention | whole macro | standby_retention | ss_cold at 0 C | 3.9 |
-| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.3 |
-| energy | whole macro | read_energy | tt | 1.1 |
-| leakage | array | leakage | ff_hot | 0.25 |
-| leakage, planted fault | array with the fault patch | leakage must fail | ff_hot | 0.25 |
+| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 80.0 |
+| sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 54.6 |
+| access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold | 5 corners | 9.5 |
+| addressing | whole macro | addressing | tt | 8.0 |
+| offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 7.7 |
+| retention | whole macro | standby_retention | ss_cold at 0 C | 5.0 |
+| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 4.7 |
+| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 2.1 |
+| energy | whole macro | read_energy | tt | 1.5 |
+| leakage | array | leakage | ff_hot | 0.4 |
+| column | one extracted column | column_write_read, line_match | 5 corners | 0.2 |
 
-The checkerboard takes 11.0 to 12.3 CPU minutes a corner, so its bench is given 25 minutes. Every
-other run takes under 6 minutes and keeps the default limit of 30.
+The checkerboard takes 16 CPU minutes a corner on the extracted column and is given 30. The CPU
+time was cut by a sense bench that covers read-0, read-1 and both writes in two cycles of two
+columns, with 15 of the 16 row drivers standing as their loads, by a 1 ns step limit on the
+whole-macro benches (the checkerboard's least differential at tt moved by 0.1 mV), and by a 0.5 mV end of the offset search.
 
 ### Results of the CI run
 
@@ -46,37 +76,67 @@ other run takes under 6 minutes and keeps the default limit of 30.
 |---|---|---|---|
 | checkerboard_tt | 0 bits | 0 | tt |
 | checkerboard | 0 bits | 0 | every corner |
-| t_access | 5 ns | 1.56 | ss_cold (tt 1.03, ff_hot 0.81) |
-| t_access_stretch | 3 ns | 1.56 | ss_cold |
+| t_access | 5 ns | 2.76 | ss_cold (tt 1.74, ff_hot 1.34, sf_cold 2.18, fs_hot 2.27) |
+| t_access_stretch | 3 ns | 2.76 | ss_cold |
 | snm_read | 90 mV | 219.7 | fs_hot, mean - 3 sigma of 200 |
 | write_margin | 80 mV | 210.8 | sf_cold, mean - 3 sigma of 200 |
 | write_margin_ss_cold | 80 mV | 196.8 | ss_cold, mean - 3 sigma of 200 |
-| sa_offset | 10 mV | 6.61 | tt, sigma of 100 |
-| sa_offset_worst | 10 mV | 8.11 | ff_hot, sigma of 100 |
-| leakage | 15 nA | 8.65 | ff_hot |
-| read_energy | 2.5 pJ | 2.00 | tt |
-| standby_retention | 0 bits | 0 | ss_cold, 0 C |
-| read_differential | 60 mV | 98.0 | ss_cold, mean - 3 sigma of 200 (sf_cold 105.3, fs_hot 145.0) |
+| sa_offset | 10 mV | 7.55 | tt, sigma of 100 |
+| sa_offset_worst | 10 mV | 9.20 | ff_hot, sigma of 100 |
+| leakage | 15 nA | 13.82 | ff_hot |
+| read_energy | 2.5 pJ | 2.43 | tt |
+| standby_retention (stretch) | 0 bits | 0 | ss_cold, 0 C |
+| read_differential | 60 mV | 89.1 | ss_cold, mean - 3 sigma of 200 (sf_cold 96.8, fs_hot 126.7) |
 | write_at_speed | 0 errors | 0 | fs_hot, every one of 200 samples |
-| write_pulse | 1 ns | 1.19 | ff_hot |
-| read_pulse | 0.25 ns | 0.386 | ff_hot |
+| write_pulse | 1 ns | 1.63 | ff_hot |
+| write_pulse_ff_cold | 1 ns | 1.15 | ff_hot at -40 C |
+| read_pulse | 0.25 ns | 0.461 | ff_hot |
+| sae_after_w | 0 ps | 147.6 | ff_hot (ss_cold 315.4) |
 | addressing | 0 bits | 0 | tt |
 | q_hold | 0 bits | 0 | every corner |
 
-The access and checkerboard benches also print the least BL minus RBL at SAE and the lowest BL
-and RBL at SAE, against the timing budget of at least 140 mV with both lines above VDD - 0.4 V.
+Over the 200 samples at fs_hot, the QB of the read-1 cell fell to 1.058 V at the lowest during
+its read, 22 mV under VDD, with SAE after the row has closed.
 
-| Corner | Access, least BL - RBL (mV) | Checkerboard, least BL - RBL (mV) | Lowest BL at SAE in either (V) | VDD - 0.4 V |
-|---|---|---|---|---|
-| tt | 185.5 | 171.1 | 0.801 | 0.80 |
-| ss_cold | 149.1 | 150.8 | 0.714 | 0.68 |
-| ff_hot | 175.0 | 161.6 | 0.892 | 0.92 |
-| sf_cold | 139.6 | 141.4 | 0.752 | 0.68 |
-| fs_hot | 173.3 | 157.3 | 0.672 | 0.68 |
+The access and checkerboard benches also print the least BL minus RBL at SAE and the lowest BL and
+RBL at SAE, against the timing budget of at least 140 mV with both lines above VDD - 0.4 V. The
+sense bench prints BL at SAE in its read-0.
 
-The budget is not met in full. The least differential is 0.4 mV under 140 mV at sf_cold, at the
-slowest row of the access bench, and BL falls 28 mV below VDD - 0.4 V at ff_hot and 8 mV below at
-fs_hot. Every read of these benches returned the right data. The design notes give the trade.
+| Corner | Access, least BL - RBL (mV) | Checkerboard, least BL - RBL (mV) | Lowest BL at SAE, access and checkerboard (V) | BL at SAE, sense bench (V) | VDD - 0.4 V |
+|---|---|---|---|---|---|
+| tt | 165.0 | 166.2 | 0.825 | 0.814 | 0.80 |
+| ss_cold | 162.9 | 163.5 | 0.710 | 0.733 | 0.68 |
+| ff_hot | 187.5 | 187.9 | 0.924 | 0.915 | 0.92 |
+| sf_cold | 149.7 | 149.8 | 0.755 | 0.749 | 0.68 |
+| fs_hot | 179.0 | 180.7 | 0.698 | 0.693 | 0.68 |
+
+In the whole macro the budget is met at every corner. The sense bench, whose other columns are
+lumped loads, puts BL 5 mV under the floor at ff_hot, and the crossing of fs at 1.08 V and -40 C
+puts it 11 mV under (below). The budget stays in the pending list with these figures.
+
+## Crossings, `make crossings`
+
+Each block's shortest bench and the whole macro's access bench were run once without mismatch at
+the six crossings of supply and temperature that the locked corners leave out
+(`signoff sim ... --corner C --at vdd=V --at temp=T`). The IP has no resistor or capacitor of the
+kit, so the skew of passives against transistors does not apply. The sense and access runs below
+are those after the write timer was lengthened. The first run of the sense bench gave a write
+pulse of 0.90 ns at ff, 1.32 V and -40 C, under the 1 ns budget (see the design notes), and no
+other figure missed.
+
+| Crossing | SNM (mV) | WM (mV) | Offset (mV) | Ref. ratio | Leakage (nA/bit) | Sense BL - RBL (mV) | Write pulse (ns) | Read pulse (ns) | Access (ns) | Access least BL - RBL (mV) | Lowest BL (V) | SAE after W (ps) | Column |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.32 V, -40 C | 397.2 | 361.6 | 0.08 | 0.555 | 0.01 | 151.8 | 1.47 | 0.572 | 1.66 | 141.4 | 0.961 | 188 | pass, 0.997 |
+| ss, 1.08 V, 105 C | 304.5 | 366.3 | 0.08 | 0.495 | 0.13 | 154.7 | 2.69 | 0.975 | 2.84 | 161.0 | 0.749 | 316 | pass, 0.997 |
+| ff, 1.08 V, 105 C | 266.5 | 455.9 | 0.09 | 0.480 | 12.58 | 174.6 | 2.02 | 0.623 | 1.80 | 168.0 | 0.734 | 205 | pass, 0.996 |
+| ff, 1.32 V, -40 C | 340.3 | 555.1 | 0.08 | 0.516 | 0.11 | 195.9 | 1.15 | 0.397 | 1.17 | 187.4 | 0.903 | 137 | pass, 0.997 |
+| fs, 1.08 V, -40 C | 260.1 | 394.5 | 0.08 | 0.494 | 0.02 | 190.0 | 1.73 | 0.719 | 2.15 | 184.8 | 0.669 | 277 | pass, 0.997 |
+| sf, 1.32 V, 105 C | 392.6 | 505.4 | 0.08 | 0.520 | 1.47 | 165.0 | 1.81 | 0.556 | 1.60 | 157.9 | 0.975 | 159 | pass, 0.996 |
+
+Every read and write returned the right data and every row that these benches feed was met at
+each crossing. At fs, 1.08 V and -40 C the lowest BL at SAE is 0.669 V, 11 mV under VDD - 0.4 V.
+The offset column is the nominal amplifier, which checks that the search converges. The column
+entry is the column bench's errors and its BL to RBL ratio.
 
 ## Sweeps outside CI
 
@@ -85,6 +145,8 @@ These runs are make targets. Each was run once at the corners shown, with nomina
 it came out.
 
 ### Cell margins, `make margins`
+
+The cell is unchanged since this sweep was run.
 
 | Corner | snm_mv | wm0_mv | wm1_mv | wm_mv |
 |---|---|---|---|---|
@@ -100,61 +162,42 @@ write_margin_ss_cold adds 200 mismatch samples there to the locked row's two cor
 
 ### Amplifier offset over corners, `make offset-corners`
 
-Each corner was run with 30 mismatch samples (`signoff sim ... offset --samples 30`).
+Each corner was run with 30 mismatch samples (`signoff sim ... offset --samples 30`) with the
+3.2/0.5 um pair.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Offset sigma (mV) | 5.88 | 4.81 | 7.42 | 4.93 | 6.61 |
-| Least and greatest sample (mV) | -14.0, 11.2 | -10.1, 8.4 | -19.9, 15.2 | -11.0, 9.0 | -15.6, 12.4 |
+| Offset sigma (mV) | 6.70 | 5.55 | 8.33 | 5.69 | 7.29 |
+| Least and greatest sample (mV) | -16.1, 12.3 | -12.0, 9.2 | -22.6, 16.4 | -13.0, 10.5 | -17.7, 13.3 |
 
 The sigma is largest at ff_hot, where the pair's overdrive is largest, so the project row
 sa_offset_worst takes 100 samples there beside the locked row at tt.
 
-### Read margin of one column over corners
-
-The sense bench was run without mismatch at the five corners (`signoff sim ... sense --samples 0`).
-The differential is BL minus RBL at SAE in the direction of the bit, and BL is its level at SAE
-in the read-0.
-
-| Corner | Read-0 (mV) | Read-1 (mV) | BL at SAE (V) | VDD - 0.4 V | Read pulse (ns) | Write pulse (ns) |
-|---|---|---|---|---|---|---|
-| tt | 208.1 | 186.1 | 0.808 | 0.80 | 0.521 | 1.312 |
-| ss_cold | 159.9 | 183.4 | 0.745 | 0.68 | 0.812 | 1.648 |
-| ff_hot | 246.7 | 165.4 | 0.894 | 0.92 | 0.386 | 1.187 |
-| sf_cold | 156.3 | 173.0 | 0.761 | 0.68 | 0.636 | 1.372 |
-| fs_hot | 223.0 | 165.0 | 0.677 | 0.68 | 0.675 | 1.783 |
-
-Every differential is above the 140 mV budget. In a read-0, BL stays above VDD - 0.4 V except at
-ff_hot, where it is 26 mV below at 0.89 V, and at fs_hot, where it is 3 mV below. That part of the
-timing budget is not met at those two corners. The design notes give the trade that was made.
-
 ### Read differential under mismatch, `make sense-corners`
 
-The sense bench was run with 30 mismatch samples at three corners
+The sense bench was run with 30 mismatch samples at the five corners on the extracted column
 (`signoff sim ... sense --samples 30`) to choose the corners of the read_differential row.
 
-| Corner | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) |
-|---|---|---|---|
-| fs_hot | 164.4 | 5.63 | 147.5 |
-| sf_cold | 151.3 | 17.09 | 100.0 |
-| ss_cold | 153.9 | 20.06 | 93.7 |
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Mean - 3 sigma (mV) | 114.0 | 90.5 | 145.9 | 95.8 | 122.8 |
 
-Read-0 limits at the cold corners, where the cell current has its largest spread, and read-1 at
-fs_hot, where the reference current does. The row holds 200 samples at all three corners.
+Read-0 at the two cold corners keeps the least differential, where the cell current has its
+largest spread. The row holds 200 samples at both, and at fs_hot, whose samples the write_at_speed
+row runs anyway.
 
 ### Reference current, `make refcell`
 
 | Corner | Cell read current (uA) | Reference current (uA) | Ratio |
 |---|---|---|---|
-| tt | 45.24 | 22.41 | 0.495 |
-| ss_cold | 26.56 | 14.18 | 0.534 |
-| ff_hot | 60.40 | 27.53 | 0.456 |
-| sf_cold | 31.13 | 16.50 | 0.530 |
-| fs_hot | 35.39 | 16.25 | 0.459 |
+| tt | 45.24 | 23.08 | 0.510 |
+| ss_cold | 26.56 | 13.35 | 0.503 |
+| ff_hot | 60.40 | 29.91 | 0.495 |
+| sf_cold | 31.13 | 15.57 | 0.500 |
+| fs_hot | 35.39 | 17.13 | 0.484 |
 
-The ratio is set to one half at tt. It rises to 0.53 at the cold corners, where a read-0 keeps the
-least differential, which the read_differential row covers at fs_hot and the checkerboard at every
-corner.
+With its series device at A1's geometry the ratio stays within 0.484 to 0.510, against 0.456 to
+0.534 with the earlier 0.44 um series device.
 
 ### Off-current against channel length, `make offcurrent`, ff_hot
 
@@ -173,27 +216,31 @@ A single cell leaks 8.86 nA holding QB = 0 and 5.73 nA holding QB = 1, with BL h
 
 ## Planted faults
 
-One circuit fault is planted. `tests/faults/long_pulldown.patch` draws the cell's left pull-down
-stack (M3, A3) at 0.5 um, widened to keep the read ratio, as a designer might to cut leakage. In
-sg13_lv the NMOS threshold falls with length, so the array's hold leakage rises. signoff applies
-the patch to a copy and runs the leakage row alone at ff_hot, and the row must fail. In the CI run
-the patched array leaked 79.5 nA a bit against the 15 nA limit, so the fault was caught.
+`tests/faults/long_pulldown.patch` draws the cell's left pull-down stack (M3, A3) at 0.5 um,
+widened to keep the read ratio, as a designer might to cut leakage. In sg13_lv the NMOS threshold
+falls with length, so the array's hold leakage rises. signoff applies the patch to a copy and runs
+the leakage row alone at ff_hot, and the row must fail. It was caught in the CI run.
 
-The fault that moves a model figure, the layout fault and the logic fault come with the model,
-the drawn column and the March C- engine. They stand in the pending list.
+`tests/faults/f_line_pitch.patch` draws the F line of row 7 one row pitch too high in the layout
+script, where it meets the W line of row 8 and leaves the F gates of row 7 unconnected, as a
+designer might when editing the row offsets. signoff rebuilds the GDS in a copy with the patch and
+runs the column's LVS, which must fail. It was caught in the CI run.
+
+The fault that moves a model figure and the logic fault come with the model and the March C-
+engine. They stand in the pending list.
 
 ## Not run
 
-- No layout exists, so nothing is extracted. The rows that name an extracted column (t_access,
-  read_energy) are judged on the schematic with wire-load estimates, and the pending list holds
-  the column layout.
 - The real-number model, the March C- engine and its flow are not built, so the rows model_access,
   bist_failures, bist_reset, flow_violations, flow_setup_slack and flow_hold_slack are not run.
   They stand in the pending list.
+- Only the column is drawn. The decoder, control, input latches and the replica bitline are
+  schematics, and their wire loads are estimates, except the row lines, the column controls and the
+  replica's wire, which follow the extracted column.
+- The extraction holds capacitance only, no wire resistance. Antenna and density rules are not
+  run.
 - The whole-macro benches (checkerboard, access, addressing, energy, retention) run without
-  mismatch. Mismatch is drawn on one cell (snm, wm), one amplifier (offset) and one column with
-  its row path and control (sense).
+  mismatch. Mismatch is drawn on one cell (snm, wm), one amplifier (offset) and two columns with
+  their row path and control (sense).
 - Leakage is run at ff_hot only, read energy at tt only and retention at ss_cold and 0 C only, as
   their rows state. The addressing row runs at tt only.
-- The VDD - 0.4 V floor on BL at SAE is a budget, not a row. It is printed by the access bench at
-  every corner and is not met at ff_hot and fs_hot (see the read-margin table above).
