@@ -34,7 +34,7 @@ and both rows of the column bench at the five corners:
 | Row | Limit | Result |
 |---|---|---|
 | column_write_read | 0 bits | 0 at every corner |
-| line_match, BL to RBL capacitance by a 10 uA discharge | 0.98 to 1.02 | 0.997 at tt (56.1 fF and 56.3 fF) |
+| line_match, BL to RBL capacitance by a 10 uA discharge | 0.98 to 1.02 | 0.996 to 0.997 over the corners (56.1 fF and 56.3 fF at tt) |
 
 `layout/rules.py` measures LU.b and the wide-metal spacing of Metal1 to TopMetal2 on the column's
 GDS in CI (`make layout-rules`), and reported 0 and 0. Its tests (`tests/test_layout_rules.py`)
@@ -47,7 +47,9 @@ without a contact, which the project's script flags. Antenna and density rules a
 
 `signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
 whole `.ci/run` on a clean clone with an empty HOME took 176.8 CPU minutes (user and system time of
-all its processes, from `/usr/bin/time`) and 29.3 minutes on the wall with eight cores. The CPU
+all its processes, from `/usr/bin/time`) and 29.3 minutes on the wall with eight cores. A second
+run on a clean clone of the commit that holds this record took 174.2 CPU minutes and 28.9 minutes
+on the wall, with the same figures. The CPU
 minutes of a bench below are the times of its single-threaded ngspice runs, from the start of each
 run's deck to the end of its log, summed over its runs in that CI run.
 
