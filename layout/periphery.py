@@ -136,24 +136,21 @@ class Pen:
         self.centred(floorplan.GATPOLY, x, y, 0.30, 0.30)
         self.centred(floorplan.METAL1, x, y, *metal)
 
-    def via1(self, x, y, lower=(0.21, 0.29), upper=(0.2, 0.29)):
-        self.centred(floorplan.VIA1, x, y, VIA, VIA)
+    def via(self, cut, below, above, x, y, lower, upper):
+        self.centred(cut, x, y, VIA, VIA)
         if lower:
-            self.centred(floorplan.METAL1, x, y, *lower)
+            self.centred(below, x, y, *lower)
         if upper:
-            self.centred(floorplan.METAL2, x, y, *upper)
+            self.centred(above, x, y, *upper)
+
+    def via1(self, x, y, lower=(0.21, 0.29), upper=(0.2, 0.29)):
+        self.via(floorplan.VIA1, floorplan.METAL1, floorplan.METAL2, x, y, lower, upper)
 
     def via2(self, x, y, lower=(0.2, 0.29), upper=(0.2, 0.29)):
-        self.centred(floorplan.VIA2, x, y, VIA, VIA)
-        if lower:
-            self.centred(floorplan.METAL2, x, y, *lower)
-        if upper:
-            self.centred(floorplan.METAL3, x, y, *upper)
+        self.via(floorplan.VIA2, floorplan.METAL2, floorplan.METAL3, x, y, lower, upper)
 
     def via3(self, x, y, lower=(0.2, 0.29)):
-        self.centred(floorplan.VIA3, x, y, VIA, VIA)
-        if lower:
-            self.centred(floorplan.METAL3, x, y, *lower)
+        self.via(floorplan.VIA3, floorplan.METAL3, floorplan.METAL4, x, y, lower, None)
 
     # devices
 

@@ -8,15 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 WHITE = 0xFFFFFFFF
-BUILD = ROOT / "tests/cases/layout_rules/build.py"
 PLOT = ROOT / "layout/plot.py"
-
-
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("layout_plot")
-    subprocess.run([sys.executable, str(BUILD), str(folder)], check=True)
-    return folder
 
 
 def plot(gds, png, environment=None):

@@ -5,15 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "tests/cases/layout_rules/build.py"
 RULES = ROOT / "layout/rules.py"
-
-
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("layout_rules")
-    subprocess.run([sys.executable, str(BUILD), str(folder)], check=True)
-    return folder
 
 
 def measure(*args):

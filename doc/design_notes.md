@@ -183,3 +183,12 @@ predecode, row driver and replica rows for this) it takes 5.6 seconds. The whole
 step at most 1 ns, and the offset search stops at a 0.5 mV bracket. The CI run then took 176.8 CPU
 minutes. One ss_cold sample of the sense bench stopped once with 'timestep too small' at 4.5 ns,
 and a 100 ps step limit on that bench alone ran it through.
+
+## Retention start lost on the extracted column
+
+The first CI run with the extracted column left standby_retention unmeasured: ngspice stopped on
+the retention bench's .ic lines, which named the cell nodes through the schematic hierarchy
+(`xdut.xarray.xcol0.xcells.x0.qb`). The extracted column is flat, so its cell nodes are
+`xcells_x0_qb` inside each column, and signoff maps the schematic path only where a bench places
+the column itself, not inside the generated array. The stimulus generator now writes the flat
+names, and the bench holds every bit (CI run).
