@@ -6,7 +6,7 @@ CONFIG := signoff/retbit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists stimuli layout layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings plots clean
+.PHONY: all netlists stimuli layout layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings model-record bist flow plots clean
 
 all: netlists stimuli layout
 
@@ -65,6 +65,25 @@ cell-leakage:
 offcurrent:
 	$(SIGNOFF) sim $(CONFIG) offcurrent --corner ff_hot
 
+# the real-number model's long record: its parameters at each corner, with the offset and the read
+# currents drawn from 100-sample mismatch runs, over 100,000 reads; results go to doc/verification.md
+RECORD_CORNERS := tt ss_cold
+model-record: netlists stimuli layout
+	@for corner in $(RECORD_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model_record/$$corner/model || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) read_current --corner $$corner --samples 100 --out build/model_record/$$corner/current || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 100 --out build/model_record/$$corner/offset || exit 1; \
+	  echo "== $$corner"; $(PYTHON) -m retbit.record build/model_record/$$corner || exit 1; \
+	done
+
+# the march c- engine over the model, and its reset test
+bist:
+	bash benches/bist.sh
+
+# the engine through the kit's openroad flow, written to build/flow
+flow:
+	bash flow/run.sh
+
 # each block's shortest bench and the whole macro's access bench at the crossings of supply,
 # temperature and process that the corners leave out; results go to doc/verification.md
 crossings: netlists stimuli layout
@@ -80,6 +99,7 @@ plots: netlists stimuli layout
 	$(SIGNOFF) sim $(CONFIG) snm --corner tt --samples 0 --out build/plots/snm_tt
 	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --samples 0 --out build/plots/snm_fs_hot
 	$(SIGNOFF) sim $(CONFIG) read_waves --corner tt --out build/plots/read_waves_tt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model_tt
 	$(PYTHON) -m retbit.plots --runs build/plots --out doc/img
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/img/column.png
 

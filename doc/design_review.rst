@@ -165,12 +165,14 @@ risks every landing, minor.
      - risks a row
      - The model's bitlines move until W and RWL fall, both delays are parameters taken at the
        access bench's 50% points, and C_BL comes from a simulated discharge of the extracted
-       column (the column bench already prints it).
-     - row model_access, not built yet (pending)
+       column. The read currents are the mean currents of a read pulse of the row path's width
+       on a line of that capacitance.
+     - model bench, rows model_access (3.8% at tt) and reference_ratio
    * - DR20
      - An engine that launches EN, WEN, A and D on the rising edge puts its clock-to-output
        inside the macro's 0.3 ns hold window at the fast corner.
      - risks yield
      - The engine launches its outputs to the macro on the falling edge, and its constraints
        give both the maximum and the minimum output delay.
-     - rows flow_setup_slack and flow_hold_slack, not built yet (pending)
+     - rows flow_setup_slack and flow_hold_slack, and the setup and hold count of the engine's
+       bench over the model, which turns an access with an input inside the window into X

@@ -38,6 +38,17 @@ def butterfly(root, out):
     fig.savefig(out / "butterfly.png", dpi=90)
 
 
+def finish_waves(fig, axes, title, note, note_axis, path):
+    axes[1].set_xlabel("time (ns)")
+    for axis in axes:
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+    axes[0].set_title(title, fontsize=9)
+    axes[note_axis].text(0.01, 0.04, note, transform=axes[note_axis].transAxes, fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
 def read_cycle(root, out):
     table = np.loadtxt(run_folder(root, "read_waves", "tt") / "waves.txt")
     time = table[:, 0] * 1e9
@@ -50,15 +61,52 @@ def read_cycle(root, out):
         axes[1].plot(time[window], waves[name][window], label=name.upper())
     axes[0].legend(fontsize=7, ncol=5)
     axes[1].legend(fontsize=7)
-    axes[1].set_xlabel("time (ns)")
-    for axis in axes:
-        axis.set_ylabel("V")
-        axis.grid(alpha=0.3)
-    axes[0].set_title("Read of an all-0 word at row 15 after a read of all 1s, tt", fontsize=9)
-    axes[1].text(0.01, 0.03, "extracted column, schematic decoder and control; run: signoff sim ... read_waves --corner tt",
-                 transform=axes[1].transAxes, fontsize=6)
-    fig.tight_layout()
-    fig.savefig(out / "read_cycle.png", dpi=90)
+    finish_waves(fig, axes, "Read of an all-0 word at row 15 after a read of all 1s, tt",
+                 "extracted column, schematic decoder and control; run: signoff sim ... read_waves --corner tt",
+                 1, out / "read_cycle.png")
+
+
+MODEL_NAMES = ["clk", "sae", "w15", "bl0", "rbl0", "bl1", "rbl1", "q0", "q1"]
+
+
+def model_parameters(path):
+    return {name: float(value) for name, value in (line.split() for line in path.read_text().splitlines())}
+
+
+def model_lines(time, edge, start, parameters, current_ua):
+    """A line of the model: still until W rises, falling at I / C_BL until W and RWL fall."""
+    open_ns = parameters["t_trip_ns"] + parameters["t_wl_off_ns"]
+    slope = current_ua / parameters["c_bl_ff"]
+    moving = np.clip(time - (edge + parameters["t_decode_ns"]), 0, open_ns)
+    return start - slope * moving
+
+
+def model_against_transistors(root, out):
+    folder = run_folder(root, "model", "tt")
+    table = np.loadtxt(folder / "lines.txt")
+    parameters = model_parameters(folder / "model.params")
+    time = table[:, 0] * 1e9
+    waves = {name: table[:, 2 * index + 1] for index, name in enumerate(MODEL_NAMES)}
+    edge = 15.0
+    vdd = parameters["vdd_v"]
+    access = sum(parameters[name] for name in
+                 ("t_decode_ns", "t_trip_ns", "t_wl_off_ns", "t_sae_ns", "t_resolve_ns", "t_q_ns"))
+    window = (time > edge - 0.2) & (time < edge + 2.6)
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    for name, current, color in (("bl1", parameters["i_cell_ua"], "C0"), ("rbl1", parameters["i_ref_ua"], "C1")):
+        axes[0].plot(time[window], waves[name][window], color, label=f"{name.upper()[:-1]}, transistors")
+        axes[0].plot(time[window], model_lines(time[window], edge, vdd, parameters, current), color + "--",
+                     label=f"{name.upper()[:-1]}, model")
+    for name, color, rising in (("q0", "C2", True), ("q1", "C3", False)):
+        axes[1].plot(time[window], waves[name][window], color, label=f"{name.upper()}, transistors")
+        step = np.where(time[window] < edge + access, 0.0 if rising else vdd, vdd if rising else 0.0)
+        axes[1].plot(time[window], step, color + "--", label=f"{name.upper()}, model")
+    axes[1].plot(time[window], waves["clk"][window], "0.6", lw=0.8, label="CLK")
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[1].legend(fontsize=7, ncol=3, loc="center left")
+    finish_waves(fig, axes, "Read of row 15, column 1 reads 0, tt: model against transistors",
+                 "extracted column, schematic decoder and control; run: signoff sim ... model --corner tt",
+                 0, out / "model.png")
 
 
 def main():
@@ -70,6 +118,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     butterfly(args.runs, out)
     read_cycle(args.runs, out)
+    model_against_transistors(args.runs, out)
 
 
 if __name__ == "__main__":

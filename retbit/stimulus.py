@@ -96,6 +96,16 @@ ACCESS_ONE_CYCLE = 6
 ACCESS_QUIET_CYCLES = (4, 5)
 
 
+def model_access():
+    """Every bit of the slow row read against the opposite value in Q, half of them 0 and half 1,
+    from cells set by .ic."""
+    return [read(OTHER_ROW), read(SLOW_ROW)]
+
+
+MODEL_ACCESS_MEMORY = {OTHER_ROW: 0xAAAA, SLOW_ROW: 0x5555}
+MODEL_ACCESS_CYCLE = 1
+
+
 def energy():
     return [write(SLOW_ROW, 0x0000), write(OTHER_ROW, 0xFFFF), read(OTHER_ROW),
             read(SLOW_ROW), read(OTHER_ROW), read(SLOW_ROW)]
@@ -283,6 +293,22 @@ def read_count(cycles):
     return sum(1 for cycle in cycles if cycle.is_read)
 
 
+def cell_states(memory):
+    """.ic lines that set the cells of the given rows, named as in the extracted column."""
+    lines = []
+    for row, word in memory.items():
+        for bit in range(BITS):
+            level = (word >> bit) & 1
+            cell = f"xdut.xarray.xcol{bit}.xcells_x{row}"
+            lines.append(f".ic v({cell}_qb)={{{level}*vdd}} v({cell}_q)={{{1 - level}*vdd}}")
+    return lines
+
+
+def model_access_file():
+    lines = [BANNER.rstrip("\n")] + macro() + sources(model_access()) + saves()
+    return "\n".join(lines + cell_states(MODEL_ACCESS_MEMORY)) + "\n"
+
+
 def retention_file():
     """Checkerboard set by .ic, clock held low through the standby ramp, then every row read."""
     lines = [BANNER.rstrip("\n")]
@@ -291,12 +317,7 @@ def retention_file():
     lines += sources(retention_reads(), RETENTION_OFFSET, rest=0)
     lines += saves()
     # the columns are simulated extracted, where a cell's nodes are flat names of the column
-    for row in range(ROWS):
-        word = checker_word(row)
-        for bit in range(BITS):
-            level = (word >> bit) & 1
-            cell = f"xdut.xarray.xcol{bit}.xcells_x{row}"
-            lines.append(f".ic v({cell}_qb)={{{level}*vdd}} v({cell}_q)={{{1 - level}*vdd}}")
+    lines += cell_states(retention_memory())
     return "\n".join(lines) + "\n"
 
 
@@ -344,6 +365,8 @@ def write_all(folder):
     (folder / "leakage_measure.sp").write_text(leakage_measure_file())
     (folder / "retention.sp").write_text(retention_file())
     (folder / "retention_measure.sp").write_text(measure_file(read_count(retention_reads())))
+    (folder / "model_access.sp").write_text(model_access_file())
+    (folder / "model_access_measure.sp").write_text(measure_file(read_count(model_access())))
 
 
 def main():

@@ -1,0 +1,71 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from retbit import modelbench
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases/model"
+SOURCES = [ROOT / "benches/model/access_tb.sv", ROOT / "model/retbit_model.sv"]
+
+
+@pytest.fixture(scope="module")
+def access_bench(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("model") / "access.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in SOURCES], check=True)
+    return binary
+
+
+def run(binary, params):
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={CASES / params}"], capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.MULTILINE))
+    return result.returncode, figures
+
+
+def test_typical_read_is_right_and_timed_by_the_sum_of_delays(access_bench):
+    code, figures = run(access_bench, "typical.params")
+    assert code == 0
+    assert int(figures["model_read_errors"]) == 0
+    assert float(figures["t_access_model_ns"]) == pytest.approx(0.36 + 0.39 + 0.20 + 0.19 + 0.30 + 0.22, abs=0.002)
+
+
+def test_offset_larger_than_the_differential_reads_unknown(access_bench):
+    code, figures = run(access_bench, "large_offset.params")
+    assert code == 0
+    assert int(figures["model_read_errors"]) > 0
+
+
+def test_sae_after_the_falling_clock_reads_unknown(access_bench):
+    # both reads leave Q unknown, so the bench sees no change of Q and stops
+    code, figures = run(access_bench, "late_sae.params")
+    assert code != 0
+    assert "t_access_model_ns" not in figures
+
+
+@pytest.mark.parametrize("params", ["unknown_name.params", "garbled.params"])
+def test_bad_parameter_file_stops_the_run(access_bench, params):
+    code, figures = run(access_bench, params)
+    assert code != 0
+    assert "t_access_model_ns" not in figures
+
+
+def test_column_wire_sums_every_capacitor_on_a_net():
+    wires = modelbench.column_wires((CASES / "column.spice").read_text().replace("w0 w15", "w0 w15 bl rbl"))
+    assert wires["bl"] == pytest.approx(20.2e-15)
+    assert wires["rbl"] == pytest.approx(23.0e-15)
+    assert wires["w15"] == pytest.approx(3.3e-15)
+    assert wires["f15"] == pytest.approx(1.3e-15)
+    assert wires["rwl"] == pytest.approx(1.4e-15)
+
+
+def test_column_without_a_wire_on_a_net_is_an_error():
+    text = (CASES / "column.spice").read_text().replace("Cw8 sae vss 2.8f\n", "")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.column_wires(text)
+
+
+def test_flat_names_inside_the_extracted_column():
+    assert modelbench.flat_names(".ic v(xcol.xcells.x5.qb)=0") == ".ic v(xcol.xcells_x5_qb)=0"
+    assert modelbench.flat_names("v(xdut.xarray.xcol3.bl)") == "v(xdut.xarray.xcol3.bl)"

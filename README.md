@@ -5,7 +5,9 @@ retbit is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2, built from s
 read by a current-latch sense amplifier against a reference bitline that a half-strength copy of
 the cell's read stack discharges. The macro is written as hand-written ngspice subcircuits, one
 block a file under `cells/`, and is judged by its own benches under `benches/`. One column is drawn
-by the klayout.db scripts under `layout/` and abutted 16 times.
+by the klayout.db scripts under `layout/` and abutted 16 times. A real-number SystemVerilog model
+(`model/retbit_model.sv`) takes its parameters from block simulations, and a March C- self-test
+engine (`rtl/march.sv`) runs over it and goes through the kit's OpenROAD flow (`flow/run.sh`).
 
 ```
             A[3:0] EN WEN D[15:0]        CLK
@@ -26,42 +28,57 @@ by the klayout.db scripts under `layout/` and abutted 16 times.
 
 ## Results
 
-The figures below come from the CI run, `signoff run signoff/retbit.toml` through `.ci/run` on a
-clean clone. Every bench that holds a column simulates the column extracted from its drawing
-(`layout/column.py`, checked by `signoff/column.toml`: DRC, LVS and extraction), with the decoder
-and control as schematics. The cell, amplifier-offset and leakage rows are schematic runs.
+Every figure below comes from the CI run, `signoff run signoff/retbit.toml` (and
+`signoff/column.toml` for the column rows) through `.ci/run` on a clean clone. "Extracted" means
+the column extracted from its drawing (`layout/column.py`, checked by DRC, LVS and extraction in
+`signoff/column.toml`) with the decoder and control as schematics. The model rows come from the
+real-number model against the extracted column, and the engine rows from Icarus and the routed
+block.
 
-| Row | Limit | Result | Corner | Source |
-|---|---|---|---|---|
-| Checkerboard at 100 MHz, bit errors | 0 | 0 | all five | extracted column, CI run |
-| Read access time | at most 5 ns (stretch 3 ns) | 2.76 ns | ss_cold | extracted column, CI run |
-| Read SNM, mean - 3 sigma of 200 | at least 90 mV | 219.7 mV | fs_hot | schematic, CI run |
-| Write margin, mean - 3 sigma of 200 | at least 80 mV | 196.8 mV | ss_cold | schematic, CI run |
-| Amplifier offset sigma, 100 samples | at most 10 mV | 7.55 mV (9.20 mV at ff_hot) | tt | schematic, CI run |
-| Array leakage per bit | at most 15 nA | 13.82 nA | ff_hot | schematic, CI run |
-| Read energy | at most 2.5 pJ | 2.43 pJ | tt | extracted column, CI run |
-| Standby retention at 0.8 V, bit errors (stretch) | 0 | 0 | ss_cold, 0 C | extracted column, CI run |
-| BL - RBL at SAE, mean - 3 sigma of 200 | at least 60 mV | 89.1 mV | ss_cold | extracted column, CI run |
-| Writes at speed, errors over 200 samples | 0 | 0 | fs_hot | extracted column, CI run |
-| Write pulse | at least 1 ns | 1.15 ns | ff, 1.32 V, -40 C | extracted column, CI run |
-| SAE after the row closes | at least 0 ps | 147.6 ps | ff_hot | extracted column, CI run |
-| Distinct words at 16 addresses, bit errors | 0 | 0 | tt | extracted column, CI run |
-| Column write and read, BL to RBL capacitance | 0 bits, 0.98 to 1.02 | 0, 0.997 | all five | extracted column, CI run |
-| Model against transistors, access time | at most 15 % | not built | tt | |
-| March C- engine, bench and flow | | not built | | |
+| Row | Figure | Limit | Result | Corner | Source |
+|---|---|---|---|---|---|
+| checkerboard_tt, checkerboard | checkerboard.bit_errors | 0 | 0 | all five | extracted |
+| t_access | access.t_access_ns | at most 5 ns | 2.76 ns | ss_cold | extracted |
+| t_access_stretch (stretch) | access.t_access_ns | at most 3 ns | 2.76 ns | ss_cold | extracted |
+| snm_read | snm.snm_mv, mean - 3 sigma of 200 | at least 90 mV | 219.7 mV | fs_hot | schematic |
+| write_margin | wm.wm_mv, mean - 3 sigma of 200 | at least 80 mV | 210.8 mV | sf_cold | schematic |
+| write_margin_ss_cold | wm.wm_mv, mean - 3 sigma of 200 | at least 80 mV | 196.8 mV | ss_cold | schematic |
+| sa_offset | offset.offset_mv, sigma of 100 | at most 10 mV | 7.55 mV | tt | schematic |
+| sa_offset_worst | offset.offset_mv, sigma of 100 | at most 10 mV | 9.20 mV | ff_hot | schematic |
+| leakage | leakage.leak_na_per_bit | at most 15 nA | 13.82 nA | ff_hot | schematic |
+| read_energy | energy.e_read_pj | at most 2.5 pJ | 2.43 pJ | tt | extracted |
+| standby_retention (stretch) | retention.bit_errors | 0 | 0 | ss_cold, 0 C | extracted |
+| read_differential | sense.differential_mv, mean - 3 sigma of 200 | at least 60 mV | 89.1 mV | ss_cold | extracted |
+| write_at_speed | sense.write_errors, 200 samples | 0 | 0 | fs_hot | extracted |
+| write_pulse | sense.t_wpulse_ns | at least 1 ns | 1.63 ns | ff_hot | extracted |
+| write_pulse_ff_cold | sense.t_wpulse_ns | at least 1 ns | 1.15 ns | ff_hot at -40 C | extracted |
+| read_pulse | sense.t_rpulse_ns | at least 0.25 ns | 0.461 ns | ff_hot | extracted |
+| sae_after_w | access.sae_after_w_ps | at least 0 ps | 147.6 ps | ff_hot | extracted |
+| addressing | addressing.bit_errors | 0 | 0 | tt | extracted |
+| q_hold | access.q_moved | 0 | 0 | all five | extracted |
+| model_access | model.access_error_pct | at most 15 % | 3.83 % | tt | model against extracted |
+| reference_ratio | model.ref_ratio | 0.45 to 0.55 | 0.514 | tt | schematic, model bench |
+| bist_failures | bist.failures | 0 | 0 | none (logic) | Icarus, engine over the model |
+| bist_reset | bist.unknown_outputs | 0 | 0 | none (logic) | Icarus |
+| flow_violations | flow.route_violations | 0 | 0 | slow and fast libraries | routed block |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 1.435 ns | slow | routed block |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.179 ns | fast | routed block |
+| column_write_read | column.column_errors | 0 | 0 | all five | extracted, `signoff/column.toml` |
+| line_match | column.bl_rbl_cap_ratio | 0.98 to 1.02 | 0.997 | all five | extracted, `signoff/column.toml` |
 
-Every row of the table that is built is met. The timing budget at SAE (at least 140 mV, both
-lines above VDD - 0.4 V) is met in the whole macro at the five corners, but the two-column sense
-bench puts BL 5 mV under the floor at ff_hot and the crossing of fs at 1.08 V and -40 C puts it
-11 mV under, so it stands in the pending list. The drawn column is 7.2 by 66.1 um. The datasheet
-gives the main figures at every corner, and the verification record gives every row, the CPU time
-of each bench, the crossing runs and what was not run.
+Every row is met. The timing budget at SAE (at least 140 mV, both lines above VDD - 0.4 V) is met
+in the whole macro at the five corners, but the two-column sense bench puts BL 5 mV under the floor
+at ff_hot and the crossing of fs at 1.08 V and -40 C puts it 11 mV under, so it stands in the
+pending list. The drawn column is 7.2 by 66.1 um. The datasheet gives the main figures at every
+corner, the model and the March C- engine, and the verification record gives every run, the CPU
+time of each bench, the crossing runs and what was not run.
 
 ## Running
 
 `signoff` is a required tool. It must be installed and on PATH, together with ngspice 45 and the
 IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Magic and Netgen for signoff's LVS and
-extraction. Python 3 needs numpy, scipy, matplotlib, pytest and the klayout module. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF
+extraction, Icarus Verilog for the model and the engine's testbench, and Yosys, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default) for the engine's flow. Python 3 needs numpy, scipy, matplotlib, pytest and the klayout module. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF
 OPEN means that every failing check stands in `signoff/pending`, which lists what is not met yet.
 
 On a fresh machine, the main job writes and reads the checkerboard on the whole macro at typical:
@@ -77,14 +94,15 @@ measure on it, `signoff run` on each configuration in `signoff/`, then the pendi
 writes the drawn column to `build/layout/column.gds`. Longer sweeps that CI does not run are
 `make margins` (snm and wm at five corners without mismatch), `make offset-corners`,
 `make sense-corners`, `make refcell`, `make crossings` (each block at the six crossings of supply
-and temperature), `make cell-leakage` and `make offcurrent`. Their results
-are recorded in the verification record. `make plots` redraws the datasheet's curves.
+and temperature), `make cell-leakage`, `make offcurrent` and `make model-record` (the model over
+100,000 reads with mismatch drawn at tt and ss_cold). Their results are recorded in the
+verification record. `make bist` and `make flow` run the engine's testbench and flow alone. `make plots` redraws the datasheet's curves.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| Datasheet (`doc/datasheet.md`) | ports, timing, operation, devices and figures |
+| Datasheet (`doc/datasheet.md`) | ports, timing, operation, devices, figures, the model and the March C- engine |
 | Verification record (`doc/verification.md`) | benches, runs, CPU time and sweep results |
 | Design review (`doc/design_review.rst`) | faults found in the plan, their fixes and the runs that cover them |
 | Design notes (`doc/design_notes.md`) | failures met during design, with cause and fix |

@@ -123,35 +123,142 @@ extracted BL and RBL each carry 23 fF of wiring, and a simulated discharge puts 
 ## Electrical characteristics
 
 Figures from the CI run (`signoff run signoff/retbit.toml` through `.ci/run`), without mismatch
-unless a statistic is named. Access, differential and pulses come from the extracted column with
-the decoder and control as schematics. SNM, write margin and offset come from the schematic.
+unless a statistic is named. The source column says whether a figure comes from the extracted
+column (with the decoder and control as schematics), the schematic or the model.
 
-| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
-|---|---|---|---|---|---|---|
-| Read access time, CLK to last Q (ns) | 1.74 | 2.76 | 1.34 | 2.18 | 2.27 | 5 |
-| Least BL - RBL at SAE, access and checkerboard (mV) | 165.0 | 162.9 | 187.5 | 149.7 | 179.0 | |
-| Lowest BL at SAE, access and checkerboard (V) | 0.825 | 0.710 | 0.924 | 0.755 | 0.698 | |
-| SAE after the selected W falls (ps) | 204 | 315 | 148 | 234 | 281 | at least 0 |
-| Read pulse, selected W (ns) | 0.60 | 0.93 | 0.46 | 0.75 | 0.76 | at least 0.25 |
-| Write pulse, selected F low (ns) | 1.71 | 2.04 | 1.63 | 1.74 | 2.34 | at least 1 |
-| Read SNM, nominal (mV) | 327.2 | 299.9 | 336.3 | 303.0 | 259.7 | |
-| Write margin, nominal (mV) | 448.1 | 260.6 | 531.9 | 274.6 | 425.7 | |
-| Amplifier offset sigma, 30 samples (mV) | 6.70 | 5.55 | 8.33 | 5.69 | 7.29 | |
+| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Read access time, CLK to last Q (ns) | 1.74 | 2.76 | 1.34 | 2.18 | 2.27 | 5 | extracted, access bench |
+| Least BL - RBL at SAE, access and checkerboard (mV) | 165.0 | 162.9 | 187.5 | 149.7 | 179.0 | | extracted |
+| Lowest BL at SAE, access and checkerboard (V) | 0.825 | 0.710 | 0.924 | 0.755 | 0.698 | | extracted |
+| SAE after the selected W falls (ps) | 204 | 315 | 148 | 234 | 281 | at least 0 | extracted, access bench |
+| Read pulse, selected W (ns) | 0.60 | 0.93 | 0.46 | 0.75 | 0.76 | at least 0.25 | extracted, sense bench |
+| Write pulse, selected F low (ns) | 1.71 | 2.04 | 1.63 | 1.74 | 2.34 | at least 1 | extracted, sense bench |
+| Read SNM, nominal (mV) | 327.2 | 299.9 | 336.3 | 303.0 | 259.7 | | schematic, `make margins` |
+| Write margin, nominal (mV) | 448.1 | 260.6 | 531.9 | 274.6 | 425.7 | | schematic, `make margins` |
+| Amplifier offset sigma, 30 samples (mV) | 6.70 | 5.55 | 8.33 | 5.69 | 7.29 | | schematic, `make offset-corners` |
 
-| Parameter | Value | Condition | Limit |
+| Parameter | Value | Condition | Limit | Source |
+|---|---|---|---|---|
+| Read energy, worse of an all-0 and an all-1 word | 2.43 pJ | tt | 2.5 pJ | extracted |
+| Array leakage per bit, larger of all-0 and all-1 | 13.82 nA | ff_hot, BL at VDD | 15 nA | schematic |
+| Read SNM, mean - 3 sigma of 200 samples | 219.7 mV | fs_hot | 90 mV | schematic |
+| Write margin, mean - 3 sigma of 200 samples | 196.8 mV | ss_cold | 80 mV | schematic |
+| Amplifier offset sigma, 100 samples | 7.55 mV, 9.20 mV | tt, ff_hot | 10 mV | schematic |
+| BL - RBL at SAE, mean - 3 sigma of 200 samples | 89.1 mV | ss_cold | 60 mV | extracted, sense bench |
+| Write pulse | 1.15 ns | ff, 1.32 V, -40 C | 1 ns | extracted, sense bench |
+| Standby retention | every bit held | 0.8 V, ss_cold, 0 C | | extracted |
+| Read access time, model against transistors | 3.8% | tt | 15% | model and extracted, model bench |
+
+## Real-number model
+
+`model/retbit_model.sv` is a SystemVerilog module with the macro's ports (in lower case) and a
+storage of 16 words. Its read path follows the circuit's equations in real numbers. W rises
+`t_decode_ns` after the edge. BL falls at `i_cell_ua / c_bl_ff` for a stored 0 and RBL at
+`i_ref_ua / c_bl_ff` until W and RWL have fallen, which is `t_trip_ns + t_wl_off_ns` later. SAE
+rises `t_sae_ns` after that, and Q follows after `t_resolve_ns + t_q_ns`. The amplifier takes the
+sign of BL - RBL - `offset_mv`. A read whose differential the offset overturns gives X on that bit
+of Q, never a guess, and so does a read whose SAE would come after CLK has fallen. A write stores
+its word `t_write_ns` after the edge. An input that changes within the setup (0.5 ns) or hold
+(0.3 ns) window of a rising edge makes that access unknown, which writes X into the addressed word
+(every word when the address is unknown) and into Q.
+
+The model bench (`python3 -m retbit.modelbench`, a command bench) takes every parameter from a
+block simulation at the corner, through the corner's models and the signoff netlist, and then
+simulates the whole macro with the extracted column in the same run.
+
+| Parameter | Block simulation | tt | ss_cold |
 |---|---|---|---|
-| Read energy, worse of an all-0 and an all-1 word | 2.43 pJ | tt, extracted column | 2.5 pJ |
-| Array leakage per bit, larger of all-0 and all-1 | 13.82 nA | ff_hot, BL at VDD, schematic | 15 nA |
-| Read SNM, mean - 3 sigma of 200 samples | 219.7 mV | fs_hot, schematic | 90 mV |
-| Write margin, mean - 3 sigma of 200 samples | 196.8 mV | ss_cold, schematic | 80 mV |
-| Amplifier offset sigma, 100 samples | 7.55 mV, 9.20 mV | tt, ff_hot, schematic | 10 mV |
-| BL - RBL at SAE, mean - 3 sigma of 200 samples | 89.1 mV | ss_cold, extracted column | 60 mV |
-| Write pulse | 1.15 ns | ff, 1.32 V, -40 C, extracted column | 1 ns |
-| Standby retention | every bit held | 0.8 V, ss_cold, 0 C, extracted column | |
+| `t_decode_ns` | input latches, predecode, row 15's driver, replica rows and control with the gate and extracted wire loads of 16 columns: CLK to W at 50% | 0.362 | 0.567 |
+| `t_trip_ns` | same: W rising to the row enable falling (the replica's trip) | 0.393 | 0.606 |
+| `t_wl_off_ns` | same: the trip to the later of W and RWL falling | 0.205 | 0.327 |
+| `t_sae_ns` | same: W and RWL fallen to SAE rising | 0.192 | 0.297 |
+| `t_write_ns` | same, write cycle: CLK to F back high | 2.28 | 2.93 |
+| `c_bl_ff` | extracted column, 10 uA discharge of BL | 56.1 | 55.4 |
+| `i_cell_ua`, `i_ref_ua` | one cell and one reference cell on lines of `c_bl_ff`, a W pulse of the row path's width and edges, mean current | 36.9, 18.9 | 20.9, 10.6 |
+| `offset_mv` | the offset bench's bisection, without mismatch | 0.16 | 0.16 |
+| `t_resolve_ns`, `t_q_ns` | amplifier and Q latch with their line and Q loads, at the model's line levels: SAE to the latch output split by VDD/2, then to Q | 0.296, 0.217 | 0.387, 0.383 |
 
-The nominal SNM and write margin come from `make margins` and the offset sigma at five corners from
-`make offset-corners`, both recorded in the verification record. The read and write pulses come
-from the sense bench.
+The tt column is from the CI run and the ss_cold column from `make model-record`. Without a
+parameter file the model uses the tt set, which the engine's testbench runs on.
+
+| Figure | Model | Extracted column | Corner |
+|---|---|---|---|
+| Read access time (ns) | 1.665 | 1.731 | tt |
+| Read access time (ns) | 2.567 | 2.734 | ss_cold |
+| Least BL - RBL at SAE (mV) | 191 | 167 | tt |
+| Least BL - RBL at SAE (mV) | 175 | 165 | ss_cold |
+
+The model reads 4 to 6% fast. Its differential is 6 to 15% larger than the transistors'. Its
+currents come from one cell on a lumped line and stay constant over the pulse, and the difference
+has not been traced further. `make model-record` runs the model over 100,000 reads at tt and at ss_cold, with the offset,
+cell current and reference current drawn for every read from normal distributions whose sigmas
+come from 100-sample mismatch runs (7.55 mV, 4.5% and 3.5% at tt, 6.39 mV, 6.1% and 5.0% at
+ss_cold). No read failed at either corner.
+
+![Model against transistors at tt](img/model.png)
+
+A read of row 15 after a read of the complement, from the model bench at tt (`make plots`, which
+runs `signoff sim signoff/retbit.toml model --corner tt`). The upper plot holds BL and RBL of a
+column that reads 0, the lower plot Q of a column that reads 1 and of one that reads 0, from the
+extracted column (solid) and from the model's equations with the parameters of the same run
+(dashed). After SAE the amplifier's kickback moves the real lines, which the model leaves out.
+
+## March C- engine
+
+`rtl/march.sv` sits between a requester and the macro and runs March C- over the 16 words:
+up(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0), up(r0). It runs the sequence once with
+each of five data backgrounds (0000, 5555, 3333, 0F0F and 00FF hex), where 0 stands for the
+background and 1 for its complement, so coupling between the bits of one word is found as well as
+coupling between words. A run takes 801 cycles (8.01 us at 100 MHz).
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | macro clock, asynchronous reset (active low) |
+| start | input | starts a run from idle |
+| busy, done, pass | output | run in progress, run finished, verdict (valid with done) |
+| fail_addr[3:0], fail_bits[15:0] | output | address of the first failing read and the bits that differed |
+| mem_en, mem_wen, mem_a[3:0], mem_d[15:0] | output | EN, WEN, A and D of the macro |
+| mem_q[15:0] | input | Q of the macro |
+
+One macro operation is issued per cycle. EN, WEN, A and D leave flip-flops clocked on the falling
+edge, half a period away from the rising edge at which the macro's input latches close. Q of a
+read is compared at the rising edge one cycle after the edge that started the read, so the macro
+has the full period to deliver it. A bit of Q that is unknown counts as a mismatch.
+
+The engine was taken through the kit's OpenROAD flow by `flow/run.sh` (`make flow`) with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, a 5% derate and a 10 ns clock. The outputs to
+the macro carry 0.5 ns as their maximum and -0.3 ns as their minimum output delay (the macro's
+setup and hold), and mem_q arrives at most 5 ns and at least 1 ns after the rising edge.
+
+| Figure | Value | Source |
+|---|---|---|
+| Cells, without fillers | 382 | routed block, CI run |
+| Cell area | 6857 um2 | routed block, CI run |
+| Core | 110.4 x 109.6 um | routed block, CI run |
+| Routing violations | 0 | routed block, CI run |
+| Worst setup slack, slow and fast | 1.435 ns (slow) | routed block with its parasitics, CI run |
+| Worst hold slack, slow and fast | 0.179 ns (fast) | routed block with its parasitics, CI run |
+
+The core is larger than the cells need, because the kit's power ring wants a core of about
+100 um. The setup figure is the recovery of rst_n at the falling-edge flops, which has half a
+period. Its testbench (`benches/bist.sh`) runs the engine over the real-number model on a clean
+memory and on copies of the model's storage in which the testbench plants faults. Every run gave
+the right verdict and the right first failing address and bits in the CI run.
+
+| Case | Planted fault | Expected |
+|---|---|---|
+| clean | none | pass |
+| stuck_at_0 | word 9, bit 4 held at 0 | fail at 9, bits 0010 |
+| stuck_at_1 | word 2, bit 15 held at 1 | fail at 2, bits 8000 |
+| stuck_at_x | word 5, bit 3 reads unknown | fail at 5, bits 0008 |
+| transition_up | word 14, bit 7 cannot rise | fail at 14, bits 0080 |
+| coupling_words | bit 9 of word 6 rising forces bit 9 of word 7 to 0 | fail at 7, bits 0200 |
+| coupling_bits | bit 1 of word 10 rising forces bit 0 to 1 | fail at 10, bits 0001 |
+
+The testbench also counts every change of the macro's inputs inside the setup and hold window of a
+rising edge as a failure, and the model turns such an access into X. The reset test holds rst_n low
+with Q unknown and found no output bit X or Z.
 
 ## Curves
 

@@ -192,3 +192,21 @@ the retention bench's .ic lines, which named the cell nodes through the schemati
 `xcells_x0_qb` inside each column, and signoff maps the schematic path only where a bench places
 the column itself, not inside the generated array. The stimulus generator now writes the flat
 names, and the bench holds every bit (CI run).
+
+## Model ran on its built-in parameters
+
+The first model bench at tt printed an access time within 5% of the transistors while the model
+had read none of the parameter file. Icarus cannot compare a string variable in a case statement,
+reported it as a run-time error and exited with status 0, so every parameter kept its default. The
+model now reads each name into a packed vector, stops on an unknown or unreadable line, and the
+model bench fails on any error that vvp prints.
+
+## Model differential too large
+
+With each read current taken at a line held 0.1 V under VDD, the model put BL - RBL at SAE at
+232 mV against 167 mV in the whole macro at tt, because the cell current falls as BL drops and A1
+conducts for less than the 50% width of W. The cell deck now applies a W pulse of the row path's
+50% width and edges to a cell and a reference cell on lines of the column's discharge capacitance,
+and takes the mean current over that pulse. The model then gives 191 mV at tt and 175 mV at ss_cold
+against 167 mV and 165 mV (model bench and `make model-record`), and its access time moved from
+1.654 to 1.665 ns against 1.731 ns.

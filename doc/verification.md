@@ -212,6 +212,24 @@ NMOS off-current rises with length up to 0.6 um, so every NMOS of the cell is dr
 length (A1 at 0.25 um, for its read current). PMOS off-current falls with length, so M1 is drawn at
 0.30 um.
 
+### The model's long record, `make model-record`
+
+The model bench was run at tt and ss_cold, and the read currents (`read_current`, the model's cell
+deck) and the amplifier offset (`offset`) each with 100 mismatch samples at the same corner. The
+model then ran 100,000 reads of a word of eight 1s and eight 0s (00FF hex), with the
+offset drawn from a normal distribution of the measured sigma and each read current from one of
+the measured relative sigma, afresh for every read (`benches/model/record_tb.sv`, seed 1).
+
+| Corner | Offset sigma (mV) | Cell current sigma | Reference current sigma | Reads | Failed read-0 | Failed read-1 |
+|---|---|---|---|---|---|---|
+| tt | 7.55 | 4.47% | 3.53% | 100,000 | 0 | 0 |
+| ss_cold | 6.39 | 6.06% | 5.00% | 100,000 | 0 | 0 |
+
+At ss_cold the model put the access time at 2.567 ns against 2.734 ns in the whole macro (6.1%)
+and BL - RBL at SAE at 174.6 mV against 164.8 mV. No read failed, which is what a differential of
+more than 170 mV against a combined sigma of 20 mV (tt) to 24 mV (ss_cold) predicts. The draws treat the offset and the
+two currents as independent and leave out the replica's own mismatch.
+
 ### One cell's hold leakage, `make cell-leakage`, ff_hot
 
 A single cell leaks 8.86 nA holding QB = 0 and 5.73 nA holding QB = 1, with BL held at VDD.
@@ -228,14 +246,24 @@ script, where it meets the W line of row 8 and leaves the F gates of row 7 uncon
 designer might when editing the row offsets. signoff rebuilds the GDS in a copy with the patch and
 runs the column's LVS, which must fail. It was caught in the CI run.
 
-The fault that moves a model figure and the logic fault come with the model and the March C-
-engine. They stand in the pending list.
+`tests/faults/short_reference.patch` draws the reference cell's series device at the minimum
+length of 0.13 um, as the other stack devices, instead of with A1's 0.25 um. The reference then
+sinks 0.58 of a cell's read current at tt instead of 0.51, and the model's read-0 differential
+falls by a fifth. signoff runs the model bench alone at tt on the patched copy, and its row
+reference_ratio (0.45 to 0.55) must fail. It was caught in the CI run.
+
+`tests/faults/march_down_counts_up.patch` makes the engine run its two down-going elements upward.
+A coupling fault whose aggressor lies below its victim in one column then goes unseen in every
+background, so the engine's testbench reports the case coupling_words as a wrong verdict and the
+row bist_failures must fail. It was caught in the CI run.
 
 ## Not run
 
-- The real-number model, the March C- engine and its flow are not built, so the rows model_access,
-  bist_failures, bist_reset, flow_violations, flow_setup_slack and flow_hold_slack are not run.
-  They stand in the pending list.
+- The model bench and its rows run at tt only, as the model_access row states. The model at
+  ss_cold was run once by `make model-record`.
+- The engine is timed by the flow's own timing with the flow's single extraction at both library
+  corners. The engine is not simulated at gate level, and its GDS is not written or checked by
+  DRC or LVS, because the flow stops after its reports.
 - Only the column is drawn. The decoder, control, input latches and the replica bitline are
   schematics, and their wire loads are estimates, except the row lines, the column controls and the
   replica's wire, which follow the extracted column.
