@@ -157,7 +157,7 @@ def run_model(folder, parameters):
     simulated = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], capture_output=True, text=True)
     (folder / "model.log").write_text(simulated.stdout + simulated.stderr)
     # vvp reports some run-time errors and goes on with exit status 0
-    if simulated.returncode != 0 or re.search(r"error", simulated.stdout + simulated.stderr, flags=re.IGNORECASE):
+    if simulated.returncode != 0 or re.search(r"\b(ERROR|FATAL)\b|error:", simulated.stdout + simulated.stderr):
         raise BenchError(f"the model run failed, see {folder / 'model.log'}")
     figures = printed_figures(simulated.stdout, "the model run")
     return need(figures, "the model run", "t_access_model_ns", "model_read_errors")

@@ -35,36 +35,36 @@ the column extracted from its drawing (`layout/column.py`, checked by DRC, LVS a
 real-number model against the extracted column, and the engine rows from Icarus and the routed
 block.
 
-| Row | Figure | Limit | Result | Corner | Source |
-|---|---|---|---|---|---|
-| checkerboard_tt, checkerboard | checkerboard.bit_errors | 0 | 0 | all five | extracted |
-| t_access | access.t_access_ns | at most 5 ns | 2.76 ns | ss_cold | extracted |
-| t_access_stretch (stretch) | access.t_access_ns | at most 3 ns | 2.76 ns | ss_cold | extracted |
-| snm_read | snm.snm_mv, mean - 3 sigma of 200 | at least 90 mV | 219.7 mV | fs_hot | schematic |
-| write_margin | wm.wm_mv, mean - 3 sigma of 200 | at least 80 mV | 210.8 mV | sf_cold | schematic |
-| write_margin_ss_cold | wm.wm_mv, mean - 3 sigma of 200 | at least 80 mV | 196.8 mV | ss_cold | schematic |
-| sa_offset | offset.offset_mv, sigma of 100 | at most 10 mV | 7.55 mV | tt | schematic |
-| sa_offset_worst | offset.offset_mv, sigma of 100 | at most 10 mV | 9.20 mV | ff_hot | schematic |
-| leakage | leakage.leak_na_per_bit | at most 15 nA | 13.82 nA | ff_hot | schematic |
-| read_energy | energy.e_read_pj | at most 2.5 pJ | 2.43 pJ | tt | extracted |
-| standby_retention (stretch) | retention.bit_errors | 0 | 0 | ss_cold, 0 C | extracted |
-| read_differential | sense.differential_mv, mean - 3 sigma of 200 | at least 60 mV | 89.1 mV | ss_cold | extracted |
-| write_at_speed | sense.write_errors, 200 samples | 0 | 0 | fs_hot | extracted |
-| write_pulse | sense.t_wpulse_ns | at least 1 ns | 1.63 ns | ff_hot | extracted |
-| write_pulse_ff_cold | sense.t_wpulse_ns | at least 1 ns | 1.15 ns | ff_hot at -40 C | extracted |
-| read_pulse | sense.t_rpulse_ns | at least 0.25 ns | 0.461 ns | ff_hot | extracted |
-| sae_after_w | access.sae_after_w_ps | at least 0 ps | 147.6 ps | ff_hot | extracted |
-| addressing | addressing.bit_errors | 0 | 0 | tt | extracted |
-| q_hold | access.q_moved | 0 | 0 | all five | extracted |
-| model_access | model.access_error_pct | at most 15 % | 3.83 % | tt | model against extracted |
-| reference_ratio | model.ref_ratio | 0.45 to 0.55 | 0.514 | tt | schematic, model bench |
-| bist_failures | bist.failures | 0 | 0 | none (logic) | Icarus, engine over the model |
-| bist_reset | bist.unknown_outputs | 0 | 0 | none (logic) | Icarus |
-| flow_violations | flow.route_violations | 0 | 0 | slow and fast libraries | routed block |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 1.435 ns | slow | routed block |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.179 ns | fast | routed block |
-| column_write_read | column.column_errors | 0 | 0 | all five | extracted, `signoff/column.toml` |
-| line_match | column.bl_rbl_cap_ratio | 0.98 to 1.02 | 0.997 | all five | extracted, `signoff/column.toml` |
+| Row | Figure | Limit | Result | Corner | Source | Run |
+|---|---|---|---|---|---|---|
+| checkerboard_tt, checkerboard | checkerboard.bit_errors | 0 | 0 | all five | extracted | CI run, `signoff/retbit.toml` |
+| t_access | access.t_access_ns | at most 5 ns | 2.76 ns | ss_cold | extracted | CI run, `signoff/retbit.toml` |
+| t_access_stretch (stretch) | access.t_access_ns | at most 3 ns | 2.76 ns | ss_cold | extracted | CI run, `signoff/retbit.toml` |
+| snm_read | snm.snm_mv, mean - 3 sigma of 200 | at least 90 mV | 219.7 mV | fs_hot | schematic | CI run, `signoff/retbit.toml` |
+| write_margin | wm.wm_mv, mean - 3 sigma of 200 | at least 80 mV | 210.8 mV | sf_cold | schematic | CI run, `signoff/retbit.toml` |
+| write_margin_ss_cold | wm.wm_mv, mean - 3 sigma of 200 | at least 80 mV | 196.8 mV | ss_cold | schematic | CI run, `signoff/retbit.toml` |
+| sa_offset | offset.offset_mv, sigma of 100 | at most 10 mV | 7.55 mV | tt | schematic | CI run, `signoff/retbit.toml` |
+| sa_offset_worst | offset.offset_mv, sigma of 100 | at most 10 mV | 9.20 mV | ff_hot | schematic | CI run, `signoff/retbit.toml` |
+| leakage | leakage.leak_na_per_bit | at most 15 nA | 13.82 nA | ff_hot | schematic | CI run, `signoff/retbit.toml` |
+| read_energy | energy.e_read_pj | at most 2.5 pJ | 2.43 pJ | tt | extracted | CI run, `signoff/retbit.toml` |
+| standby_retention (stretch) | retention.bit_errors | 0 | 0 | ss_cold, 0 C | extracted | CI run, `signoff/retbit.toml` |
+| read_differential | sense.differential_mv, mean - 3 sigma of 200 | at least 60 mV | 89.1 mV | ss_cold | extracted | CI run, `signoff/retbit.toml` |
+| write_at_speed | sense.write_errors, 200 samples | 0 | 0 | fs_hot | extracted | CI run, `signoff/retbit.toml` |
+| write_pulse | sense.t_wpulse_ns | at least 1 ns | 1.63 ns | ff_hot | extracted | CI run, `signoff/retbit.toml` |
+| write_pulse_ff_cold | sense.t_wpulse_ns | at least 1 ns | 1.15 ns | ff_hot at -40 C | extracted | CI run, `signoff/retbit.toml` |
+| read_pulse | sense.t_rpulse_ns | at least 0.25 ns | 0.461 ns | ff_hot | extracted | CI run, `signoff/retbit.toml` |
+| sae_after_w | access.sae_after_w_ps | at least 0 ps | 147.6 ps | ff_hot | extracted | CI run, `signoff/retbit.toml` |
+| addressing | addressing.bit_errors | 0 | 0 | tt | extracted | CI run, `signoff/retbit.toml` |
+| q_hold | access.q_moved | 0 | 0 | all five | extracted | CI run, `signoff/retbit.toml` |
+| model_access | model.access_error_pct | at most 15 % | 3.83 % | tt | model against extracted | CI run, `signoff/retbit.toml` |
+| reference_ratio | model.ref_ratio | 0.45 to 0.55 | 0.514 | tt | schematic, model bench | CI run, `signoff/retbit.toml` |
+| bist_failures | bist.failures | 0 | 0 | none (logic) | Icarus, engine over the model | CI run, `signoff/retbit.toml` |
+| bist_reset | bist.unknown_outputs | 0 | 0 | none (logic) | Icarus | CI run, `signoff/retbit.toml` |
+| flow_violations | flow.route_violations | 0 | 0 | slow and fast libraries | routed block | CI run, `signoff/retbit.toml` |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 1.435 ns | slow | routed block | CI run, `signoff/retbit.toml` |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.179 ns | fast | routed block | CI run, `signoff/retbit.toml` |
+| column_write_read | column.column_errors | 0 | 0 | all five | extracted | CI run, `signoff/column.toml` |
+| line_match | column.bl_rbl_cap_ratio | 0.98 to 1.02 | 0.997 | all five | extracted | CI run, `signoff/column.toml` |
 
 Every row is met. The timing budget at SAE (at least 140 mV, both lines above VDD - 0.4 V) is met
 in the whole macro at the five corners, but the two-column sense bench puts BL 5 mV under the floor

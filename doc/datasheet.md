@@ -35,6 +35,13 @@ simulated in ngspice through `signoff sim` or `signoff run`. Each table names it
 | Input edges | 100 ps | through 500 ohm |
 | Q load | one sg13g2_inv_1 input and 10 fF | |
 
+Read access time, from CLK at 50% to the last Q bit at 50%, for a read of 0s after 1s and of 1s
+after 0s at row 15, whole macro with the extracted column (access bench, CI run):
+
+| tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|
+| 1.74 ns | 2.76 ns | 1.34 ns | 2.18 ns | 2.27 ns | 5 ns (stretch 3 ns) |
+
 The input latches are transparent while CLK is low, so the predecode settles during the low phase
 and the row enable, set by the rising edge, never meets a changing predecode when the setup is
 met. The whole-macro benches drive every input valid only from the setup time before each rising

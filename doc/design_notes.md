@@ -210,3 +210,10 @@ conducts for less than the 50% width of W. The cell deck now applies a W pulse o
 and takes the mean current over that pulse. The model then gives 191 mV at tt and 175 mV at ss_cold
 against 167 mV and 165 mV (model bench and `make model-record`), and its access time moved from
 1.654 to 1.665 ns against 1.731 ns.
+
+## Model bench stopped by its own error check
+
+The first CI run with the model left model_access and reference_ratio unmeasured. The check added
+for vvp's run-time errors searched the model's output for the word "error" in any case, and the
+figure name model_read_errors matched it. The check now looks for vvp's "ERROR" and "FATAL" and
+for "error:", which the figure names never contain.
