@@ -24,6 +24,22 @@ gate loads with 14 times the wire of one extracted column. In one write cycle bi
 both values at speed, a read-0 and a read-1. The column bench drives one extracted column from
 sources through 200 ohm with 100 ps edges, as the macro drives W, F, RWL, PRE_b, WDEN, SAE and D.
 
+The model bench (`python3 -m retbit.modelbench`) runs its decks under the corner's models and the
+signoff netlist of the blocks it names, with the extracted column. `benches/model/row.sp` holds
+the input latches, predecode, row 15's driver, the replica rows and the control block, with the
+other row drivers as gate loads and the 16 columns as their gates on W, F, RWL, PRE_b, WDEN and
+SAE plus 16 times the extracted wire of one column on each line. `benches/column.sp` discharges the
+extracted column with 10 uA. `benches/model/cell.sp` drives one cell and one reference cell on
+lines of that capacitance with a W pulse of the row path's 50% width and edges. `benches/offset.sp`
+gives the nominal offset, and `benches/model/sense.sp` the amplifier and Q latch delays at the line
+levels of the model's equations. The whole macro (`benches/model/macro.sp`) then reads row 15 after
+row 0, with both rows set by .ic to complementary words, so every Q bit changes.
+
+The engine's testbench (`benches/bist.sh`) runs `rtl/march.sv` over the model in Icarus Verilog,
+one simulation a case, with a 10 ns clock and two runs of the engine in each case. The flow
+(`flow/run.sh`) runs the stock OpenROAD flow scripts for ihp-sg13g2 up to the final report and
+then times the routed block with each library corner and the flow's extraction.
+
 ## Drawn column
 
 `layout/column.py` draws the column (7.2 x 66.1 um, 476 um2) from `layout/bitarray.py` and
@@ -96,6 +112,13 @@ whole-macro benches (the checkerboard's least differential at tt moved by 0.1 mV
 | sae_after_w | 0 ps | 147.6 | ff_hot (ss_cold 315.4) |
 | addressing | 0 bits | 0 | tt |
 | q_hold | 0 bits | 0 | every corner |
+| model_access | 15% | 3.83% | tt (model 1.665 ns, extracted 1.731 ns) |
+| reference_ratio | 0.45 to 0.55 | 0.514 | tt |
+| bist_failures | 0 failures | 0 | Icarus, 7 cases |
+| bist_reset | 0 outputs | 0 | Icarus |
+| flow_violations | 0 | 0 | routed engine |
+| flow_setup_slack | 0 ns | 1.435 | slow library |
+| flow_hold_slack | 0 ns | 0.179 | fast library |
 
 Over the 200 samples at fs_hot, the QB of the read-1 cell fell to 1.058 V at the lowest during
 its read, 22 mV under VDD, with SAE after the row has closed.
