@@ -1,7 +1,6 @@
 # retbit: netlists, stimuli, the main bench and the tests
 
 SIGNOFF ?= signoff
-SIGNOFF_JOBS ?=
 PYTHON ?= python3
 CONFIG := signoff/retbit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -38,7 +37,7 @@ pytest:
 signoff: netlists stimuli layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $$config || exit 1; \
+	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 pending:

@@ -198,10 +198,10 @@ parameter file the model uses the tt set, which the engine's testbench runs on.
 
 The model reads 4 to 6% fast. Its differential is 6 to 15% larger than the transistors'. Its
 currents come from one cell on a lumped line and stay constant over the pulse, and the difference
-has not been traced further. `make model-record` runs the model over 100,000 reads at tt and at ss_cold, with the offset,
-cell current and reference current drawn for every read from normal distributions whose sigmas
-come from 100-sample mismatch runs (7.55 mV, 4.5% and 3.5% at tt, 6.39 mV, 6.1% and 5.0% at
-ss_cold). No read failed at either corner.
+has not been traced further. `make model-record` runs the model over 100,000 reads at tt and at
+ss_cold, with the offset, cell current and reference current drawn for every read from normal
+distributions whose sigmas come from 100-sample mismatch runs (7.55 mV, 4.5% and 3.5% at tt,
+6.39 mV, 6.1% and 5.0% at ss_cold). No read failed at either corner.
 
 ![Model against transistors at tt](img/model.png)
 
