@@ -217,3 +217,15 @@ The first CI run with the model left model_access and reference_ratio unmeasured
 for vvp's run-time errors searched the model's output for the word "error" in any case, and the
 figure name model_read_errors matched it. The check now looks for vvp's "ERROR" and "FATAL" and
 for "error:", which the figure names never contain.
+
+## CI over its CPU budget with the model, the engine and the flow
+
+The model bench, its planted fault, the engine's testbench and the flow added about 4 CPU minutes
+to a CI run that took 174 to 177, and the first full run with them took 183.4 CPU minutes. The
+model bench's whole-macro run now starts from cells set by .ic and reads twice instead of writing
+first, which took about 25 s off each of its two runs. A sense sample took 6.3 s with eight samples
+running at once and 5.5 s with four, so CI was run with signoff limited to four parallel runs, but
+that run took 195.6 CPU minutes in all and 54 minutes on the wall, and eight parallel runs were
+restored. The last run took 181.9 CPU minutes, still 1.9 over the budget, and the spread between
+runs of the same work (174 to 183 minutes) is larger than what is left to cut without dropping
+samples, corners or cycles from a row.

@@ -62,31 +62,43 @@ without a contact, which the project's script flags. Antenna and density rules a
 ## Benches and rows
 
 `signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
-whole `.ci/run` on a clean clone with an empty HOME took 176.8 CPU minutes (user and system time of
-all its processes, from `/usr/bin/time`) and 29.3 minutes on the wall with eight cores. A second
-run on a clean clone of the commit that holds this record took 174.2 CPU minutes and 28.9 minutes
-on the wall, with the same figures. The CPU
-minutes of a bench below are the times of its single-threaded ngspice runs, from the start of each
-run's deck to the end of its log, summed over its runs in that CI run.
+whole `.ci/run` on a clean clone with an empty HOME took 181.9 CPU minutes (user and system time of
+all its processes, from `/usr/bin/time`) and 29.9 minutes on the wall with eight cores, which is
+1.9 minutes over the CI budget of 180. Two other runs of the same benches took 183.4 minutes (eight
+cores) and 195.6 minutes (signoff limited to four parallel runs, 53.9 minutes on the wall), and the
+two runs before the model, the engine and the flow were added took 174.2 and 176.8 minutes. The
+same work thus varies by several percent from run to run on this machine, and the short sample
+runs vary most. The CPU minutes of a bench below are the times of its single-threaded runs, from
+the start of each run's deck (or command) to the end of its log, summed over its runs in the
+181.9-minute CI run. The flow runs with two threads.
 
 | Bench | Circuit | Rows | Runs | CPU min |
 |---|---|---|---|---|
-| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 80.0 |
-| sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 54.6 |
-| access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold | 5 corners | 9.5 |
-| addressing | whole macro | addressing | tt | 8.0 |
-| offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 7.7 |
-| retention | whole macro | standby_retention | ss_cold at 0 C | 5.0 |
-| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 4.7 |
-| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 2.1 |
-| energy | whole macro | read_energy | tt | 1.5 |
+| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 79.2 |
+| sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 56.2 |
+| access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold | 5 corners | 9.0 |
+| addressing | whole macro | addressing | tt | 7.8 |
+| offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 7.8 |
+| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 5.4 |
+| retention | whole macro | standby_retention | ss_cold at 0 C | 4.7 |
+| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 2.5 |
+| energy | whole macro | read_energy | tt | 1.4 |
+| flow | the engine through the OpenROAD flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 1.0 (wall) |
+| model | row path, column, cells, amplifier and whole macro | model_access, reference_ratio | tt | 0.9 |
 | leakage | array | leakage | ff_hot | 0.4 |
 | column | one extracted column | column_write_read, line_match | 5 corners | 0.2 |
+| bist | the engine over the model in Icarus | bist_failures, bist_reset | none | 0.02 |
 
-The checkerboard takes 16 CPU minutes a corner on the extracted column and is given 30. The CPU
-time was cut by a sense bench that covers read-0, read-1 and both writes in two cycles of two
-columns, with 15 of the 16 row drivers standing as their loads, by a 1 ns step limit on the
-whole-macro benches (the checkerboard's least differential at tt moved by 0.1 mV), and by a 0.5 mV end of the offset search.
+The planted faults add the leakage bench at ff_hot and the model bench at tt (54 s on the wall for
+the three). The checkerboard takes 16 CPU minutes a corner on the extracted column and is given
+30. The CPU time was cut by a sense bench that covers read-0, read-1 and both writes in two cycles
+of two columns, with 15 of the 16 row drivers standing as their loads, by a 1 ns step limit on the
+whole-macro benches (the checkerboard's least differential at tt moved by 0.1 mV), by a 0.5 mV end
+of the offset search, and by a model bench whose whole-macro run starts from cells set by .ic and
+reads twice. A profile of one sense sample at ss_cold (ngspice's rusage) gave 1.8 s of netlist
+expansion, 0.9 s of operating point and 2.8 s of transient, and a whole-macro run spends 12 s on
+expansion and 13 s on its operating point before the transient. Neither a longer step limit nor
+skipping the first Newton iterations of the operating point changed the time of a sense sample.
 
 ### Results of the CI run
 
@@ -249,7 +261,7 @@ the measured relative sigma, afresh for every read (`benches/model/record_tb.sv`
 | ss_cold | 6.39 | 6.06% | 5.00% | 100,000 | 0 | 0 |
 
 At ss_cold the model put the access time at 2.567 ns against 2.734 ns in the whole macro (6.1%)
-and BL - RBL at SAE at 174.6 mV against 164.8 mV. No read failed, which is what a differential of
+and BL - RBL at SAE at 174.6 mV against 164.7 mV. No read failed, which is what a differential of
 more than 170 mV against a combined sigma of 20 mV (tt) to 24 mV (ss_cold) predicts. The draws treat the offset and the
 two currents as independent and leave out the replica's own mismatch.
 
