@@ -12,7 +12,7 @@ import numpy as np
 from retbit import readback, stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -69,10 +69,19 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def spiceinit(folder):
-    kit = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+def kit_root(header):
+    """The kit's folder, from the model libraries that the corner's header loads."""
+    match = re.search(r"^\.lib\s+(\S+)/libs\.tech/ngspice/models/", pathlib.Path(header).read_text(),
+                      flags=re.MULTILINE)
+    if match is None:
+        raise BenchError(f"{header} loads no model library of the kit")
+    return pathlib.Path(match.group(1))
+
+
+def spiceinit(folder, kit):
+    osdi = kit / "libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {kit / name}" for name in OSDI]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -82,7 +91,7 @@ def flat_names(line):
     return re.sub(r"(\bxcol\w*\.)(\w+(?:\.\w+)+)", lambda m: m.group(1) + m.group(2).replace(".", "_"), line)
 
 
-def compose(deck, header, netlist, cells, values=None):
+def compose(deck, header, netlist, cells, kit, values=None):
     """The deck under the corner's header and the signoff netlist, with the deck's own copies
     of the netlist's cells dropped and its .param values replaced by `values`."""
     values = dict(values or {})
@@ -98,13 +107,13 @@ def compose(deck, header, netlist, cells, values=None):
         body.append(flat_names(line) if "column" in cells else line)
     if values:
         raise BenchError(f"{deck}: no .param for {', '.join(values)}")
-    stdcells = pathlib.Path(environment("PDK_ROOT")) / STDCELLS
+    stdcells = kit / STDCELLS
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {stdcells}"] + body) + "\n"
 
 
-def run_deck(name, deck, folder, header, netlist, cells, values=None):
+def run_deck(name, deck, folder, header, netlist, cells, kit, values=None):
     path = folder / f"{name}.sp"
-    path.write_text(compose(ROOT / deck, header, netlist, cells, values))
+    path.write_text(compose(ROOT / deck, header, netlist, cells, kit, values))
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -171,10 +180,11 @@ def main():
     netlist = pathlib.Path(netlist_path).read_text()
     cells = subcircuits(netlist)
     wires = column_wires(netlist)
-    spiceinit(folder)
+    kit = kit_root(header)
+    spiceinit(folder, kit)
 
     def deck(name, path, values=None):
-        return run_deck(name, path, folder, header, netlist_path, cells, values)
+        return run_deck(name, path, folder, header, netlist_path, cells, kit, values)
 
     # row path: decode, replica trip, row close, sae and write end
     row = deck("row", "benches/model/row.sp", {

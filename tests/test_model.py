@@ -69,3 +69,12 @@ def test_column_without_a_wire_on_a_net_is_an_error():
 def test_flat_names_inside_the_extracted_column():
     assert modelbench.flat_names(".ic v(xcol.xcells.x5.qb)=0") == ".ic v(xcol.xcells_x5_qb)=0"
     assert modelbench.flat_names("v(xdut.xarray.xcol3.bl)") == "v(xdut.xarray.xcol3.bl)"
+
+
+def test_kit_folder_comes_from_the_corner_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kits/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n")
+    assert modelbench.kit_root(header) == Path("/kits/ihp-sg13g2")
+    header.write_text("* tt\n.temp 25\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.kit_root(header)
