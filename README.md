@@ -66,8 +66,8 @@ block.
 | column_write_read | column.column_errors | 0 | 0 | all five | extracted | CI run, `signoff/column.toml` |
 | line_match | column.bl_rbl_cap_ratio | 0.98 to 1.02 | 0.997 | all five | extracted | CI run, `signoff/column.toml` |
 
-Every row is met. The CI run took 29.9 minutes on the wall and 181.9 CPU minutes, 1.9 over the
-180-minute budget (see the verification record). The timing budget at SAE (at least 140 mV, both
+Every row is met. The CI run took 29.9 minutes on the wall and 181.9 CPU minutes, and the next
+run 184.8, over the 180-minute budget (see the verification record). The timing budget at SAE (at least 140 mV, both
 lines above VDD - 0.4 V) is met in the whole macro at the five corners, but the two-column sense
 bench puts BL 5 mV under the floor at ff_hot and the crossing of fs at 1.08 V and -40 C puts it
 11 mV under, so it stands in the pending list. The drawn column is 7.2 by 66.1 um. The datasheet gives the main figures at every

@@ -64,8 +64,8 @@ without a contact, which the project's script flags. Antenna and density rules a
 `signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
 whole `.ci/run` on a clean clone with an empty HOME took 181.9 CPU minutes (user and system time of
 all its processes, from `/usr/bin/time`) and 29.9 minutes on the wall with eight cores, which is
-1.9 minutes over the CI budget of 180. Two other runs of the same benches took 183.4 minutes (eight
-cores) and 195.6 minutes (signoff limited to four parallel runs, 53.9 minutes on the wall), and the
+1.9 minutes over the CI budget of 180. Three other runs of the same benches took 184.8 and 183.4
+minutes (eight cores) and 195.6 minutes (signoff limited to four parallel runs, 53.9 minutes on the wall), and the
 two runs before the model, the engine and the flow were added took 174.2 and 176.8 minutes. The
 same work thus varies by several percent from run to run on this machine, and the short sample
 runs vary most. The CPU minutes of a bench below are the times of its single-threaded runs, from
