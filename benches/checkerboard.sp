@@ -6,6 +6,9 @@ retbit checkerboard and inverse, 64 cycles at 100 MHz
 .include benches/stimuli/checkerboard.sp
 .csparam vsup={vdd}
 
+* the trapezoidal rule: 15 % less cpu time than the project's gear, no less accurate (design notes)
+.option method=trap
+
 .control
 set num_threads=1
 tran 100p 645n 0 1n

@@ -4,6 +4,9 @@ retbit two columns with their row drivers and control timing, write at speed and
 .include benches/stimuli/sense.sp
 .csparam vsup={vdd}
 
+* the trapezoidal rule: 15 % less cpu time than the project's gear, no less accurate (design notes)
+.option method=trap
+
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 

@@ -229,3 +229,16 @@ that run took 195.6 CPU minutes in all and 54 minutes on the wall, and eight par
 restored. The last run took 181.9 CPU minutes, still 1.9 over the budget, and the spread between
 runs of the same work (174 to 183 minutes) is larger than what is left to cut without dropping
 samples, corners or cycles from a row.
+
+A profile of a sense sample (ngspice's rusage) put 3.2 of its 4.8 s in the devices' loads: about
+4 Newton iterations for each time point, each one an evaluation of every PSP device. Gear
+integration rejected 19 % of its time points in a 100 ns slice of the checkerboard at tt, the
+trapezoidal rule 15 %, and gear took 19 % more iterations. The trapezoidal rule, which once stopped
+at an input latch's clock inverter, now runs the whole checkerboard at all five corners (66.9 CPU
+minutes in five parallel runs against gear's 79.2 in the last CI run, all bits right, the least differential within 5 mV of gear's) and the
+sense bench's 200 samples at each of ss_cold, fs_hot and sf_cold with no run stopped (5.2 s a
+sample at ss_cold against 6.0 s). Against a reference at a 2 ps step and reltol 1e-5, five ss_cold
+samples read the differential 1.7 to 3.8 mV high under the trapezoidal rule and 2.2 to 4.2 mV high
+under gear, so it is no less accurate. It stopped with 'timestep too small' at the flip of the
+write-margin ramp in 2 of 400 samples, though, so gear stays the project's method and the
+checkerboard and sense decks set the trapezoidal rule for themselves.
