@@ -6,7 +6,8 @@ retbit checkerboard and inverse, 64 cycles at 100 MHz
 .include benches/stimuli/checkerboard.sp
 .csparam vsup={vdd}
 
-* the trapezoidal rule: 15 % less cpu time than the project's gear, no less accurate (design notes)
+* the trapezoidal rule: 15 % less cpu time than the project's gear, within about 3 % of a 2 ps reference
+* on the differential, lower on BL at ff_hot (design notes)
 .option method=trap
 
 .control

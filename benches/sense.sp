@@ -4,7 +4,8 @@ retbit two columns with their row drivers and control timing, write at speed and
 .include benches/stimuli/sense.sp
 .csparam vsup={vdd}
 
-* the trapezoidal rule: 15 % less cpu time than the project's gear, no less accurate (design notes)
+* the trapezoidal rule: 15 % less cpu time than the project's gear, within about 3 % of a 2 ps reference
+* on the differential, lower on BL at ff_hot (design notes)
 .option method=trap
 
 vdd vdd 0 {vdd}

@@ -48,11 +48,11 @@ block.
 | leakage | leakage.leak_na_per_bit | at most 15 nA | 13.82 nA | ff_hot | schematic | CI run, `signoff/retbit.toml` |
 | read_energy | energy.e_read_pj | at most 2.5 pJ | 2.43 pJ | tt | extracted | CI run, `signoff/retbit.toml` |
 | standby_retention (stretch) | retention.bit_errors | 0 | 0 | ss_cold, 0 C | extracted | CI run, `signoff/retbit.toml` |
-| read_differential | sense.differential_mv, mean - 3 sigma of 200 | at least 60 mV | 89.1 mV | ss_cold | extracted | CI run, `signoff/retbit.toml` |
+| read_differential | sense.differential_mv, mean - 3 sigma of 200 | at least 60 mV | 89.5 mV | ss_cold | extracted | CI run, `signoff/retbit.toml` |
 | write_at_speed | sense.write_errors, 200 samples | 0 | 0 | fs_hot | extracted | CI run, `signoff/retbit.toml` |
 | write_pulse | sense.t_wpulse_ns | at least 1 ns | 1.63 ns | ff_hot | extracted | CI run, `signoff/retbit.toml` |
-| write_pulse_ff_cold | sense.t_wpulse_ns | at least 1 ns | 1.15 ns | ff_hot at -40 C | extracted | CI run, `signoff/retbit.toml` |
-| read_pulse | sense.t_rpulse_ns | at least 0.25 ns | 0.461 ns | ff_hot | extracted | CI run, `signoff/retbit.toml` |
+| write_pulse_ff_cold | sense.t_wpulse_ns | at least 1 ns | 1.16 ns | ff_hot at -40 C | extracted | CI run, `signoff/retbit.toml` |
+| read_pulse | sense.t_rpulse_ns | at least 0.25 ns | 0.470 ns | ff_hot | extracted | CI run, `signoff/retbit.toml` |
 | sae_after_w | access.sae_after_w_ps | at least 0 ps | 147.6 ps | ff_hot | extracted | CI run, `signoff/retbit.toml` |
 | addressing | addressing.bit_errors | 0 | 0 | tt | extracted | CI run, `signoff/retbit.toml` |
 | q_hold | access.q_moved | 0 | 0 | all five | extracted | CI run, `signoff/retbit.toml` |
@@ -66,11 +66,12 @@ block.
 | column_write_read | column.column_errors | 0 | 0 | all five | extracted | CI run, `signoff/column.toml` |
 | line_match | column.bl_rbl_cap_ratio | 0.98 to 1.02 | 0.997 | all five | extracted | CI run, `signoff/column.toml` |
 
-Every row is met. The CI run took 29.9 minutes on the wall and 181.9 CPU minutes, and the next
-run 184.8, over the 180-minute budget (see the verification record). The timing budget at SAE (at least 140 mV, both
-lines above VDD - 0.4 V) is met in the whole macro at the five corners, but the two-column sense
-bench puts BL 5 mV under the floor at ff_hot and the crossing of fs at 1.08 V and -40 C puts it
-11 mV under, so it stands in the pending list. The drawn column is 7.2 by 66.1 um. The datasheet gives the main figures at every
+Every row is met. The CI run took 27.9 minutes on the wall and 161.4 CPU minutes, under the
+180-minute budget (see the verification record). The timing budget at SAE (at least 140 mV, both
+lines above VDD - 0.4 V) is not met everywhere: BL minus RBL is at least 141 mV in every run
+without mismatch, but BL at SAE lies at its floor at ff_hot (5 mV over it in the access bench, 7 to
+17 mV under it in the checkerboard and sense benches, 0.8 mV under it at the reference tolerances)
+and 11 mV under it at the crossing of fs at 1.08 V and -40 C, so it stands in the pending list. The drawn column is 7.2 by 66.1 um. The datasheet gives the main figures at every
 corner, the model and the March C- engine, and the verification record gives every run, the CPU
 time of each bench, the crossing runs and what was not run.
 

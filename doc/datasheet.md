@@ -131,16 +131,19 @@ extracted BL and RBL each carry 23 fF of wiring, and a simulated discharge puts 
 
 Figures from the CI run (`signoff run signoff/retbit.toml` through `.ci/run`), without mismatch
 unless a statistic is named. The source column says whether a figure comes from the extracted
-column (with the decoder and control as schematics), the schematic or the model.
+column (with the decoder and control as schematics), the schematic or the model. ngspice runs at its
+default tolerances; against a reference at a 2 ps step the sense bench reads BL - RBL about 2 to
+3 % high and the write pulse up to 4 % long, and at ff_hot BL at SAE up to 17 mV low (verification
+record, "Integration accuracy").
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Read access time, CLK to last Q (ns) | 1.74 | 2.76 | 1.34 | 2.18 | 2.27 | 5 | extracted, access bench |
-| Least BL - RBL at SAE, access and checkerboard (mV) | 165.0 | 162.9 | 187.5 | 149.7 | 179.0 | | extracted |
-| Lowest BL at SAE, access and checkerboard (V) | 0.825 | 0.710 | 0.924 | 0.755 | 0.698 | | extracted |
+| Least BL - RBL at SAE, access and checkerboard (mV) | 162.3 | 162.9 | 187.5 | 149.7 | 176.1 | | extracted |
+| Lowest BL at SAE, access and checkerboard (V) | 0.827 | 0.710 | 0.913 | 0.741 | 0.692 | | extracted |
 | SAE after the selected W falls (ps) | 204 | 315 | 148 | 234 | 281 | at least 0 | extracted, access bench |
-| Read pulse, selected W (ns) | 0.60 | 0.93 | 0.46 | 0.75 | 0.76 | at least 0.25 | extracted, sense bench |
-| Write pulse, selected F low (ns) | 1.71 | 2.04 | 1.63 | 1.74 | 2.34 | at least 1 | extracted, sense bench |
+| Read pulse, selected W (ns) | 0.59 | 0.92 | 0.47 | 0.76 | 0.76 | at least 0.25 | extracted, sense bench |
+| Write pulse, selected F low (ns) | 1.68 | 1.98 | 1.63 | 1.69 | 2.30 | at least 1 | extracted, sense bench |
 | Read SNM, nominal (mV) | 327.2 | 299.9 | 336.3 | 303.0 | 259.7 | | schematic, `make margins` |
 | Write margin, nominal (mV) | 448.1 | 260.6 | 531.9 | 274.6 | 425.7 | | schematic, `make margins` |
 | Amplifier offset sigma, 30 samples (mV) | 6.70 | 5.55 | 8.33 | 5.69 | 7.29 | | schematic, `make offset-corners` |
@@ -152,8 +155,8 @@ column (with the decoder and control as schematics), the schematic or the model.
 | Read SNM, mean - 3 sigma of 200 samples | 219.7 mV | fs_hot | 90 mV | schematic |
 | Write margin, mean - 3 sigma of 200 samples | 196.8 mV | ss_cold | 80 mV | schematic |
 | Amplifier offset sigma, 100 samples | 7.55 mV, 9.20 mV | tt, ff_hot | 10 mV | schematic |
-| BL - RBL at SAE, mean - 3 sigma of 200 samples | 89.1 mV | ss_cold | 60 mV | extracted, sense bench |
-| Write pulse | 1.15 ns | ff, 1.32 V, -40 C | 1 ns | extracted, sense bench |
+| BL - RBL at SAE, mean - 3 sigma of 200 samples | 89.5 mV | ss_cold | 60 mV | extracted, sense bench |
+| Write pulse | 1.16 ns | ff, 1.32 V, -40 C | 1 ns | extracted, sense bench |
 | Standby retention | every bit held | 0.8 V, ss_cold, 0 C | | extracted |
 | Read access time, model against transistors | 3.8% | tt | 15% | model and extracted, model bench |
 

@@ -237,8 +237,17 @@ trapezoidal rule 15 %, and gear took 19 % more iterations. The trapezoidal rule,
 at an input latch's clock inverter, now runs the whole checkerboard at all five corners (66.9 CPU
 minutes in five parallel runs against gear's 79.2 in the last CI run, all bits right, the least differential within 5 mV of gear's) and the
 sense bench's 200 samples at each of ss_cold, fs_hot and sf_cold with no run stopped (5.2 s a
-sample at ss_cold against 6.0 s). Against a reference at a 2 ps step and reltol 1e-5, five ss_cold
-samples read the differential 1.7 to 3.8 mV high under the trapezoidal rule and 2.2 to 4.2 mV high
-under gear, so it is no less accurate. It stopped with 'timestep too small' at the flip of the
+sample at ss_cold against 6.0 s). It stopped with 'timestep too small' at the flip of the
 write-margin ramp in 2 of 400 samples, though, so gear stays the project's method and the
-checkerboard and sense decks set the trapezoidal rule for themselves.
+checkerboard and sense decks set the trapezoidal rule for themselves. The CI run then took 161.4
+CPU minutes.
+
+Both methods run at ngspice's default tolerances, so both were held to a reference of the sense
+bench at a 2 ps step limit and reltol 1e-5. At ss_cold the trapezoidal rule read the differential
+of five samples 1.7 to 3.8 mV high and gear 2.2 to 4.2 mV high, and the write pulse of three of
+them 0.5 to 1.3 % long against gear's 3.3 to 3.6 %. At ff_hot without mismatch it is the less accurate:
+BL at SAE 16.5 mV under the reference (gear 4.5 mV), the differential 6.1 mV high (gear 2.8 mV) and
+the read pulse 18 ps long (gear 10 ps). The checkerboard under the trapezoidal rule likewise puts
+the lowest BL at SAE at ff_hot 11 mV under gear's. The trapezoidal reading errs low on the BL level,
+the safe side of the timing budget, and by about 3 % of the differential, inside every row's margin;
+the verification record gives the figures.

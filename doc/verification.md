@@ -62,43 +62,69 @@ without a contact, which the project's script flags. Antenna and density rules a
 ## Benches and rows
 
 `signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
-whole `.ci/run` on a clean clone with an empty HOME took 181.9 CPU minutes (user and system time of
-all its processes, from `/usr/bin/time`) and 29.9 minutes on the wall with eight cores, which is
-1.9 minutes over the CI budget of 180. Three other runs of the same benches took 184.8 and 183.4
-minutes (eight cores) and 195.6 minutes (signoff limited to four parallel runs, 53.9 minutes on the wall), and the
-two runs before the model, the engine and the flow were added took 174.2 and 176.8 minutes. The
-same work thus varies by several percent from run to run on this machine, and the short sample
-runs vary most. The CPU minutes of a bench below are the times of its single-threaded runs, from
-the start of each run's deck (or command) to the end of its log, summed over its runs in the
-181.9-minute CI run. The flow runs with two threads.
+whole `.ci/run` on a clean clone with an empty HOME, at the commit that set the trapezoidal rule in
+the checkerboard and sense decks, took 161.4 CPU minutes (user and system time of all its
+processes, from `/usr/bin/time`) and 27.9 minutes on the wall with eight cores, 18.6 minutes under
+the CI budget of 180. This is the CI run that every figure below names. With gear in every deck,
+the same benches took 181.9, 183.4 and 184.8 CPU minutes in three runs (eight cores) and 195.6
+(signoff limited to four parallel runs, 53.9 minutes on the wall), over the budget; the same work
+varies by several percent from run to run on this machine, and the short sample runs vary most.
+The CPU minutes of a bench below are the times of its single-threaded runs, from the start of each
+run's deck (or command) to the end of its log, summed over its runs in the 161.4-minute CI run.
+The flow runs with two threads.
 
 | Bench | Circuit | Rows | Runs | CPU min |
 |---|---|---|---|---|
-| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 79.2 |
-| sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 56.2 |
-| access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold | 5 corners | 9.0 |
-| addressing | whole macro | addressing | tt | 7.8 |
+| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 63.9 |
+| sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 49.4 |
+| access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold | 5 corners | 9.7 |
+| addressing | whole macro | addressing | tt | 8.3 |
 | offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 7.8 |
-| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 5.4 |
-| retention | whole macro | standby_retention | ss_cold at 0 C | 4.7 |
-| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 2.5 |
-| energy | whole macro | read_energy | tt | 1.4 |
-| flow | the engine through the OpenROAD flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 1.0 (wall) |
-| model | row path, column, cells, amplifier and whole macro | model_access, reference_ratio | tt | 0.9 |
+| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 7.5 |
+| retention | whole macro | standby_retention | ss_cold at 0 C | 4.8 |
+| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.8 |
+| energy | whole macro | read_energy | tt | 1.5 |
+| flow | the engine through the OpenROAD flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 1.1 (wall) |
+| model | row path, column, cells, amplifier and whole macro | model_access, reference_ratio | tt | 1.0 |
 | leakage | array | leakage | ff_hot | 0.4 |
 | column | one extracted column | column_write_read, line_match | 5 corners | 0.2 |
 | bist | the engine over the model in Icarus | bist_failures, bist_reset | none | 0.02 |
 
-The planted faults add the leakage bench at ff_hot and the model bench at tt (54 s on the wall for
-the three). The checkerboard takes 16 CPU minutes a corner on the extracted column and is given
-30. The CPU time was cut by a sense bench that covers read-0, read-1 and both writes in two cycles
-of two columns, with 15 of the 16 row drivers standing as their loads, by a 1 ns step limit on the
-whole-macro benches (the checkerboard's least differential at tt moved by 0.1 mV), by a 0.5 mV end
-of the offset search, and by a model bench whose whole-macro run starts from cells set by .ic and
-reads twice. A profile of one sense sample at ss_cold (ngspice's rusage) gave 1.8 s of netlist
-expansion, 0.9 s of operating point and 2.8 s of transient, and a whole-macro run spends 12 s on
-expansion and 13 s on its operating point before the transient. Neither a longer step limit nor
-skipping the first Newton iterations of the operating point changed the time of a sense sample.
+The planted faults add the leakage bench at ff_hot and the model bench at tt (67 s on the wall for
+the three) and the column's fault 2 s. The checkerboard takes 13 CPU minutes a corner on the
+extracted column and is given 30. The CPU time was cut by a sense bench that covers read-0, read-1
+and both writes in two cycles of two columns, with 15 of the 16 row drivers standing as their
+loads, by a 1 ns step limit on the whole-macro benches (the checkerboard's least differential at tt
+moved by 0.1 mV), by a 0.5 mV end of the offset search, by a model bench whose whole-macro run
+starts from cells set by .ic and reads twice, and by the trapezoidal rule in the checkerboard and
+sense decks. A profile of one sense sample at ss_cold (ngspice's rusage) gave 1.8 s of netlist
+expansion, 0.9 s of operating point and 2.8 s of transient, nearly all of it in the PSP devices'
+loads at about 4 Newton iterations a time point, and a whole-macro run spends 12 s on expansion and
+13 s on its operating point before the transient. Neither a longer step limit nor skipping the
+first Newton iterations of the operating point changed the time of a sense sample.
+
+### Integration accuracy
+
+Every bench runs at ngspice's default tolerances, with gear integration except the checkerboard and
+sense decks, which use the trapezoidal rule (the design notes give why). Both methods were held to
+a reference of the sense bench at a 2 ps step limit with reltol 1e-5, abstol 1e-14 and vntol 1e-8,
+run by hand on the CI run's decks:
+
+| Run | Method | BL - RBL at SAE (mV) | BL at SAE (V) | Write pulse (ns) | Read pulse (ns) |
+|---|---|---|---|---|---|
+| ff_hot, nominal | reference | 193.0 | 0.919 | 1.567 | 0.451 |
+| ff_hot, nominal | gear | 195.8 | 0.915 | 1.633 | 0.461 |
+| ff_hot, nominal | trapezoidal (CI) | 199.1 | 0.903 | 1.628 | 0.470 |
+| ss_cold, sample 1 | reference | 152.9 | 0.716 | 2.001 | 0.927 |
+| ss_cold, sample 1 | gear | 156.2 | 0.710 | 2.073 | 0.949 |
+| ss_cold, sample 1 | trapezoidal (CI) | 154.6 | 0.713 | 2.028 | 0.939 |
+
+Over samples 1 to 5 at ss_cold the differential read 1.7 to 3.8 mV high under the trapezoidal rule
+and 2.2 to 4.2 mV high under gear. The default tolerances thus read the differential about 2 to 3 %
+high and the write pulse up to 4 % long; the rows read_differential (89.5 against 60 mV) and
+write_pulse_ff_cold (1.16 against 1 ns) keep their margins with that error taken off. At ff_hot the
+trapezoidal rule reads BL at SAE 16.5 mV under the reference, on the safe side of the timing budget
+below. Mismatch samples and the whole macro were not run at the reference tolerances.
 
 ### Results of the CI run
 
@@ -116,11 +142,11 @@ skipping the first Newton iterations of the operating point changed the time of 
 | leakage | 15 nA | 13.82 | ff_hot |
 | read_energy | 2.5 pJ | 2.43 | tt |
 | standby_retention (stretch) | 0 bits | 0 | ss_cold, 0 C |
-| read_differential | 60 mV | 89.1 | ss_cold, mean - 3 sigma of 200 (sf_cold 96.8, fs_hot 126.7) |
+| read_differential | 60 mV | 89.5 | ss_cold, mean - 3 sigma of 200 (sf_cold 100.6, fs_hot 127.8) |
 | write_at_speed | 0 errors | 0 | fs_hot, every one of 200 samples |
 | write_pulse | 1 ns | 1.63 | ff_hot |
-| write_pulse_ff_cold | 1 ns | 1.15 | ff_hot at -40 C |
-| read_pulse | 0.25 ns | 0.461 | ff_hot |
+| write_pulse_ff_cold | 1 ns | 1.16 | ff_hot at -40 C |
+| read_pulse | 0.25 ns | 0.470 | ff_hot |
 | sae_after_w | 0 ps | 147.6 | ff_hot (ss_cold 315.4) |
 | addressing | 0 bits | 0 | tt |
 | q_hold | 0 bits | 0 | every corner |
@@ -132,24 +158,27 @@ skipping the first Newton iterations of the operating point changed the time of 
 | flow_setup_slack | 0 ns | 1.435 | slow library |
 | flow_hold_slack | 0 ns | 0.179 | fast library |
 
-Over the 200 samples at fs_hot, the QB of the read-1 cell fell to 1.058 V at the lowest during
-its read, 22 mV under VDD, with SAE after the row has closed.
+Over the 200 samples at fs_hot, the QB of the read-1 cell fell to 1.057 V at the lowest during
+its read, 23 mV under VDD, with SAE after the row has closed.
 
 The access and checkerboard benches also print the least BL minus RBL at SAE and the lowest BL and
 RBL at SAE, against the timing budget of at least 140 mV with both lines above VDD - 0.4 V. The
 sense bench prints BL at SAE in its read-0.
 
-| Corner | Access, least BL - RBL (mV) | Checkerboard, least BL - RBL (mV) | Lowest BL at SAE, access and checkerboard (V) | BL at SAE, sense bench (V) | VDD - 0.4 V |
-|---|---|---|---|---|---|
-| tt | 165.0 | 166.2 | 0.825 | 0.814 | 0.80 |
-| ss_cold | 162.9 | 163.5 | 0.710 | 0.733 | 0.68 |
-| ff_hot | 187.5 | 187.9 | 0.924 | 0.915 | 0.92 |
-| sf_cold | 149.7 | 149.8 | 0.755 | 0.749 | 0.68 |
-| fs_hot | 179.0 | 180.7 | 0.698 | 0.693 | 0.68 |
+| Corner | Access, least BL - RBL (mV) | Checkerboard, least BL - RBL (mV) | Access, lowest BL at SAE (V) | Checkerboard, lowest BL at SAE (V) | BL at SAE, sense bench (V) | VDD - 0.4 V |
+|---|---|---|---|---|---|---|
+| tt | 165.0 | 162.3 | 0.827 | 0.828 | 0.814 | 0.80 |
+| ss_cold | 162.9 | 166.7 | 0.731 | 0.710 | 0.730 | 0.68 |
+| ff_hot | 187.5 | 190.6 | 0.925 | 0.913 | 0.903 | 0.92 |
+| sf_cold | 149.7 | 152.0 | 0.759 | 0.741 | 0.741 | 0.68 |
+| fs_hot | 179.0 | 176.1 | 0.701 | 0.692 | 0.691 | 0.68 |
 
-In the whole macro the budget is met at every corner. The sense bench, whose other columns are
-lumped loads, puts BL 5 mV under the floor at ff_hot, and the crossing of fs at 1.08 V and -40 C
-puts it 11 mV under (below). The budget stays in the pending list with these figures.
+The access bench runs under gear, the checkerboard and sense benches under the trapezoidal rule.
+BL minus RBL meets the budget at every corner. BL at SAE lies at its floor at ff_hot: 5 mV over it
+in the access bench, 7 mV under it in the checkerboard and 17 mV under it in the sense bench, whose
+other columns are lumped loads; the reference run above puts the sense bench 0.8 mV under it, and
+the same bench under gear 5.3 mV under it. The crossing of fs at 1.08 V and -40 C puts BL 11 mV
+under it in the access bench (below). The budget stays in the pending list with these figures.
 
 ## Crossings, `make crossings`
 
