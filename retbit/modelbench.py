@@ -13,7 +13,6 @@ from retbit import readback, stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # nets of one column whose extracted wire the row and sense decks take
@@ -76,14 +75,6 @@ def kit_root(header):
     if match is None:
         raise BenchError(f"{header} loads no model library of the kit")
     return pathlib.Path(match.group(1))
-
-
-def spiceinit(folder, kit):
-    osdi = kit / "libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in OSDI]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def flat_names(line):
@@ -181,7 +172,6 @@ def main():
     cells = subcircuits(netlist)
     wires = column_wires(netlist)
     kit = kit_root(header)
-    spiceinit(folder, kit)
 
     def deck(name, path, values=None):
         return run_deck(name, path, folder, header, netlist_path, cells, kit, values)
