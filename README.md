@@ -66,8 +66,8 @@ block.
 | column_write_read | column.column_errors | 0 | 0 | all five | extracted | CI run, `signoff/column.toml` |
 | line_match | column.bl_rbl_cap_ratio | 0.98 to 1.02 | 0.997 | all five | extracted | CI run, `signoff/column.toml` |
 
-Every row is met. The CI run took 27.9 minutes on the wall and 161.4 CPU minutes, and a second
-run with the same figures 166.8, under the 180-minute budget (see the verification record). The timing budget at SAE (at least 140 mV, both
+Every row is met. The CI run took 27.9 minutes on the wall and 161.4 CPU minutes, and two later
+runs with the same figures 166.8 and 158.4, under the 180-minute budget (see the verification record). The timing budget at SAE (at least 140 mV, both
 lines above VDD - 0.4 V) is not met everywhere: BL minus RBL is at least 141 mV in every run
 without mismatch, but BL at SAE lies at its floor at ff_hot (5 mV over it in the access bench, 7 to
 17 mV under it in the checkerboard and sense benches, 0.8 mV under it at the reference tolerances)

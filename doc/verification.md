@@ -66,7 +66,9 @@ whole `.ci/run` on a clean clone with an empty HOME, at the commit that set the 
 the checkerboard and sense decks, took 161.4 CPU minutes (user and system time of all its
 processes, from `/usr/bin/time`) and 27.9 minutes on the wall with eight cores, 18.6 minutes under
 the CI budget of 180. This is the CI run that every figure below names. A second run, on the
-commit that recorded it, gave the same figures in 166.8 CPU minutes and 28.3 minutes on the wall. With gear in every deck,
+commit that recorded it, gave the same figures in 166.8 CPU minutes and 28.3 minutes on the wall,
+and a third, after the model bench stopped writing its own ngspice start-up file and read
+signoff's, gave them again in 158.4 CPU minutes and 27.1 minutes on the wall. With gear in every deck,
 the same benches took 181.9, 183.4 and 184.8 CPU minutes in three runs (eight cores) and 195.6
 (signoff limited to four parallel runs, 53.9 minutes on the wall), over the budget; the same work
 varies by several percent from run to run on this machine, and the short sample runs vary most.
