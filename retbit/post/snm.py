@@ -1,4 +1,4 @@
-"""Read SNM from the butterfly curves of benches/snm.sp."""
+"""Static noise margin from the butterfly curves of benches/snm.sp and benches/hold_snm.sp."""
 
 import sys
 
@@ -6,9 +6,8 @@ from retbit.butterfly import CurveError, check_span, read_curve, static_noise_ma
 from retbit.post import run_folder, supply
 
 
-def main():
+def report(vdd, figure):
     folder = run_folder()
-    vdd = supply()
     try:
         q_left, qb_left = read_curve(folder / "snm_left.txt")
         qb_right, q_right = read_curve(folder / "snm_right.txt")
@@ -18,8 +17,12 @@ def main():
     except CurveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"snm_mv = {snm * 1e3:.2f}")
+    print(f"{figure} = {snm * 1e3:.2f}")
     return 0
+
+
+def main():
+    return report(supply(), "snm_mv")
 
 
 if __name__ == "__main__":
