@@ -8,7 +8,9 @@ CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
 .PHONY: all netlists stimuli layout layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings model-record bist flow plots clean
 
-all: netlists stimuli layout
+BUILT := netlists stimuli layout
+
+all: $(BUILT)
 
 netlists:
 	$(PYTHON) cells/generate.py
@@ -17,7 +19,7 @@ netlists:
 stimuli:
 	$(PYTHON) -m retbit.stimulus benches/stimuli
 
-# the drawn column, written to build/layout and never committed
+# every drawn block, written to build/layout and never committed
 layout:
 	$(PYTHON) layout/column.py build/layout/column.gds
 
@@ -26,7 +28,7 @@ layout-rules: layout
 	$(PYTHON) layout/rules.py build/layout/column.gds --top column
 
 # main job: the whole macro writes and reads the checkerboard at typical
-checkerboard: netlists stimuli
+checkerboard: $(BUILT)
 	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt
 
 test: pytest layout-rules signoff pending
@@ -34,7 +36,7 @@ test: pytest layout-rules signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists stimuli layout
+signoff: $(BUILT)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -44,31 +46,31 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # longer sweeps, not run in CI; results are recorded in doc/verification.md
-margins:
+margins: $(BUILT)
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) snm --corner $$corner; \
 	  $(SIGNOFF) sim $(CONFIG) wm --corner $$corner; \
 	done
 
-offset-corners:
+offset-corners: $(BUILT)
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30; done
 
-sense-corners:
+sense-corners: $(BUILT)
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sense --corner $$corner --samples 30; done
 
-refcell:
+refcell: $(BUILT)
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) refratio --corner $$corner; done
 
-cell-leakage:
+cell-leakage: $(BUILT)
 	$(SIGNOFF) sim $(CONFIG) cell_leakage --corner ff_hot
 
-offcurrent:
+offcurrent: $(BUILT)
 	$(SIGNOFF) sim $(CONFIG) offcurrent --corner ff_hot
 
 # the real-number model's long record: its parameters at each corner, with the offset and the read
 # currents drawn from 100-sample mismatch runs, over 100,000 reads; results go to doc/verification.md
 RECORD_CORNERS := tt ss_cold
-model-record: netlists stimuli layout
+model-record: $(BUILT)
 	@for corner in $(RECORD_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model_record/$$corner/model || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) read_current --corner $$corner --samples 100 --out build/model_record/$$corner/current || exit 1; \
@@ -86,7 +88,7 @@ flow:
 
 # each block's shortest bench and the whole macro's access bench at the crossings of supply,
 # temperature and process that the corners leave out; results go to doc/verification.md
-crossings: netlists stimuli layout
+crossings: $(BUILT)
 	@while read name corner settings; do \
 	  for bench in snm wm offset refratio leakage sense access; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$settings --samples 0 --out build/crossings/$$name/$$bench; \
@@ -95,7 +97,7 @@ crossings: netlists stimuli layout
 	done < benches/crossings.txt
 
 # datasheet plots, schematic runs at the corners named in each plot
-plots: netlists stimuli layout
+plots: $(BUILT)
 	$(SIGNOFF) sim $(CONFIG) snm --corner tt --samples 0 --out build/plots/snm_tt
 	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --samples 0 --out build/plots/snm_fs_hot
 	$(SIGNOFF) sim $(CONFIG) read_waves --corner tt --out build/plots/read_waves_tt

@@ -83,7 +83,10 @@ extraction, Icarus Verilog for the model and the engine's testbench, and Yosys, 
 OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default) for the engine's flow. Python 3 needs numpy, scipy, matplotlib, pytest and the klayout module. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF
 OPEN means that every failing check stands in `signoff/pending`, which lists what is not met yet.
 
-On a fresh machine, the main job writes and reads the checkerboard on the whole macro at typical:
+On a fresh machine, the main job writes and reads the checkerboard on the whole macro at typical,
+with the column extracted from its drawing. It first writes the netlists, the stimuli
+(`build/stimuli/`) and the layout (`build/layout/`), which take a few seconds, and then runs one
+ngspice simulation of about 13 CPU minutes on one core:
 
     make checkerboard
 
@@ -93,7 +96,8 @@ measure on it, `signoff run` on each configuration in `signoff/`, then the pendi
     make test
 
 `.ci/run` installs the Python packages, checks the tools and calls `make test`. `make layout`
-writes the drawn column to `build/layout/column.gds`. Longer sweeps that CI does not run are
+writes every drawn block to `build/layout/` (the column as `column.gds`), and every target that
+simulates builds the layout, the netlists and the stimuli before its first bench. Longer sweeps that CI does not run are
 `make margins` (snm and wm at five corners without mismatch), `make offset-corners`,
 `make sense-corners`, `make refcell`, `make crossings` (each block at the six crossings of supply
 and temperature), `make cell-leakage`, `make offcurrent` and `make model-record` (the model over
