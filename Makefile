@@ -17,7 +17,7 @@ netlists:
 	$(PYTHON) cells/generate_decoder.py
 
 stimuli:
-	$(PYTHON) -m retbit.stimulus benches/stimuli
+	$(PYTHON) -m retbit.stimulus build/stimuli
 
 # every drawn block, written to build/layout and never committed
 layout:

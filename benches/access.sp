@@ -3,7 +3,7 @@ retbit read access at the slowest row, 0s after 1s and 1s after 0s, with idle an
 .include cells/array.sp
 .include cells/column.sp
 .include cells/bitcolumn.sp
-.include benches/stimuli/access.sp
+.include build/stimuli/access.sp
 .csparam vsup={vdd}
 
 * q.txt is written on the transient's 5 ps output grid, fine enough for the access time
@@ -12,5 +12,5 @@ set num_threads=1
 tran 5p 85n 0 1n
 .endc
 
-.include benches/stimuli/access_measure.sp
+.include build/stimuli/access_measure.sp
 .end

@@ -3,7 +3,7 @@ retbit own word at each of the 16 addresses, written then read back
 .include cells/array.sp
 .include cells/column.sp
 .include cells/bitcolumn.sp
-.include benches/stimuli/addressing.sp
+.include build/stimuli/addressing.sp
 .csparam vsup={vdd}
 
 .control
@@ -11,5 +11,5 @@ set num_threads=1
 tran 100p 325n 0 1n
 .endc
 
-.include benches/stimuli/addressing_measure.sp
+.include build/stimuli/addressing_measure.sp
 .end

@@ -3,7 +3,7 @@ retbit checkerboard and inverse, 64 cycles at 100 MHz
 .include cells/array.sp
 .include cells/column.sp
 .include cells/bitcolumn.sp
-.include benches/stimuli/checkerboard.sp
+.include build/stimuli/checkerboard.sp
 .csparam vsup={vdd}
 
 * the trapezoidal rule: 15 % less cpu time than the project's gear, within about 3 % of a 2 ps reference
@@ -15,5 +15,5 @@ set num_threads=1
 tran 100p 645n 0 1n
 .endc
 
-.include benches/stimuli/checkerboard_measure.sp
+.include build/stimuli/checkerboard_measure.sp
 .end

@@ -3,7 +3,7 @@ retbit energy from vdd over one read cycle, all-0 and all-1 words
 .include cells/array.sp
 .include cells/column.sp
 .include cells/bitcolumn.sp
-.include benches/stimuli/energy.sp
+.include build/stimuli/energy.sp
 .save i(vdd)
 .csparam vsup={vdd}
 

@@ -39,7 +39,7 @@ if leak1 > leak0
 end
 .endc
 
-.include benches/stimuli/leakage_measure.sp
+.include build/stimuli/leakage_measure.sp
 
 .control
 echo "leak0_na_per_bit = $&leak0"

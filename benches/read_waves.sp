@@ -3,7 +3,7 @@ retbit read cycle waveforms for the datasheet, column 0, slowest row
 .include cells/array.sp
 .include cells/column.sp
 .include cells/bitcolumn.sp
-.include benches/stimuli/access.sp
+.include build/stimuli/access.sp
 .csparam vsup={vdd}
 .save v(clk) v(xdut.w0) v(xdut.w15) v(xdut.rwl) v(xdut.sae) v(xdut.xarray.xcol0.bl)
 .save v(xdut.xarray.xcol0.rbl) v(xdut.xctl.replica) v(q0)

@@ -3,7 +3,7 @@ retbit checkerboard held through 0.8 V standby with the clock stopped, then read
 .include cells/array.sp
 .include cells/column.sp
 .include cells/bitcolumn.sp
-.include benches/stimuli/retention.sp
+.include build/stimuli/retention.sp
 .csparam vsup={vdd}
 
 .control
@@ -11,5 +11,5 @@ set num_threads=1
 tran 100p 316n 0 1n
 .endc
 
-.include benches/stimuli/retention_measure.sp
+.include build/stimuli/retention_measure.sp
 .end

@@ -1,7 +1,7 @@
 retbit two columns with their row drivers and control timing, write at speed and read margin
 .include cells/column.sp
 .include cells/bitcolumn.sp
-.include benches/stimuli/sense.sp
+.include build/stimuli/sense.sp
 .csparam vsup={vdd}
 
 * the trapezoidal rule: 15 % less cpu time than the project's gear, within about 3 % of a 2 ps reference

@@ -371,7 +371,7 @@ def write_all(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", nargs="?", default="benches/stimuli")
+    parser.add_argument("folder", nargs="?", default="build/stimuli")
     write_all(parser.parse_args().folder)
 
 

@@ -53,7 +53,7 @@ def fresh_tree(tmp_path_factory):
 def test_every_simulating_target_builds_the_layout_and_stimuli_first(fresh_tree):
     steps = {name: dry_run(fresh_tree, name) for name in ("layout", "stimuli", "netlists")}
     assert any("build/layout/" in line for line in steps["layout"])
-    assert steps["stimuli"]
+    assert any("build/stimuli" in line for line in steps["stimuli"])
     simulating = []
     for target in targets(fresh_tree):
         lines = dry_run(fresh_tree, target)

@@ -96,10 +96,20 @@ def test_retention_inputs_rest_low_through_standby():
     assert first_time * 1e-9 > 130e-9
 
 
-def test_committed_stimuli_match_the_generator(tmp_path):
-    stimulus.write_all(tmp_path)
-    committed = ROOT / "benches" / "stimuli"
-    names = sorted(p.name for p in tmp_path.iterdir())
-    assert names == sorted(p.name for p in committed.iterdir())
-    for name in names:
-        assert (tmp_path / name).read_text() == (committed / name).read_text(), name
+def test_every_stimulus_that_a_deck_includes_is_generated(tmp_path):
+    folder = tmp_path / "build" / "stimuli"
+    stimulus.write_all(folder)
+    written = {path.name for path in folder.iterdir()}
+    included = set()
+    for deck in (ROOT / "benches").rglob("*.sp"):
+        included.update(re.findall(r"^\.include\s+build/stimuli/(\S+)", deck.read_text(), flags=re.MULTILINE))
+    assert included
+    assert included <= written
+    for name in written:
+        assert (folder / name).read_text().startswith(stimulus.BANNER.rstrip("\n")), name
+
+
+def test_no_deck_includes_a_stimulus_from_elsewhere():
+    for deck in (ROOT / "benches").rglob("*.sp"):
+        for line in re.findall(r"^\.include\s+(\S*stimuli\S*)", deck.read_text(), flags=re.MULTILINE):
+            assert line.startswith("build/stimuli/"), f"{deck.name}: {line}"

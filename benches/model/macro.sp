@@ -3,7 +3,7 @@ retbit whole macro for the model's access time, every bit of the slow row read a
 .include cells/array.sp
 .include cells/column.sp
 .include cells/bitcolumn.sp
-.include benches/stimuli/model_access.sp
+.include build/stimuli/model_access.sp
 .csparam vsup={vdd}
 
 .control
@@ -11,7 +11,7 @@ set num_threads=1
 tran 5p 25.5n 0 1n
 .endc
 
-.include benches/stimuli/model_access_measure.sp
+.include build/stimuli/model_access_measure.sp
 
 * columns 0 (reads 1) and 1 (reads 0) for the datasheet's comparison with the model
 .control
