@@ -160,7 +160,11 @@ def run_model(folder, parameters):
     if simulated.returncode != 0 or re.search(r"\b(ERROR|FATAL)\b|error:", simulated.stdout + simulated.stderr):
         raise BenchError(f"the model run failed, see {folder / 'model.log'}")
     figures = printed_figures(simulated.stdout, "the model run")
-    return need(figures, "the model run", "t_access_model_ns", "model_read_errors")
+    (errors,) = need(figures, "the model run", "model_read_errors")
+    if errors:
+        raise BenchError(f"the model read {errors:.0f} bits wrong, see {folder / 'model.log'}")
+    (access,) = need(figures, "the model run", "t_access_model_ns")
+    return access, errors
 
 
 def main():

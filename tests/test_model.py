@@ -31,16 +31,33 @@ def test_typical_read_is_right_and_timed_by_the_sum_of_delays(access_bench):
     assert float(figures["t_access_model_ns"]) == pytest.approx(0.36 + 0.39 + 0.20 + 0.19 + 0.30 + 0.22, abs=0.002)
 
 
-def test_offset_larger_than_the_differential_reads_unknown(access_bench):
+def test_offset_larger_than_the_differential_reads_unknown_and_is_not_timed(access_bench):
     code, figures = run(access_bench, "large_offset.params")
     assert code == 0
     assert int(figures["model_read_errors"]) > 0
+    assert "t_access_model_ns" not in figures
+
+
+def parameters(name):
+    pairs = (line.split() for line in (CASES / name).read_text().splitlines() if line.strip())
+    return {key: float(value) for key, value in pairs}
+
+
+def test_model_bench_fails_on_a_model_that_reads_wrong(tmp_path):
+    with pytest.raises(modelbench.BenchError, match="bits wrong"):
+        modelbench.run_model(tmp_path, parameters("large_offset.params"))
+
+
+def test_model_bench_times_a_model_that_reads_right(tmp_path):
+    access, errors = modelbench.run_model(tmp_path, parameters("typical.params"))
+    assert errors == 0
+    assert access == pytest.approx(1.66, abs=0.01)
 
 
 def test_sae_after_the_falling_clock_reads_unknown(access_bench):
-    # both reads leave Q unknown, so the bench sees no change of Q and stops
     code, figures = run(access_bench, "late_sae.params")
-    assert code != 0
+    assert code == 0
+    assert int(figures["model_read_errors"]) > 0
     assert "t_access_model_ns" not in figures
 
 

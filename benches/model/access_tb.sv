@@ -28,42 +28,46 @@ module access_tb;
     #2.5;
   endtask
 
-  realtime edge_time, last_change;
+  localparam logic [15:0] FIRST_WORD = 16'hAAAA;
+  localparam logic [15:0] TIMED_WORD = 16'h5555;
+
+  realtime edge_time, arrival;
   logic [15:0] previous;
   integer errors = 0;
 
   initial begin
     #2.5;
-    cycle(1'b1, 4'd15, 16'h5555);
-    cycle(1'b1, 4'd0, 16'hAAAA);
+    cycle(1'b1, 4'd15, TIMED_WORD);
+    cycle(1'b1, 4'd0, FIRST_WORD);
     cycle(1'b0, 4'd0, 16'h0000);
     cycle(1'b0, 4'd15, 16'h0000);
     en = 1'b0;
   end
 
+  // the read is timed at the last change of Q to the word it must read, never to an unknown or
+  // wrong word, so a model that reads wrong has no access time
   initial begin
     wait (clk === 1'b1 && $realtime > 34.0);
     edge_time = $realtime;
     previous = q;
-    last_change = -1.0;
+    arrival = -1.0;
     fork
       begin
         forever begin
           @(q);
-          last_change = $realtime;
+          arrival = (q === TIMED_WORD) ? $realtime : -1.0;
         end
       end
       #9.0;
     join_any
     disable fork;
-    errors = $isunknown(previous) ? 16 : $countones(previous ^ 16'hAAAA);
-    errors = errors + ($isunknown(q) ? 16 : $countones(q ^ 16'h5555));
-    if (last_change < 0) begin
-      $display("error: q never changed in the read");
-      $fatal(1);
+    for (int bit_index = 0; bit_index < 16; bit_index++) begin
+      if (previous[bit_index] !== FIRST_WORD[bit_index]) errors = errors + 1;
+      if (q[bit_index] !== TIMED_WORD[bit_index]) errors = errors + 1;
     end
-    $display("t_access_model_ns = %.3f", last_change - edge_time);
     $display("model_read_errors = %0d", errors);
+    if (arrival < 0) $display("q never took the word %h in the timed read", TIMED_WORD);
+    else $display("t_access_model_ns = %.3f", arrival - edge_time);
     $finish;
   end
 
