@@ -135,10 +135,10 @@ module retbit_model (
 
     if (enable === 1'b0) return;
 
-    if (write === 1'b1 && !$isunknown(address)) begin
+    if (enable === 1'b1 && write === 1'b1 && !$isunknown(address)) begin
       #(t_write_ns - t_hold_ns);
       mem[address] = data;
-    end else if (write === 1'b0 && !$isunknown(address)) begin
+    end else if (enable === 1'b1 && write === 1'b0 && !$isunknown(address)) begin
       #(access_ns() - t_resolve_ns - t_q_ns - t_hold_ns);
       word = mem[address];
       for (int bit_index = 0; bit_index < 16; bit_index++) result[bit_index] = sense(word[bit_index]);
@@ -148,13 +148,14 @@ module retbit_model (
       #(t_resolve_ns + t_q_ns);
       q = result;
     end else begin
-      // unknown enable, write or row: any word and Q may have changed
+      // unknown enable, write or row: any word and Q may have changed. An unknown enable spoils
+      // the addressed word whatever WEN holds.
       #(t_write_ns - t_hold_ns);
-      if (write !== 1'b0) begin
+      if (enable !== 1'b1 || write !== 1'b0) begin
         for (int row = 0; row < 16; row++)
           if ($isunknown(address) || row == address) mem[row] = 'x;
       end
-      if (write !== 1'b1) q = 'x;
+      if (enable !== 1'b1 || write !== 1'b1) q = 'x;
     end
   endtask
 

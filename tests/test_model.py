@@ -61,6 +61,20 @@ def test_sae_after_the_falling_clock_reads_unknown(access_bench):
     assert "t_access_model_ns" not in figures
 
 
+def test_unknown_enable_spoils_the_addressed_word_and_q(tmp_path):
+    binary = tmp_path / "enable.vvp"
+    sources = [CASES / "enable_tb.sv", ROOT / "model/retbit_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    words = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.MULTILINE))
+    unknown = "xxxx"
+    assert words["q_after_unknown_read"] == unknown
+    assert words["word3"] == words["word5"] == unknown
+    assert words["word4"] == words["q_row4"] == words["word4_after_disabled_write"] == "1004"
+    assert words["q_row3"] == unknown
+    assert words["word0"] == words["word15"] == words["q_after_unknown_row"] == unknown
+
+
 @pytest.mark.parametrize("params", ["unknown_name.params", "garbled.params"])
 def test_bad_parameter_file_stops_the_run(access_bench, params):
     code, figures = run(access_bench, params)
