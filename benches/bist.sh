@@ -4,7 +4,8 @@ set -euo pipefail
 work="${SIGNOFF_DIR:-build/bist}"
 mkdir -p "$work"
 
-cases=(clean stuck_at_0 stuck_at_1 stuck_at_x transition_up coupling_words coupling_bits)
+cases=(clean stuck_at_0 stuck_at_1 stuck_at_x transition_up coupling_words coupling_bits final_read
+       down_read_word_0 several_addresses)
 
 iverilog -g2012 -o "$work/march_tb.vvp" model/retbit_model.sv rtl/march.sv benches/bist/march_tb.sv
 iverilog -g2012 -o "$work/reset_tb.vvp" rtl/march.sv benches/bist/reset_tb.sv

@@ -29,13 +29,16 @@ module march_tb;
 
   // fault of the case
   // a transition fault keeps the cell from rising, and a coupling fault forces the victim to
-  // value when the aggressor rises
-  typedef enum {NONE, STUCK, TRANSITION, COUPLING} fault_kind;
+  // value when the aggressor rises, or falls with falling set
+  typedef enum {NONE, STUCK, SEVERAL_STUCK, TRANSITION, COUPLING} fault_kind;
 
   string       name;
   fault_kind   kind = NONE;
   int          word, bit_index, aggressor_word, aggressor_bit;
   logic        value;
+  logic        falling = 1'b0;
+  int          stuck_words [3];
+  int          stuck_bits [3];
   logic        expect_pass;
   logic [3:0]  expect_addr;
   logic [15:0] expect_bits;
@@ -69,6 +72,24 @@ module march_tb;
       kind = COUPLING; aggressor_word = 10; aggressor_bit = 1; word = 10; bit_index = 0;
       value = 1'b1;
       expect_addr = 4'd10; expect_bits = 16'h0001;
+    end else if (name == "final_read") begin
+      // the victim lies above its aggressor and is forced to 1 after down(r1,w0) has read and
+      // cleared it, so only the final up(r0) sees it
+      kind = COUPLING; falling = 1'b1; aggressor_word = 4; aggressor_bit = 15; word = 11;
+      bit_index = 15; value = 1'b1;
+      expect_addr = 4'd11; expect_bits = 16'h8000;
+    end else if (name == "down_read_word_0") begin
+      // word 1 falls just before down(r1,w0) reads word 0, and at no other time while word 0
+      // holds 1
+      kind = COUPLING; falling = 1'b1; aggressor_word = 1; aggressor_bit = 15; word = 0;
+      bit_index = 15; value = 1'b0;
+      expect_addr = 4'd0; expect_bits = 16'h8000;
+    end else if (name == "several_addresses") begin
+      // up(r0,w1) meets word 3 first, and the last failing read of the run is at word 12
+      kind = SEVERAL_STUCK; value = 1'b1;
+      stuck_words = '{12, 3, 7};
+      stuck_bits = '{13, 9, 10};
+      expect_addr = 4'd3; expect_bits = 16'h0200;
     end else begin
       $fatal(1, "march_tb: unknown case %s", name);
     end
@@ -83,12 +104,14 @@ module march_tb;
     case (kind)
       STUCK:
         macro.mem[word][bit_index] = value;
+      SEVERAL_STUCK:
+        for (int index = 0; index < 3; index++) macro.mem[stuck_words[index]][stuck_bits[index]] = value;
       TRANSITION:
         if (previous[word][bit_index] === 1'b0 && macro.mem[word][bit_index] === 1'b1)
           macro.mem[word][bit_index] = 1'b0;
       COUPLING:
-        if (previous[aggressor_word][aggressor_bit] === 1'b0
-            && macro.mem[aggressor_word][aggressor_bit] === 1'b1)
+        if (previous[aggressor_word][aggressor_bit] === falling
+            && macro.mem[aggressor_word][aggressor_bit] === !falling)
           macro.mem[word][bit_index] = value;
       default: ;
     endcase
@@ -110,12 +133,95 @@ module march_tb;
     last_change = $realtime;
   end
 
+  // reference march c-
+  // written from the algorithm, not from the engine. D is compared on writes only, since the
+  // macro ignores it in a read.
+  localparam int OPERATIONS = 800;
+
+  logic        reference_write [OPERATIONS];
+  logic [3:0]  reference_address [OPERATIONS];
+  logic [15:0] reference_data [OPERATIONS];
+  int          listed = 0;
+
+  function automatic logic [15:0] background(input int index);
+    case (index)
+      1:       background = 16'h5555;
+      2:       background = 16'h3333;
+      3:       background = 16'h0F0F;
+      4:       background = 16'h00FF;
+      default: background = 16'h0000;
+    endcase
+  endfunction
+
+  task automatic add(input logic write, input int address, input logic [15:0] data);
+    reference_write[listed] = write;
+    reference_address[listed] = address[3:0];
+    reference_data[listed] = data;
+    listed++;
+  endtask
+
+  initial begin : reference
+    logic [15:0] zero, one;
+    for (int index = 0; index < 5; index++) begin
+      zero = background(index);
+      one = ~zero;
+      for (int address = 0; address < 16; address++) add(1'b1, address, zero);
+      for (int address = 0; address < 16; address++) begin
+        add(1'b0, address, zero);
+        add(1'b1, address, one);
+      end
+      for (int address = 0; address < 16; address++) begin
+        add(1'b0, address, one);
+        add(1'b1, address, zero);
+      end
+      for (int address = 15; address >= 0; address--) begin
+        add(1'b0, address, zero);
+        add(1'b1, address, one);
+      end
+      for (int address = 15; address >= 0; address--) begin
+        add(1'b0, address, one);
+        add(1'b1, address, zero);
+      end
+      for (int address = 0; address < 16; address++) add(1'b0, address, zero);
+    end
+    if (listed != OPERATIONS) $fatal(1, "march_tb: reference list of %0d operations", listed);
+  end
+
+  // what the engine issues, at every edge at which the macro samples it
+  int    issued = 0;
+  int    order_errors = 0;
+  string first_order_error = "";
+
+  task automatic order_error(input string text);
+    if (order_errors == 0) first_order_error = text;
+    order_errors++;
+  endtask
+
+  always @(posedge clk) begin
+    if (mem_en === 1'b1) begin
+      if (issued >= OPERATIONS)
+        order_error($sformatf("operation %0d beyond the list", issued));
+      else if (mem_wen !== reference_write[issued] || mem_a !== reference_address[issued]
+               || (reference_write[issued] && mem_d !== reference_data[issued]))
+        order_error($sformatf("operation %0d is wen %b a %0d d %h, expected wen %b a %0d d %h",
+                              issued, mem_wen, mem_a, mem_d, reference_write[issued],
+                              reference_address[issued], reference_data[issued]));
+      issued++;
+    end else if (mem_en !== 1'b0) begin
+      order_error($sformatf("en unknown after operation %0d", issued));
+    end else if (issued > 0 && issued < OPERATIONS) begin
+      order_error($sformatf("en low after operation %0d", issued));
+    end
+  end
+
   // one run of the engine
   string problems = "";
 
   task automatic run_engine(input int number);
     int cycles;
 
+    issued = 0;
+    order_errors = 0;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     if (busy !== 1'b1 || done !== 1'b0)
@@ -135,6 +241,15 @@ module march_tb;
              number, cycles, pass, fail_addr, fail_bits);
     if (busy !== 1'b0)
       problems = {problems, $sformatf(" run %0d busy after done;", number)};
+    if (cycles != OPERATIONS + 1)
+      problems = {problems, $sformatf(" run %0d took %0d cycles, expected %0d;", number, cycles,
+                                      OPERATIONS + 1)};
+    if (issued != OPERATIONS)
+      problems = {problems, $sformatf(" run %0d issued %0d operations, expected %0d;", number,
+                                      issued, OPERATIONS)};
+    if (order_errors != 0)
+      problems = {problems, $sformatf(" run %0d issued %0d operations out of order, first %s;",
+                                      number, order_errors, first_order_error)};
     if (pass !== expect_pass)
       problems = {problems, $sformatf(" run %0d pass %b, expected %b;", number, pass, expect_pass)};
     else if (!expect_pass && fail_addr !== expect_addr)
