@@ -12,5 +12,7 @@ set num_threads=1
 tran 5p 85n 0 1n
 .endc
 
+* the f lines are measured before access_measure.sp linearizes q into a plot of its own
+.include build/stimuli/f_lines_measure.sp
 .include build/stimuli/access_measure.sp
 .end

@@ -43,6 +43,20 @@ def read_wfall(path):
     return table[:, 1], table[:, 2]
 
 
+def read_rails(path):
+    """Per F line: row, highest and lowest level in the run."""
+    table = read_columns(path, 3)
+    rows = sorted(int(row) for row in table[:, 0])
+    if rows != list(range(stimulus.ROWS)):
+        raise WaveError(f"{path}: rows {rows}, expected 0 to {stimulus.ROWS - 1} once each")
+    return table[:, 1], table[:, 2]
+
+
+def rail_excursion(high, low, vdd):
+    """Largest excursion beyond the rails, above vdd or below 0, or 0 within them."""
+    return max(0.0, float(np.max(high)) - vdd, -float(np.min(low)))
+
+
 def level_bits(values, vdd):
     """1 above 90 % of VDD, 0 below 10 %, -1 in between (undecided, always wrong)."""
     bits = np.full(values.shape, -1)

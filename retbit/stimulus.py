@@ -280,6 +280,19 @@ def measure_file(reads):
     return "\n".join(lines) + "\n"
 
 
+def f_lines_file():
+    """Saves every F line and writes f.txt: row, highest and lowest level of its F line in the run."""
+    lines = [BANNER.rstrip("\n")]
+    lines += [f".save v(xdut.f{row})" for row in range(ROWS)]
+    lines.append(".control")
+    for row in range(ROWS):
+        lines.append(f"let high = vecmax(v(xdut.f{row}))")
+        lines.append(f"let low = vecmin(v(xdut.f{row}))")
+        lines.append(f"echo {row} $&high $&low {'>' if row == 0 else '>>'} f.txt")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
 RETENTION_OFFSET = 150e-9
 
 SEQUENCES = {
@@ -365,6 +378,7 @@ def write_all(folder):
     (folder / "leakage_measure.sp").write_text(leakage_measure_file())
     (folder / "retention.sp").write_text(retention_file())
     (folder / "retention_measure.sp").write_text(measure_file(read_count(retention_reads())))
+    (folder / "f_lines_measure.sp").write_text(f_lines_file())
     (folder / "model_access.sp").write_text(model_access_file())
     (folder / "model_access_measure.sp").write_text(measure_file(read_count(model_access())))
 

@@ -168,3 +168,21 @@ def test_w_fall_file_is_read_per_read(tmp_path):
     missing_time.write_text("1 2.61e-08\n")
     with pytest.raises(readback.WaveError):
         readback.read_wfall(missing_time)
+
+
+def test_rail_excursion_is_the_larger_overshoot_of_either_rail(tmp_path):
+    path = tmp_path / "f.txt"
+    rows = [(row, VDD, 0.0) for row in range(stimulus.ROWS)]
+    rows[3] = (3, VDD + 0.15, -0.02)
+    rows[9] = (9, VDD - 0.1, -0.18)
+    path.write_text("".join(f"{row} {high} {low}\n" for row, high, low in rows))
+    high, low = readback.read_rails(path)
+    assert readback.rail_excursion(high, low, VDD) == pytest.approx(0.18)
+    assert readback.rail_excursion(np.full(16, VDD - 0.01), np.full(16, 0.01), VDD) == 0.0
+
+
+def test_rail_file_missing_a_row_is_an_error(tmp_path):
+    path = tmp_path / "f.txt"
+    path.write_text("".join(f"{row} 1.2 0.0\n" for row in range(stimulus.ROWS - 1)))
+    with pytest.raises(readback.WaveError):
+        readback.read_rails(path)

@@ -22,6 +22,7 @@ def main():
         first, last = stimulus.ACCESS_QUIET_CYCLES
         moved = readback.moved_bits(time, waves, first, last, vdd)
         errors = readback.bit_errors(time, waves, cycles, vdd)
+        f_high, f_low = readback.read_rails(folder / "f.txt")
     except readback.WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -32,6 +33,9 @@ def main():
     print(f"rbl_min_v = {rbl.min():.3f}")
     print(f"q_moved = {moved}")
     print(f"bit_errors = {errors}")
+    print(f"f_high_v = {f_high.max():.3f}")
+    print(f"f_low_v = {f_low.min():.3f}")
+    print(f"f_excursion_mv = {readback.rail_excursion(f_high, f_low, vdd) * 1e3:.1f}")
     return 0
 
 
