@@ -133,9 +133,9 @@ module retbit_model (
       data = 'x;
     end
 
-    if (enable === 1'b0) return;
-
-    if (enable === 1'b1 && write === 1'b1 && !$isunknown(address)) begin
+    if (enable === 1'b0) begin
+      // no access
+    end else if (enable === 1'b1 && write === 1'b1 && !$isunknown(address)) begin
       #(t_write_ns - t_hold_ns);
       mem[address] = data;
     end else if (enable === 1'b1 && write === 1'b0 && !$isunknown(address)) begin

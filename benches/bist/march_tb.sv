@@ -87,8 +87,9 @@ module march_tb;
     end else if (name == "several_addresses") begin
       // up(r0,w1) meets word 3 first, and the last failing read of the run is at word 12
       kind = SEVERAL_STUCK; value = 1'b1;
-      stuck_words = '{12, 3, 7};
-      stuck_bits = '{13, 9, 10};
+      stuck_words[0] = 12; stuck_bits[0] = 13;
+      stuck_words[1] = 3;  stuck_bits[1] = 9;
+      stuck_words[2] = 7;  stuck_bits[2] = 10;
       expect_addr = 4'd3; expect_bits = 16'h0200;
     end else begin
       $fatal(1, "march_tb: unknown case %s", name);
