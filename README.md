@@ -95,7 +95,10 @@ measure on it, `signoff run` on each configuration in `signoff/`, then the pendi
 
     make test
 
-`.ci/run` installs the Python packages, checks the tools and calls `make test`. `make layout`
+`.ci/run` installs from Debian's packages the tools that they hold and the machine lacks (make,
+Icarus Verilog, ngspice and Yosys), installs the Python packages, and stops with a message where
+ngspice is older than 45 or where a tool that no Debian package serves is missing (Magic, Netgen,
+OpenROAD, signoff, the kit and the flow scripts). Then it calls `make test`. `make layout`
 writes every drawn block to `build/layout/` (the column as `column.gds`), and every target that
 simulates builds the layout, the netlists and the stimuli before its first bench. Longer sweeps that CI does not run are
 `make margins` (snm and wm at five corners without mismatch), `make offset-corners`,
