@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before and during design, by reading and hand calculation. Each
-finding below states the failing case, its severity, the fix taken in the design, and the bench
-or run that covers it. Severity is one of: blocks (the macro fails), risks a row, risks yield,
-risks every landing, minor.
+The plan was reviewed twice before and during design, by reading and hand calculation, and the
+built design once more after every row was met (DR21 to DR32). Each finding below states the
+failing case, its severity, the fix taken in the design, and the bench or run that covers it.
+Where the fix is not in the design yet, the last column names the check that will cover it.
+Severity is one of: blocks (the macro fails), blocks tiling, risks a row, risks yield, risks
+reliability, risks every landing, area, minor.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +178,95 @@ risks every landing, minor.
        give both the maximum and the minimum output delay.
      - rows flow_setup_slack and flow_hold_slack, and the setup and hold count of the engine's
        bench over the model, which turns an access with an input inside the window into X
+   * - DR21
+     - The model's access bench timed the last change of Q to any value, X included, and its read
+       errors stopped nothing. With an offset larger than the differential it printed 32 read
+       errors, an access time of 1.66 ns and exit status 0.
+     - risks a row
+     - The bench times the last change of Q to the word that the read must return, and prints no
+       access time when Q never takes it. The model bench exits non-zero when the model reads any
+       bit wrong.
+     - model bench at tt (0 read errors, 1.665 ns, row model_access 3.83%), the model tests with
+       the large-offset and late-SAE parameters, which must fail
+   * - DR22
+     - The engine's bench never checked what the engine issues. Copies whose down elements stop
+       at address 1, that run two backgrounds, that never compare the final r0 or that keep the
+       last failure all gave no failure.
+     - risks a row
+     - The bench compares EN, WEN, A and D (D on writes) at every rising edge with a March C- list
+       of 800 operations that it builds itself, and requires 801 cycles a run. New cases are
+       found only by the final up(r0), only by down(r1,w0) (bit 15 of word 0), and at three
+       addresses, where the first must be reported.
+     - row bist_failures, and the four engine copies as planted faults
+       (``tests/faults/march_*.patch``), each giving failures above 0 in ``benches/bist.sh``
+   * - DR23
+     - The model treated an unknown EN as an access: a write with EN = X stored its word and a read
+       with EN = X returned it.
+     - minor
+     - Only EN = 1 accesses. An unknown EN makes the addressed word, or every word when A is
+       unknown, and Q unknown.
+     - the model test of an unknown enable (``tests/cases/model/enable_tb.sv`` in Icarus)
+   * - DR24
+     - The column has no outline and its box is 7.21 um against a 7.2 um pitch. Two copies placed
+       at the box's width give 78 DRC errors and cut every row line, and a mirrored neighbour
+       gives 14 V1.b errors.
+     - blocks tiling
+     - An outline at the pitch, shapes that abut cleanly by translation, and the placement rule
+       written down. Drawn in the column, not in the design yet.
+     - DRC and LVS of the tiled array in ``signoff/column.toml`` (not run yet)
+   * - DR25
+     - VSS stops at Metal2 while VDD has Metal4 straps, and the kit's macros give both supplies as
+       Metal4 stripes.
+     - blocks tiling
+     - Metal4 VSS and VDD straps, with via stacks to every rail. Not in the design yet.
+     - LVS of the column and of the array (not run yet)
+   * - DR26
+     - The N-wells of the amplifier's bleed devices flank some input fingers and not others. The
+       kit's model has no well-proximity term, so no bench can see the offset this adds.
+     - risks yield
+     - Wells symmetric about the pair's axis, or kept 2 to 3 um from it, and an ABBA order with two
+       dummy fingers at each end. Not in the design yet.
+     - a review of the drawn amplifier for the ABBA order with two dummies at each end (not done
+       yet)
+   * - DR27
+     - The reference row is 1.75 um tall against the 2.17 um row pitch, so its RWL driver cannot
+       be a decoder row slice.
+     - blocks tiling
+     - The reference row drawn at the row pitch. Not in the design yet.
+     - DRC and LVS of the decoder against the array (not run yet)
+   * - DR28
+     - W and F of a row run 0.28 um apart on Metal3, and each W edge drives F beyond the rails,
+       onto the gates of A2 and A3 in every cell of the row.
+     - risks reliability
+     - W and F spaced in the drawn column, being drawn. The access bench measures the largest
+       excursion of any F line beyond the rails at every corner.
+     - row f_excursion (access.f_excursion_mv, at most 120 mV at every corner), today 174.1 mV at
+       tt and 146.0 mV at ff_hot and in the pending list until the spacing lands
+   * - DR29
+     - At the crossing of ss, 1.32 V and -40 C the reference ratio is 0.555, outside the project's
+       0.45 to 0.55 window, and the record did not flag it.
+     - minor
+     - Open, see the pending list.
+     - the crossing record and the pending list
+   * - DR30
+     - The documents claimed more than was run: schematic periphery called extracted, the count of
+       crossings left out, line_match at ff_hot, and standby retention from cells set by .ic.
+     - minor
+     - Each figure says what it comes from (extracted column, schematic periphery), the sentences
+       are corrected, and retention is shown by the hold SNM at 0.8 V over the corners. Not in
+       the documents yet.
+     - the datasheet and the verification record (not corrected yet)
+   * - DR31
+     - The array takes 15.6 um2 a bit, and the RBL dummy slice copies the cell's whole Metal1 and
+       Metal2 to carry 0.71 um2 of diffusion and takes 46% of the column's width.
+     - area
+     - An RBL strip about 1 um wide, with its diffusion and wire matched to BL by the discharge
+       figure. Not in the design yet.
+     - line_match and every column row on the narrower column (not run yet)
+   * - DR32
+     - The 16-column block lies far below the kit's density windows and has no fill, so a chip's
+       fill would enter the macro and upset the BL to RBL match.
+     - risks yield
+     - The macro carries its own fill, symmetric about each BL and RBL pair. The fill comes with
+       the assembled macro, which is not built yet.
+     - the kit's density rules on the assembled macro (not built yet)
