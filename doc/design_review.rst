@@ -240,8 +240,8 @@ reliability, risks every landing, area, minor.
      - risks reliability
      - W and F spaced in the drawn column, being drawn. The access bench measures the largest
        excursion of any F line beyond the rails at every corner.
-     - row f_excursion (access.f_excursion_mv, at most 120 mV at every corner), today 174.1 mV at
-       tt and 146.0 mV at ff_hot and in the pending list until the spacing lands
+     - row f_excursion (access.f_excursion_mv, at most 120 mV at every corner), today 142.0 to
+       191.1 mV (ss_cold) over the five corners and in the pending list until the spacing lands
    * - DR29
      - At the crossing of ss, 1.32 V and -40 C the reference ratio is 0.555, outside the project's
        0.45 to 0.55 window, and the record did not flag it.
