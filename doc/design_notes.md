@@ -251,3 +251,37 @@ the read pulse 18 ps long (gear 10 ps). The checkerboard under the trapezoidal r
 the lowest BL at SAE at ff_hot 11 mV under gear's. The trapezoidal reading errs low on the BL level,
 the safe side of the timing budget, and by about 3 % of the differential, inside every row's margin;
 the verification record gives the figures.
+
+## Checkerboard target stopped on a fresh clone
+
+On a fresh clone `make checkerboard` stopped after a second, because signoff found no
+`build/layout/column.gds`: the target built the netlists and stimuli but not the layout. Every
+simulating target now depends on the netlists, the stimuli and the layout, and a test dry-runs each
+target on a copy of the tracked files and fails when the layout comes after the first bench or not
+at all. On a fresh clone with an empty HOME the target then took 742.5 CPU seconds (12.4 minutes)
+and read every bit right.
+
+## Model and testbench under Debian's Icarus Verilog
+
+Debian ships Icarus Verilog 12, which stops at a `return` inside a task of the model and at an
+array literal assigned in the engine's testbench ("not yet supported"). Both were written out in
+plain statements, and the model tests and the engine's bench now give the same results under
+versions 12 and 13.
+
+## Debian's Netgen gives signoff no verdict
+
+Debian's netgen-lvs (1.5.133, command `netgen-lvs`) was tried in place of `netgen` on the column's
+LVS. It matched the circuits ("Circuits match uniquely") but prints no final result line, so
+signoff stopped with "netgen gave no verdict". CI therefore does not install it and names Netgen as
+missing. Debian's Yosys 0.52 was tried first on PATH for the engine's flow and gave the same
+figures, but the flow scripts run their own Yosys from the flow's install, so this shows only that
+the Yosys on PATH does not reach the flow.
+
+## F beyond the rails
+
+The access bench now measures the highest and lowest level of every F line over the run. The
+largest excursion beyond the rails is 174.1 mV at tt, 191.1 mV at ss_cold, 146.0 mV at ff_hot,
+185.3 mV at sf_cold and 142.0 mV at fs_hot, against the f_excursion row's 120 mV. F rises above
+VDD (1.466 V at ff_hot) and falls below VSS (-0.175 V at ss_cold) at the W edges of its row, whose
+line runs 0.28 um from it on Metal3 in the drawn column. The row stands in the pending list until W
+and F are spaced.
