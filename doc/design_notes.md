@@ -282,6 +282,6 @@ the Yosys on PATH does not reach the flow.
 The access bench now measures the highest and lowest level of every F line over the run. The
 largest excursion beyond the rails is 174.1 mV at tt, 191.1 mV at ss_cold, 146.0 mV at ff_hot,
 185.3 mV at sf_cold and 142.0 mV at fs_hot, against the f_excursion row's 120 mV. F rises above
-VDD (1.466 V at ff_hot) and falls below VSS (-0.175 V at ss_cold) at the W edges of its row, whose
-line runs 0.28 um from it on Metal3 in the drawn column. The row stands in the pending list until W
-and F are spaced.
+VDD (1.466 V at ff_hot) and falls below VSS (-0.175 V at ss_cold). The design review traces this
+to the W line of the same row, which runs 0.28 um from F on Metal3 in the drawn column, and the row
+stands in the pending list until W and F are spaced.
