@@ -31,17 +31,48 @@ def test_typical_read_is_right_and_timed_by_the_sum_of_delays(access_bench):
     assert float(figures["t_access_model_ns"]) == pytest.approx(0.36 + 0.39 + 0.20 + 0.19 + 0.30 + 0.22, abs=0.002)
 
 
-def test_offset_larger_than_the_differential_reads_unknown(access_bench):
+def test_offset_larger_than_the_differential_reads_unknown_and_is_not_timed(access_bench):
     code, figures = run(access_bench, "large_offset.params")
     assert code == 0
     assert int(figures["model_read_errors"]) > 0
+    assert "t_access_model_ns" not in figures
+
+
+def parameters(name):
+    pairs = (line.split() for line in (CASES / name).read_text().splitlines() if line.strip())
+    return {key: float(value) for key, value in pairs}
+
+
+def test_model_bench_fails_on_a_model_that_reads_wrong(tmp_path):
+    with pytest.raises(modelbench.BenchError, match="bits wrong"):
+        modelbench.run_model(tmp_path, parameters("large_offset.params"))
+
+
+def test_model_bench_times_a_model_that_reads_right(tmp_path):
+    access, errors = modelbench.run_model(tmp_path, parameters("typical.params"))
+    assert errors == 0
+    assert access == pytest.approx(1.66, abs=0.01)
 
 
 def test_sae_after_the_falling_clock_reads_unknown(access_bench):
-    # both reads leave Q unknown, so the bench sees no change of Q and stops
     code, figures = run(access_bench, "late_sae.params")
-    assert code != 0
+    assert code == 0
+    assert int(figures["model_read_errors"]) > 0
     assert "t_access_model_ns" not in figures
+
+
+def test_unknown_enable_spoils_the_addressed_word_and_q(tmp_path):
+    binary = tmp_path / "enable.vvp"
+    sources = [CASES / "enable_tb.sv", ROOT / "model/retbit_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    words = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.MULTILINE))
+    unknown = "xxxx"
+    assert words["q_after_unknown_read"] == unknown
+    assert words["word3"] == words["word5"] == unknown
+    assert words["word4"] == words["q_row4"] == words["word4_after_disabled_write"] == "1004"
+    assert words["q_row3"] == unknown
+    assert words["word0"] == words["word15"] == words["q_after_unknown_row"] == unknown
 
 
 @pytest.mark.parametrize("params", ["unknown_name.params", "garbled.params"])
