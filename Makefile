@@ -6,7 +6,7 @@ CONFIG := signoff/retbit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists stimuli layout layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings model-record bist flow plots clean
+.PHONY: all netlists stimuli layout layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent energy-split hold-snm crossings model-record bist flow plots clean
 
 BUILT := netlists stimuli layout
 
@@ -66,6 +66,16 @@ cell-leakage: $(BUILT)
 
 offcurrent: $(BUILT)
 	$(SIGNOFF) sim $(CONFIG) offcurrent --corner ff_hot
+
+# read energy by block at typical, and the hold snm in standby at every corner with 200 samples at
+# the two hot corners, where it is least
+energy-split: $(BUILT)
+	$(SIGNOFF) sim $(CONFIG) energy_split --corner tt
+
+hold-snm: $(BUILT)
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) hold_snm --corner $$corner --samples 0; done
+	$(SIGNOFF) sim $(CONFIG) hold_snm --corner ss_cold --at temp=0 --samples 0
+	@for corner in ff_hot fs_hot; do $(SIGNOFF) sim $(CONFIG) hold_snm --corner $$corner --samples 200; done
 
 # the real-number model's long record: its parameters at each corner, with the offset and the read
 # currents drawn from 100-sample mismatch runs, over 100,000 reads; results go to doc/verification.md

@@ -216,18 +216,55 @@ def sources(cycles, offset=0.0, rest=None, scramble=True):
     return lines
 
 
-def macro(supply="vdd"):
-    """The macro, its supply and its output loads (one kit inverter and 10 fF on each Q)."""
+def instance(supplies, cell):
+    """The macro instance, its output loads (one kit inverter and 10 fF on each Q) and their supply."""
     pins = " ".join(["clk en wen"] + [f"a{b}" for b in range(4)])
     data = " ".join(f"d{b}" for b in range(BITS))
     outputs = " ".join(f"q{b}" for b in range(BITS))
-    lines = ["vdd vdd 0 {vdd}"] if supply == "vdd" else []
-    lines += ["vload vload 0 {vdd}",
-             f"xdut {pins}", f"+ {data}", f"+ {outputs} {supply} 0 retbit"]
+    lines = ["vload vload 0 {vdd}", f"xdut {pins}", f"+ {data}", f"+ {outputs} {supplies} {cell}"]
     for bit in range(BITS):
         lines.append(f"xload{bit} qn{bit} q{bit} vload 0 sg13g2_inv_1")
         lines.append(f"cq{bit} q{bit} 0 {LOAD_FARADS * 1e15:g}f")
     return lines
+
+
+def macro(supply="vdd"):
+    lines = ["vdd vdd 0 {vdd}"] if supply == "vdd" else []
+    return lines + instance(f"{supply} 0", "retbit")
+
+
+BLOCK_SUPPLIES = {"input_latch": "vdd_latch", "decoder": "vdd_decoder", "control": "vdd_control",
+                  "array": "vdd_array"}
+
+
+def split_top(netlist):
+    """The macro's top level as retbit_split, each kind of block on its own supply pin."""
+    statements = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line.strip())
+    header, *body = statements
+    if not header.startswith(".subckt retbit ") or not header.endswith(" vdd vss") or body[-1] != ".ends":
+        raise ValueError("the top level is not the retbit subcircuit with vdd and vss last")
+    lines = [header.replace(".subckt retbit ", ".subckt retbit_split ")[:-len(" vdd vss")]
+             + " vss " + " ".join(BLOCK_SUPPLIES.values())]
+    for statement in body[:-1]:
+        tokens = statement.split()
+        if tokens[-1] not in BLOCK_SUPPLIES or tokens[-3:-1] != ["vdd", "vss"]:
+            raise ValueError(f"no block supply for: {statement}")
+        tokens[-3] = BLOCK_SUPPLIES[tokens[-1]]
+        lines.append(" ".join(tokens))
+    return lines + [".ends"]
+
+
+def split_file(cycles, netlist):
+    """The energy sequence on retbit_split, with one source for each kind of block."""
+    supplies = list(BLOCK_SUPPLIES.values())
+    lines = split_top(netlist) + [f"v{supply} {supply} 0 {{vdd}}" for supply in supplies]
+    lines += instance("0 " + " ".join(supplies), "retbit_split")
+    return BANNER + "\n".join(lines + sources(cycles, scramble=False)) + "\n"
 
 
 def stimulus_file(cycles, offset=0.0, scramble=True):
@@ -375,6 +412,8 @@ def write_all(folder):
     (folder / "sense.sp").write_text(BANNER + "\n".join(sources(sense(), SENSE_OFFSET, scramble=False)) + "\n")
     # energy: one input change a cycle, as in use
     (folder / "energy.sp").write_text(stimulus_file(energy(), scramble=False))
+    top = pathlib.Path(__file__).resolve().parent.parent / "cells" / "retbit.sp"
+    (folder / "energy_split.sp").write_text(split_file(energy(), top.read_text()))
     (folder / "leakage_measure.sp").write_text(leakage_measure_file())
     (folder / "retention.sp").write_text(retention_file())
     (folder / "retention_measure.sp").write_text(measure_file(read_count(retention_reads())))

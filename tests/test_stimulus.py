@@ -113,3 +113,22 @@ def test_no_deck_includes_a_stimulus_from_elsewhere():
     for deck in (ROOT / "benches").rglob("*.sp"):
         for line in re.findall(r"^\.include\s+(\S*stimuli\S*)", deck.read_text(), flags=re.MULTILINE):
             assert line.startswith("build/stimuli/"), f"{deck.name}: {line}"
+
+
+def test_split_top_puts_each_block_on_its_own_supply():
+    lines = stimulus.split_top((ROOT / "cells" / "retbit.sp").read_text())
+    assert lines[0].startswith(".subckt retbit_split clk en wen")
+    assert lines[0].endswith(" vss vdd_latch vdd_decoder vdd_control vdd_array")
+    body = [line.split() for line in lines[1:-1]]
+    assert all("vdd" not in tokens for tokens in body)
+    supplies = {tokens[-1]: tokens[-3] for tokens in body}
+    assert supplies == stimulus.BLOCK_SUPPLIES
+    assert sum(tokens[-1] == "input_latch" for tokens in body) == 22
+
+
+def test_split_top_refuses_a_block_it_cannot_supply():
+    netlist = ".subckt retbit clk q vdd vss\nxbuf clk q vdd vss buffer\n.ends\n"
+    with pytest.raises(ValueError, match="no block supply"):
+        stimulus.split_top(netlist)
+    with pytest.raises(ValueError, match="not the retbit subcircuit"):
+        stimulus.split_top(".subckt other a vdd vss\n.ends\n")
