@@ -47,6 +47,12 @@ X_VDD = 2.32
 
 Y_W = 0.85
 Y_F = 1.33
+
+# row lines on metal3, W and F apart with a vss shield between them
+# W is taken down from its gate pad to leave room for the shield, so an edge on W reaches F only
+# through the shield.
+Y_W_LINE = 0.50
+Y_SHIELD = 0.92
 Y_QB = 0.80
 Y_F_CONTACT = 1.19
 Y_F_VIA = 1.165
@@ -55,7 +61,7 @@ Y_Q = 1.53
 
 # column
 TAP_X = 3.75
-EDGE_VIA_X = (0.1, 7.1)
+EDGE_VIA_X = (0.105, floorplan.WIDTH - 0.105)
 RAIL = 0.3
 WELL_REACH = 0.89
 
@@ -105,14 +111,16 @@ def bitline_end(cell, pmos=True, stub=0.0):
         box(cell, floorplan.METAL1, X_BL - 0.13, P_CONTACT - 0.08, X_BL + 0.13, P_CONTACT + 0.08)
 
 
-def gate_stack(cell, x, y, line=True):
-    """Gate contact taken up to a Metal3 line at the same height."""
+def gate_stack(cell, x, y, line=True, line_y=None):
+    """Gate contact taken up to a Metal3 line at line_y (default the same height)."""
     poly_contact(cell, x, y)
     box(cell, floorplan.METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     via(cell, floorplan.VIA1, x, y)
     box(cell, floorplan.METAL2, x - 0.145, y - 0.12, x + 0.455, y + 0.12)
+    if line_y is not None:
+        box(cell, floorplan.METAL2, x - 0.10, min(y, line_y) - 0.145, x + 0.10, max(y, line_y) + 0.145)
     if line:
-        via(cell, floorplan.VIA2, x, y)
+        via(cell, floorplan.VIA2, x, y if line_y is None else line_y)
 
 
 def core_wiring(cell):
@@ -177,7 +185,7 @@ def bitcell(layout):
 
     # gates
     box(cell, floorplan.GATPOLY, X_A1 - 0.125, N_BOTTOM - ENDCAP, X_A1 + 0.125, Y_W)
-    gate_stack(cell, X_A1, Y_W)
+    gate_stack(cell, X_A1, Y_W, line_y=Y_W_LINE)
     box(cell, floorplan.GATPOLY, X_A1 - 0.065, Y_F, X_A1 + 0.065, P_TOP + ENDCAP)
     gate_stack(cell, X_A1, Y_F)
     box(cell, floorplan.GATPOLY, X_M3 - 0.15, 1.38, X_M3 + 0.15, P_TOP + ENDCAP)
@@ -218,7 +226,7 @@ def dummy(layout):
 
     # The cell's gate pads and the tracks that pass under BL are repeated here on vss (a1 gate and
     # q strap, tied down to the VSS rail) and vdd (a2 gate), so RBL sees the wiring that BL sees.
-    gate_stack(cell, X_A1, Y_W, line=False)
+    gate_stack(cell, X_A1, Y_W, line=False, line_y=Y_W_LINE)
     gate_stack(cell, X_A1, Y_F, line=False)
     core_wiring(cell)
     box(cell, floorplan.METAL1, X_Q - 0.08, 0, X_Q + 0.08, N_CONTACT)
@@ -261,7 +269,7 @@ def refcell(layout):
     box(cell, floorplan.GATPOLY, x_m3 - 0.065, N_BOTTOM, x_m3 + 0.065, 1.04)
     box(cell, floorplan.GATPOLY, x_m3 - 0.235, 1.04, x_m3 + 0.065, 1.34)
     contact(cell, x_m3 - 0.085, Y_F_CONTACT)
-    box(cell, floorplan.METAL1, x_m3 - 0.215, Y_F_CONTACT - 0.08, x_a3 + 0.215, reference_height())
+    box(cell, floorplan.METAL1, x_m3 - 0.215, Y_F_CONTACT - 0.08, x_a3 + 0.215, PITCH - REF_BASE)
     return cell
 
 
@@ -284,44 +292,59 @@ def draw(layout):
         dx = round(width / dbu) if mirror_x else 0
         top.insert(db.CellInstArray(child.cell_index(), db.Trans(code, dx, round(y / dbu))))
 
-    # rows, mirrored in pairs about their VSS rail
-    first_vdd = REF_BASE + reference_height()
-    vdd_y = [first_vdd + 2 * PITCH * pair for pair in range(ROWS // 2 + 1)]
+    # rows, mirrored in pairs about their VSS rail, above the reference row at the same pitch
+    if REF_BASE + reference_height() > PITCH:
+        raise ValueError(f"reference row needs {REF_BASE + reference_height():.2f} um, more than the row pitch")
+    vdd_y = [PITCH + 2 * PITCH * pair for pair in range(ROWS // 2 + 1)]
     vss_y = [y + PITCH for y in vdd_y[:-1]]
     height = vdd_y[-1] + 0.46
     ports = {}
+    vss_x = floorplan.M4_VSS[0]
     for row in range(ROWS):
         centre = vss_y[row // 2]
         lower = row % 2 == 0
         place(cells[0], False, lower, centre)
         place(cells[1], True, lower, centre)
         sign = -1 if lower else 1
-        for name, offset in (("w", Y_W), ("f", Y_F)):
+        for name, offset in (("w", Y_W_LINE), ("f", Y_F)):
             y = centre + sign * offset
             box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
             ports[f"{name}{row}"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
+        y = centre + sign * Y_SHIELD
+        box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
+        via(top, floorplan.VIA2, vss_x, y)
+        via(top, floorplan.VIA3, vss_x, y)
+
     place(cells[2], True, False, REF_BASE)
     y = REF_BASE + Y_W
     box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
     ports["rwl"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
 
     # boundary rail and VSS rails with the substrate ties
-    # The rails reach 5 nm past the column edges for the V1 enclosure at the edge lines. The edge
-    # via alternates between the left and right line from rail to rail, because the neighbouring
-    # column's via on the same shared line would stand 0.01 um away.
-    box(top, floorplan.METAL1, -0.005, 0, width + 0.005, floorplan.BOUNDARY_RAIL / 2)
+    # The edge via alternates between the left and right line from rail to rail, because the
+    # neighbouring column's via on the same shared line would stand 0.02 um away. Its pad stays
+    # inside the outline and keeps 0.23 um from the bitline stub.
+    box(top, floorplan.METAL1, 0, 0, width, floorplan.BOUNDARY_RAIL / 2)
     for y in vss_y:
-        box(top, floorplan.METAL1, -0.005, y - RAIL / 2, width + 0.005, y + RAIL / 2)
+        box(top, floorplan.METAL1, 0, y - RAIL / 2, width, y + RAIL / 2)
         box(top, floorplan.ACTIV, TAP_X - 0.21, y - 0.15, TAP_X + 0.21, y + 0.15)
         box(top, floorplan.PSD, TAP_X - 0.24, y - 0.27, TAP_X + 0.24, y + 0.27)
         contact(top, TAP_X, y)
     for index, y in enumerate([floorplan.BOUNDARY_RAIL / 4] + vss_y):
-        via(top, floorplan.VIA1, EDGE_VIA_X[index % 2], y)
+        x = EDGE_VIA_X[index % 2]
+        via(top, floorplan.VIA1, x, y)
+        pad = (0, 0.21) if index % 2 == 0 else (width - 0.21, width)
+        box(top, floorplan.METAL2, pad[0], y - 0.15, pad[1], y + 0.15)
         via(top, floorplan.VIA1, floorplan.M2_VSS_MID[0], y)
+
+        # stack to the vss strap
+        via(top, floorplan.VIA2, vss_x, y)
+        box(top, floorplan.METAL3, vss_x - 0.25, y - 0.145, vss_x + 0.25, y + 0.145)
+        via(top, floorplan.VIA3, vss_x, y)
 
     # VDD rails with the NWell ties, wells and straps
     for index, y in enumerate(vdd_y):
-        box(top, floorplan.METAL1, -0.005, y - RAIL / 2, width + 0.005, y + RAIL / 2)
+        box(top, floorplan.METAL1, 0, y - RAIL / 2, width, y + RAIL / 2)
         box(top, floorplan.ACTIV, TAP_X - 0.21, y - 0.15, TAP_X + 0.21, y + 0.15)
         contact(top, TAP_X, y)
         well_low = y - (0.46 if index == 0 else WELL_REACH)
@@ -343,14 +366,14 @@ def draw(layout):
     box(top, floorplan.METAL2, width - floorplan.M2_VSS_RIGHT[1] / 2, 0, width, height)
     for x, line_width in (floorplan.M2_BL, floorplan.M2_VSS_MID, floorplan.M2_RBL):
         box(top, floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, height)
-    for x, strap_width in floorplan.M4_VDD:
+    for x, strap_width in floorplan.M4_VDD + (floorplan.M4_VSS,):
         box(top, floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, height)
 
-    lines = {"bl": floorplan.M2_BL, "rbl": floorplan.M2_RBL, "vss": floorplan.M2_VSS_MID}
+    lines = {"bl": floorplan.M2_BL, "rbl": floorplan.M2_RBL}
     for name, (x, line_width) in lines.items():
         ports[name] = (floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, 0.3)
-    x, strap_width = floorplan.M4_VDD[0]
-    ports["vdd"] = (floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, 0.6)
+    for name, (x, strap_width) in (("vdd", floorplan.M4_VDD[0]), ("vss", floorplan.M4_VSS)):
+        ports[name] = (floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, 0.6)
     return top, ports
 
 

@@ -28,6 +28,12 @@ def draw(layout):
     for name in PORTS:
         layer, x1, y1, x2, y2 = ports[name]
         floorplan.label(top, layer, x1, y1, x2, y2, name)
+
+    # outline at the pitch; copies are placed by translation only, each one pitch right of the last
+    box = top.dbbox()
+    if box.left < -1e-6 or box.right > floorplan.WIDTH + 1e-6:
+        raise ValueError(f"column drawn from x = {box.left:.3f} to {box.right:.3f} um, outside its pitch")
+    floorplan.box(top, floorplan.BOUNDARY, 0, box.bottom, floorplan.WIDTH, box.top)
     return top
 
 

@@ -29,11 +29,16 @@ M2_VSS_MID = (3.6, 0.3)
 M2_RBL = (4.8, 0.3)
 M2_VSS_RIGHT = (WIDTH, 0.4)
 
-# vertical metal4 vdd straps (centre x, width), full height of the column
+# vertical metal4 supply straps (centre x, width), full height of the column
+# The vss strap runs over the middle vss line, so BL and RBL see the straps alike.
 M4_VDD = ((1.2, 0.6), (6.0, 0.6))
+M4_VSS = (3.6, 0.6)
 
 # horizontal metal3 control lines run the full width, so they connect on abutment
 M3_WIDTH = 0.2
+
+# outline (prBoundary)
+BOUNDARY = (189, 0)
 
 # the periphery sits below the array; the boundary carries a vss metal1 rail drawn half on
 # each side

@@ -247,6 +247,18 @@ class Pen:
         if middle:
             self.via1(floorplan.M2_VSS_MID[0], y, lower=None, upper=None)
 
+    def vss_stack(self, y, x=None):
+        """Via stack from the rail to the vss strap, over a metal3 bar where the rail's via lies elsewhere."""
+        strap = floorplan.M4_VSS[0]
+        x = strap if x is None else x
+        if x == strap:
+            # a pad upright, clear of the switch nodes beside it, with the area that metal3 needs
+            self.via2(x, y, lower=None, upper=(0.2, 0.75))
+        else:
+            self.via2(x, y, lower=None, upper=None)
+            self.rect(floorplan.METAL3, x - 0.1, y - 0.145, strap + 0.1, y + 0.145)
+        self.via3(strap, y, lower=None)
+
     def vdd_stack(self, x, y, vertical_pad):
         # a flat metal2 pad would reach the shield, so upright ones are used beside it
         strap = min(floorplan.M4_VDD, key=lambda item: abs(item[0] - x))[0]
@@ -299,6 +311,7 @@ def draw_precharge_and_driver(pen):
     # supplies
     pen.rail(Y_RA)
     pen.vss_rail(Y_RB, shields=True, middle=True)
+    pen.vss_stack(Y_RB)
     for x in (STACK_TRACK, mirror(STACK_TRACK)):
         pen.vdd_stack(x, Y_RA, vertical_pad=True)
     straps = [nor_n[0], nor_n[2], pull[1], balance_n[0], inverter_n[1]]
@@ -614,6 +627,7 @@ def draw_sense_amplifier(pen):
     # wells, implant and ties
     pen.rect(floorplan.PSD, 1.685, Y_S4 - 0.45, 5.515, Y_S4 + 0.45)
     pen.vss_rail(Y_RS1)
+    pen.vss_stack(Y_RS1, x=0.125)
     pen.tap(0.3, 6.9, Y_RS1, substrate=True)
 
 
@@ -693,6 +707,7 @@ def draw_q_latch(pen):
     for x in (STACK_TRACK, mirror(STACK_TRACK)):
         pen.vdd_stack(x, Y_RS2, vertical_pad=False)
     pen.vss_rail(Y_RBOT, offset=0.45)
+    pen.vss_stack(Y_RBOT, x=0.125)
     pen.tap(0.3, 6.9, Y_RBOT, substrate=True)
 
 
@@ -717,7 +732,7 @@ def draw_tracks(pen):
     # control lines and vdd straps run the full width and height
     for y in (Y_PRE, Y_WDEN, Y_SAE):
         pen.hline(floorplan.METAL3, 0.0, floorplan.WIDTH, y, floorplan.M3_WIDTH)
-    for x, width in floorplan.M4_VDD:
+    for x, width in floorplan.M4_VDD + (floorplan.M4_VSS,):
         pen.vline(floorplan.METAL4, x, BOTTOM, 0.0, width)
 
 
@@ -739,7 +754,7 @@ def draw(layout):
         "d": (floorplan.METAL2, D_TRACK - 0.1, BOTTOM, D_TRACK + 0.1, BOTTOM + 0.3),
         "q": (floorplan.METAL2, mirror(D_TRACK) - 0.1, BOTTOM, mirror(D_TRACK) + 0.1, BOTTOM + 0.3),
         "vdd": (floorplan.METAL4, 0.9, -1.0, 1.5, -0.4),
-        "vss": (floorplan.METAL2, 0.0, -1.0, 0.2, -0.4),
+        "vss": (floorplan.METAL4, 3.3, -1.0, 3.9, -0.4),
     }
     return cell, ports
 
