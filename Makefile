@@ -17,13 +17,15 @@ netlists:
 stimuli:
 	$(PYTHON) -m retbit.stimulus benches/stimuli
 
-# the drawn column, written to build/layout and never committed
+# the drawn column and the array of 16, written to build/layout and never committed
 layout:
 	$(PYTHON) layout/column.py build/layout/column.gds
+	$(PYTHON) layout/array.py build/layout/array.gds
 
-# the project's own measure of LU.b and the wide-metal spacing rules on the drawn column
+# the project's own measure of LU.b and the wide-metal spacing rules on the column and the array
 layout-rules: layout
 	$(PYTHON) layout/rules.py build/layout/column.gds --top column
+	$(PYTHON) layout/rules.py build/layout/array.gds --top array
 
 # main job: the whole macro writes and reads the checkerboard at typical
 checkerboard: netlists stimuli
