@@ -44,30 +44,30 @@ Y_D_VIA = -9.45
 Y_RB = -9.95
 Y_PAIR = -10.35
 Y_BITLINE_END = -11.025
-Y_RS1 = -19.81
-Y_S2 = -20.45
-Y_TAIL_BAR = -20.87
-Y_TAIL_VIA = -21.2
-Y_S3 = -21.85
-Y_OUT = -22.65
-Y_OUTB = -23.05
-Y_S4 = -23.45
-Y_RESET_CONTACT = -23.85
-Y_SAE = -24.2
-Y_RS2 = -24.7
-Y_QI_LANE = -25.2
-Y_QP = -25.95
-Y_LATCH_RESET = -26.5
-Y_LATCH_NODE = -26.9
-Y_QN = -27.4
-Y_QB_LANE = -28.1
-Y_QB_ROUTE = -28.4
-Y_RBOT = -28.9
-BOTTOM = -29.15
+Y_RS1 = -21.71
+Y_S2 = -22.35
+Y_TAIL_BAR = -22.77
+Y_TAIL_VIA = -23.1
+Y_S3 = -23.75
+Y_OUT = -24.55
+Y_OUTB = -24.95
+Y_S4 = -25.35
+Y_RESET_CONTACT = -25.75
+Y_SAE = -26.1
+Y_RS2 = -26.6
+Y_QI_LANE = -27.1
+Y_QP = -27.85
+Y_LATCH_RESET = -28.4
+Y_LATCH_NODE = -28.8
+Y_QN = -29.3
+Y_QB_LANE = -30.0
+Y_QB_ROUTE = -30.3
+Y_RBOT = -30.8
+BOTTOM = -31.05
 
 # nwell bands (top, bottom)
 WELL_P = (-4.5, -7.9)
-WELL_S = (-22.7, -26.8)
+WELL_S = (-24.60, -28.70)
 
 # line load, two fingers each side of the axis
 LOAD_GATES = (1.02, 2.4)
@@ -98,8 +98,10 @@ PAIR_LENGTH = 0.5
 PAIR_FINGER = 0.8
 PAIR_DIFFUSION = 0.38
 PAIR_END = 0.34
-PAIR_ORDER = ["dummy", "bl", "bl", "rbl", "rbl", "rbl", "rbl", "bl", "bl", "dummy"]
-PAIR_NETS = ["outer", "tail", "db", "tail", "dr", "tail", "dr", "tail", "db", "tail", "tail"]
+# Adjacent fingers share a drain, so the order ABBA is kept by finger pairs (AA BB BB AA), with
+# two dummy fingers on the tail at each end.
+PAIR_ORDER = ["dummy", "dummy", "bl", "bl", "rbl", "rbl", "rbl", "rbl", "bl", "bl", "dummy", "dummy"]
+PAIR_NETS = ["outer", "tail", "tail", "db", "tail", "dr", "tail", "dr", "tail", "db", "tail", "tail", "tail"]
 
 
 def snap(value):
@@ -485,7 +487,11 @@ def draw_bleed(pen, fx):
     pen.contact(x, Y_BLEED_TIE)
     pen.centred(floorplan.METAL1, x, Y_BLEED_TIE, 0.44, 0.23)
     pen.vdd_stack(x, Y_BLEED_TIE, vertical_pad=True)
-    pen.rect(floorplan.NWELL, x - 0.47, Y_BLEED_TIE - 0.39, x + 0.47, Y_BLEED_NODE + 0.46)
+
+    # The well runs on past the lower fingers, symmetric about the pair's middle, so every finger
+    # of both devices lies beside it alike.
+    well_top = Y_BLEED_NODE + 0.46
+    pen.rect(floorplan.NWELL, x - 0.47, Y_PAIR + pair_rows()[2] - well_top, x + 0.47, well_top)
 
     # gate and source to the shield, node up to the crossing
     pen.contact(gate_x, Y_BLEED_GATE)
@@ -516,7 +522,7 @@ def draw_sense_amplifier(pen):
     right = floorplan.M2_RBL[0]
     centre = floorplan.M2_VSS_MID[0]
 
-    # input pair, horizontal fingers stacked down the axis: dummy, A A B B B B A A, dummy
+    # input pair, horizontal fingers stacked down the axis: two dummies, A A B B B B A A, two dummies
     diffusions, gates, bottom = pair_rows()
     x1 = centre - PAIR_FINGER / 2
     x2 = centre + PAIR_FINGER / 2
@@ -549,8 +555,8 @@ def draw_sense_amplifier(pen):
 
     # dummies tied to the outer tail strips, away from the bl fingers
     for x in (2.86, mirror(2.86)):
-        pen.rect(floorplan.METAL1, x - 0.08, gates[0] - 0.13, x + 0.08, diffusions[0])
-        pen.rect(floorplan.METAL1, x - 0.08, diffusions[-1], x + 0.08, gates[-1] + 0.13)
+        pen.rect(floorplan.METAL1, x - 0.08, gates[1] - 0.13, x + 0.08, diffusions[0])
+        pen.rect(floorplan.METAL1, x - 0.08, diffusions[-1], x + 0.08, gates[-2] + 0.13)
     for y in (diffusions[0], diffusions[-1]):
         pen.rect(floorplan.METAL1, 2.78, y - 0.105, mirror(2.78), y + 0.105)
 
@@ -562,7 +568,7 @@ def draw_sense_amplifier(pen):
     # pair nodes on metal2, db and dr matched
     pen.vline(floorplan.METAL2, centre, Y_S2 - 0.145, diffusions[1] + 0.145, 0.2)
     for x in (3.18, 4.02):
-        pen.vline(floorplan.METAL2, x, Y_S3 - 0.145, diffusions[2] + 0.145, 0.2)
+        pen.vline(floorplan.METAL2, x, Y_S3 - 0.145, diffusions[PAIR_NETS.index("db")] + 0.145, 0.2)
 
     # tail, two fingers about the axis
     tail = pen.mos(Y_S2, [(3.23, 0.3, 0.2), (3.97, 0.3, 0.2)], ["c", centre, "c"])
