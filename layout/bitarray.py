@@ -59,8 +59,27 @@ Y_F_VIA = 1.165
 X_F_VIA = 1.78
 Y_Q = 1.53
 
+# RBL strip beside the cell, the dummy a1 and a2 in the cell's own bands
+STRIP_X = 3.51
+N_STRIP = (N_BOTTOM, N_BOTTOM + 0.30)
+P_STRIP = (P_BOTTOM, P_TOP)
+FAR_SIDE = 0.23
+
+# array tracks on metal2 (centre x, width); the periphery takes RBL and the middle vss line
+# further right, so both jog in the reference row
+# RBL lies between two vss lines at the least spacing, which gives it the wire that BL has in its
+# stubs and straps.
+LINE_RBL = (STRIP_X + 0.15, 0.3)
+LINE_VSS = (LINE_RBL[0] - 0.51, 0.3)
+LINE_VSS_OUTER = (LINE_RBL[0] + 0.9, 0.3)
+JOG_RBL = 0.95
+JOG_VSS = 0.4
+
+# RWL rises in every read, so its line is kept well above the jumper that takes RBL through the row
+Y_RWL_LINE = 1.41
+
 # column
-TAP_X = 3.75
+TAP_X = 4.85
 EDGE_VIA_X = (0.105, floorplan.WIDTH - 0.105)
 RAIL = 0.3
 WELL_REACH = 0.89
@@ -91,8 +110,8 @@ def narrow_gate(cell, x, length, width, bottom=N_BOTTOM, top=None):
         box(cell, floorplan.ACTIV, x - length / 2 - 0.07, top - width, x + length / 2 + 0.07, top)
 
 
-def bitline_end(cell, pmos=True, stub=0.0):
-    """BL side of a1 (and a2) and its Metal2 stub to the bitline, the same in the dummy and the reference."""
+def bitline_end(cell, pmos=True, stub=0.0, run=True):
+    """BL side of a1 (and a2) and its Metal2 stub, run over to the bitline unless run is false."""
     box(cell, floorplan.ACTIV, X_BL - 0.15, N_BOTTOM, X_A1 - 0.195, N_BOTTOM + 0.30)
     narrow_gate(cell, X_A1, 0.25, 0.15)
     contact(cell, X_BL, N_CONTACT)
@@ -102,7 +121,8 @@ def bitline_end(cell, pmos=True, stub=0.0):
     # The stub runs over the VSS rail, where the mirrored row shares it, so the bitline meets no
     # cell node on its way.
     box(cell, floorplan.METAL2, X_BL - 0.10, stub - 0.10, X_BL + 0.10, 0.585)
-    box(cell, floorplan.METAL2, X_BL - 0.10, stub - 0.10, floorplan.M2_BL[0], stub + 0.10)
+    if run:
+        box(cell, floorplan.METAL2, X_BL - 0.10, stub - 0.10, floorplan.M2_BL[0], stub + 0.10)
     if pmos:
         box(cell, floorplan.ACTIV, X_BL - 0.15, P_BOTTOM, X_A1 - 0.135, P_TOP)
         narrow_gate(cell, X_A1, 0.13, 0.20, top=P_TOP)
@@ -206,31 +226,31 @@ def bitcell(layout):
 
 
 def dummy(layout):
+    """RBL strip of one row: a1 and a2 with their gates off and the BL side diffusion of each."""
     cell = layout.create_cell("array_dummy")
-    bitline_end(cell)
+    x = STRIP_X
 
-    # a1 off, far side to vss
-    box(cell, floorplan.ACTIV, X_A1 + 0.195, N_BOTTOM, X_QB + 0.15, N_BOTTOM + 0.30)
-    box(cell, floorplan.ACTIV, X_QB - 0.15, -0.15, X_QB + 0.15, N_BOTTOM)
-    contact(cell, X_QB, 0)
-    box(cell, floorplan.GATPOLY, X_A1 - 0.125, 0, X_A1 + 0.125, Y_W)
-    poly_contact(cell, X_A1, 0)
+    # The far sides are left open, so the strip carries the junctions and gate overlaps of the
+    # cell's a1 and a2 on RBL without their leakage, and fits beside the ties.
+    for (low, high), length, width, gate_pad in ((N_STRIP, 0.25, 0.15, 0.0), (P_STRIP, 0.13, 0.20, PITCH)):
+        near = 0.365 if length > 0.2 else 0.425
+        gate = x + near + 0.07 + length / 2
+        box(cell, floorplan.ACTIV, x, low, x + near, high)
+        box(cell, floorplan.ACTIV, x + near, low, gate + length / 2 + FAR_SIDE, low + width)
+        box(cell, floorplan.GATPOLY, gate - length / 2, min(low - ENDCAP, gate_pad), gate + length / 2,
+            max(low + width + ENDCAP, gate_pad))
+        poly_contact(cell, gate, gate_pad)
+        contact(cell, x + 0.15, (low + high) / 2)
 
-    # a2 off, far side to vdd
-    box(cell, floorplan.ACTIV, X_A1 + 0.135, P_BOTTOM, X_QB + 0.15, P_TOP)
-    contact(cell, X_QB, P_CONTACT)
-    box(cell, floorplan.METAL1, X_QB - 0.13, P_CONTACT - 0.08, X_QB + 0.13, P_CONTACT + 0.08)
-    box(cell, floorplan.METAL1, X_QB - 0.08, P_CONTACT - 0.08, X_QB + 0.08, PITCH)
-    box(cell, floorplan.GATPOLY, X_A1 - 0.065, Y_F, X_A1 + 0.065, PITCH)
-    poly_contact(cell, X_A1, PITCH)
-
-    # The cell's gate pads and the tracks that pass under BL are repeated here on vss (a1 gate and
-    # q strap, tied down to the VSS rail) and vdd (a2 gate), so RBL sees the wiring that BL sees.
-    gate_stack(cell, X_A1, Y_W, line=False, line_y=Y_W_LINE)
-    gate_stack(cell, X_A1, Y_F, line=False)
-    core_wiring(cell)
-    box(cell, floorplan.METAL1, X_Q - 0.08, 0, X_Q + 0.08, N_CONTACT)
-    box(cell, floorplan.METAL1, X_M4 + 0.13, Y_QB - 0.08, X_Q, Y_QB + 0.08)
+    # rbl strap between the two diffusions
+    x_line = LINE_RBL[0]
+    n_contact, p_contact = sum(N_STRIP) / 2, sum(P_STRIP) / 2
+    box(cell, floorplan.METAL1, x_line - 0.145, n_contact - 0.085, x_line + 0.145, n_contact + 0.085)
+    box(cell, floorplan.METAL1, x_line - 0.13, p_contact - 0.08, x_line + 0.13, p_contact + 0.08)
+    box(cell, floorplan.METAL1, x_line - 0.08, n_contact - 0.085, x_line + 0.08, p_contact + 0.08)
+    y_via = (sum(N_STRIP) + sum(P_STRIP)) / 4
+    box(cell, floorplan.METAL1, x_line - 0.105, y_via - 0.145, x_line + 0.105, y_via + 0.145)
+    via(cell, floorplan.VIA1, x_line, y_via)
     return cell
 
 
@@ -238,10 +258,15 @@ def refcell(layout):
     """Reference cell in the cell's frame, a1 and m3-a3 drawn as in the cell with SERIES between."""
     cell = layout.create_cell("array_refcell")
 
-    # The stub is lifted 0.1 um to keep clear of the periphery's Metal2 below the boundary.
-    bitline_end(cell, pmos=False, stub=0.10)
+    # The stub is lifted 0.1 um to keep clear of the periphery's Metal2 below the boundary, and
+    # crosses BL and the middle vss line on a metal3 jumper to RBL below its jog.
+    bitline_end(cell, pmos=False, stub=0.10, run=False)
+    box(cell, floorplan.METAL2, X_BL - 0.105, -0.105, X_BL + 0.105, 0.585)
+    via(cell, floorplan.VIA2, X_BL, 0.44)
+    box(cell, floorplan.METAL3, X_BL - 0.145, 0.34, floorplan.M2_RBL[0] + 0.145, 0.54)
+    via(cell, floorplan.VIA2, floorplan.M2_RBL[0], 0.44)
     box(cell, floorplan.GATPOLY, X_A1 - 0.125, N_BOTTOM - ENDCAP, X_A1 + 0.125, Y_W)
-    gate_stack(cell, X_A1, Y_W)
+    gate_stack(cell, X_A1, Y_W, line_y=Y_RWL_LINE)
 
     # series devices on the rwl bar
     # Consecutive gates keep 0.30 um apart, so a step in the diffusion between devices of
@@ -304,7 +329,7 @@ def draw(layout):
         centre = vss_y[row // 2]
         lower = row % 2 == 0
         place(cells[0], False, lower, centre)
-        place(cells[1], True, lower, centre)
+        place(cells[1], False, lower, centre)
         sign = -1 if lower else 1
         for name, offset in (("w", Y_W_LINE), ("f", Y_F)):
             y = centre + sign * offset
@@ -312,11 +337,11 @@ def draw(layout):
             ports[f"{name}{row}"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
         y = centre + sign * Y_SHIELD
         box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
-        via(top, floorplan.VIA2, vss_x, y)
+        via(top, floorplan.VIA2, LINE_VSS[0], y)
         via(top, floorplan.VIA3, vss_x, y)
 
-    place(cells[2], True, False, REF_BASE)
-    y = REF_BASE + Y_W
+    place(cells[2], False, False, REF_BASE)
+    y = REF_BASE + Y_RWL_LINE
     box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
     ports["rwl"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
 
@@ -335,11 +360,12 @@ def draw(layout):
         via(top, floorplan.VIA1, x, y)
         pad = (0, 0.21) if index % 2 == 0 else (width - 0.21, width)
         box(top, floorplan.METAL2, pad[0], y - 0.15, pad[1], y + 0.15)
-        via(top, floorplan.VIA1, floorplan.M2_VSS_MID[0], y)
 
-        # stack to the vss strap
-        via(top, floorplan.VIA2, vss_x, y)
-        box(top, floorplan.METAL3, vss_x - 0.25, y - 0.145, vss_x + 0.25, y + 0.145)
+        # stack to the vss strap, over a metal3 bar from the middle line in the rows
+        line = floorplan.M2_VSS_MID[0] if index == 0 else LINE_VSS[0]
+        via(top, floorplan.VIA1, line, y)
+        via(top, floorplan.VIA2, line, y)
+        box(top, floorplan.METAL3, min(line - 0.1, vss_x - 0.25), y - 0.145, vss_x + 0.25, y + 0.145)
         via(top, floorplan.VIA3, vss_x, y)
 
     # VDD rails with the NWell ties, wells and straps
@@ -364,8 +390,18 @@ def draw(layout):
     # vertical Metal2 tracks and Metal4 straps
     box(top, floorplan.METAL2, 0, 0, floorplan.M2_VSS_LEFT[1] / 2, height)
     box(top, floorplan.METAL2, width - floorplan.M2_VSS_RIGHT[1] / 2, 0, width, height)
-    for x, line_width in (floorplan.M2_BL, floorplan.M2_VSS_MID, floorplan.M2_RBL):
-        box(top, floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, height)
+    x, line_width = floorplan.M2_BL
+    box(top, floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, height)
+    for (x, line_width), (x_low, _), jog in ((LINE_VSS, floorplan.M2_VSS_MID, JOG_VSS),
+                                             (LINE_RBL, floorplan.M2_RBL, JOG_RBL)):
+        half = line_width / 2
+        box(top, floorplan.METAL2, x - half, jog - half, x + half, height)
+        box(top, floorplan.METAL2, min(x, x_low) - half, jog - half, max(x, x_low) + half, jog + half)
+        box(top, floorplan.METAL2, x_low - half, 0, x_low + half, jog + half)
+    x, line_width = LINE_VSS_OUTER
+    box(top, floorplan.METAL2, x - line_width / 2, JOG_RBL + 0.51, x + line_width / 2, height)
+    for y in vss_y:
+        via(top, floorplan.VIA1, x, y)
     for x, strap_width in floorplan.M4_VDD + (floorplan.M4_VSS,):
         box(top, floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, height)
 
