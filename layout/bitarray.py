@@ -49,10 +49,11 @@ Y_W = 0.85
 Y_F = 1.33
 
 # row lines on metal3, W and F apart with a vss shield between them
-# W is taken down from its gate pad to leave room for the shield, so an edge on W reaches F only
-# through the shield.
-Y_W_LINE = 0.50
-Y_SHIELD = 0.92
+# W is taken down from its gate pad and F up from its own, so an edge on W reaches F only through
+# the shield, and neither line lies close enough to the shield to load its driver much.
+Y_W_LINE = 0.55
+Y_F_LINE = 1.66
+Y_SHIELD = 1.105
 Y_QB = 0.80
 Y_F_CONTACT = 1.19
 Y_F_VIA = 1.165
@@ -138,7 +139,8 @@ def gate_stack(cell, x, y, line=True, line_y=None):
     via(cell, floorplan.VIA1, x, y)
     box(cell, floorplan.METAL2, x - 0.145, y - 0.12, x + 0.455, y + 0.12)
     if line_y is not None:
-        box(cell, floorplan.METAL2, x - 0.10, min(y, line_y) - 0.145, x + 0.10, max(y, line_y) + 0.145)
+        low, high = (line_y - 0.145, y + 0.12) if line_y < y else (y - 0.12, line_y + 0.145)
+        box(cell, floorplan.METAL2, x - 0.10, low, x + 0.10, high)
     if line:
         via(cell, floorplan.VIA2, x, y if line_y is None else line_y)
 
@@ -207,7 +209,7 @@ def bitcell(layout):
     box(cell, floorplan.GATPOLY, X_A1 - 0.125, N_BOTTOM - ENDCAP, X_A1 + 0.125, Y_W)
     gate_stack(cell, X_A1, Y_W, line_y=Y_W_LINE)
     box(cell, floorplan.GATPOLY, X_A1 - 0.065, Y_F, X_A1 + 0.065, P_TOP + ENDCAP)
-    gate_stack(cell, X_A1, Y_F)
+    gate_stack(cell, X_A1, Y_F, line_y=Y_F_LINE)
     box(cell, floorplan.GATPOLY, X_M3 - 0.15, 1.38, X_M3 + 0.15, P_TOP + ENDCAP)
     box(cell, floorplan.GATPOLY, X_M3 - 0.065, N_TOP, X_M3 + 0.065, 1.38)
     contact(cell, X_M3, Y_Q)
@@ -331,7 +333,7 @@ def draw(layout):
         place(cells[0], False, lower, centre)
         place(cells[1], False, lower, centre)
         sign = -1 if lower else 1
-        for name, offset in (("w", Y_W_LINE), ("f", Y_F)):
+        for name, offset in (("w", Y_W_LINE), ("f", Y_F_LINE)):
             y = centre + sign * offset
             box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
             ports[f"{name}{row}"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)

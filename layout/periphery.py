@@ -72,7 +72,7 @@ WELL_S = (-24.60, -28.70)
 # line load, two fingers each side of the axis
 LOAD_GATES = (1.02, 2.4)
 LOAD_LENGTH = 1.0
-LOAD_FINGER = 0.8
+LOAD_FINGER = 0.65
 
 # bleed switches under the precharge bar, their gate hanging from its middle
 SWITCH_X = 3.255
