@@ -60,11 +60,15 @@ Y_F_VIA = 1.165
 X_F_VIA = 1.78
 Y_Q = 1.53
 
-# RBL strip beside the cell, the dummy a1 and a2 in the cell's own bands
+# RBL strip beside the cell: the dummy a1 and a2, with the ties of the row pair under the rails at
+# its left end
+# The dummies stand further from the rails than the cell's devices, because the implant around each
+# tie must keep 0.3 um from their gates.
 STRIP_X = 3.51
-N_STRIP = (N_BOTTOM, N_BOTTOM + 0.30)
-P_STRIP = (P_BOTTOM, P_TOP)
+N_STRIP = (0.51, 0.81)
+P_STRIP = (1.455, 1.755)
 FAR_SIDE = 0.23
+TIE = (3.50, 3.84, 0.18)
 
 # array tracks on metal2 (centre x, width); the periphery takes RBL and the middle vss line
 # further right, so both jog in the reference row
@@ -72,7 +76,7 @@ FAR_SIDE = 0.23
 # stubs and straps.
 LINE_RBL = (STRIP_X + 0.15, 0.3)
 LINE_VSS = (LINE_RBL[0] - 0.51, 0.3)
-LINE_VSS_OUTER = (LINE_RBL[0] + 0.9, 0.3)
+LINE_VSS_OUTER = (LINE_RBL[0] + 0.66, 0.3)
 JOG_RBL = 0.95
 JOG_VSS = 0.4
 
@@ -80,7 +84,6 @@ JOG_VSS = 0.4
 Y_RWL_LINE = 1.41
 
 # column
-TAP_X = 4.85
 EDGE_VIA_X = (0.105, floorplan.WIDTH - 0.105)
 RAIL = 0.3
 WELL_REACH = 0.89
@@ -250,7 +253,7 @@ def dummy(layout):
     box(cell, floorplan.METAL1, x_line - 0.145, n_contact - 0.085, x_line + 0.145, n_contact + 0.085)
     box(cell, floorplan.METAL1, x_line - 0.13, p_contact - 0.08, x_line + 0.13, p_contact + 0.08)
     box(cell, floorplan.METAL1, x_line - 0.08, n_contact - 0.085, x_line + 0.08, p_contact + 0.08)
-    y_via = (sum(N_STRIP) + sum(P_STRIP)) / 4
+    y_via = round((n_contact + p_contact) / 2 / 0.005) * 0.005
     box(cell, floorplan.METAL1, x_line - 0.105, y_via - 0.145, x_line + 0.105, y_via + 0.145)
     via(cell, floorplan.VIA1, x_line, y_via)
     return cell
@@ -298,6 +301,13 @@ def refcell(layout):
     contact(cell, x_m3 - 0.085, Y_F_CONTACT)
     box(cell, floorplan.METAL1, x_m3 - 0.215, Y_F_CONTACT - 0.08, x_a3 + 0.215, PITCH - REF_BASE)
     return cell
+
+
+def tie(cell, y):
+    """Substrate or well tie under a rail at the strip's left end."""
+    left, right, half = TIE
+    box(cell, floorplan.ACTIV, left, y - half, right, y + half)
+    contact(cell, (left + right) / 2, y)
 
 
 def reference_height():
@@ -354,9 +364,8 @@ def draw(layout):
     box(top, floorplan.METAL1, 0, 0, width, floorplan.BOUNDARY_RAIL / 2)
     for y in vss_y:
         box(top, floorplan.METAL1, 0, y - RAIL / 2, width, y + RAIL / 2)
-        box(top, floorplan.ACTIV, TAP_X - 0.21, y - 0.15, TAP_X + 0.21, y + 0.15)
-        box(top, floorplan.PSD, TAP_X - 0.24, y - 0.27, TAP_X + 0.24, y + 0.27)
-        contact(top, TAP_X, y)
+        tie(top, y)
+        box(top, floorplan.PSD, TIE[0] - 0.03, y - TIE[2] - 0.03, TIE[0] + 0.57, y + TIE[2] + 0.03)
     for index, y in enumerate([floorplan.BOUNDARY_RAIL / 4] + vss_y):
         x = EDGE_VIA_X[index % 2]
         via(top, floorplan.VIA1, x, y)
@@ -371,23 +380,41 @@ def draw(layout):
         via(top, floorplan.VIA3, vss_x, y)
 
     # VDD rails with the NWell ties, wells and straps
+    # Beside each strip the well and implant reach further from the rail to enclose the dummy a2,
+    # and the implant opens only around the tie.
+    well = db.Region()
+    implant = db.Region()
+
+    def area(x1, y1, x2, y2):
+        return db.Region(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+
+    strip_end = STRIP_X + 0.425 + 0.07 + 0.13 + FAR_SIDE
+    reach = PITCH - P_STRIP[0]
     for index, y in enumerate(vdd_y):
         box(top, floorplan.METAL1, 0, y - RAIL / 2, width, y + RAIL / 2)
-        box(top, floorplan.ACTIV, TAP_X - 0.21, y - 0.15, TAP_X + 0.21, y + 0.15)
-        contact(top, TAP_X, y)
+        tie(top, y)
         well_low = y - (0.46 if index == 0 else WELL_REACH)
         well_high = y + (0.46 if index == len(vdd_y) - 1 else WELL_REACH)
         psd_low = y - (0.33 if index == 0 else WELL_REACH)
         psd_high = y + (0.33 if index == len(vdd_y) - 1 else WELL_REACH)
-        box(top, floorplan.NWELL, 0, well_low, width, well_high)
-        box(top, floorplan.PSD, 0, psd_low, TAP_X - 0.24, psd_high)
-        box(top, floorplan.PSD, TAP_X + 0.24, psd_low, width, psd_high)
+        well += area(0, well_low, width, well_high)
+        implant += area(0, psd_low, width, psd_high)
+        for side, present in ((-1, index > 0), (1, index < len(vdd_y) - 1)):
+            if present:
+                well += area(STRIP_X - 0.31, y, strip_end + 0.31, y + side * (reach + 0.31))
+                implant += area(STRIP_X - 0.18, y, strip_end + 0.18, y + side * (reach + 0.30))
+        # at the first and last rail the opening runs out of the implant on the side without a row
+        low = psd_low if index == 0 else y - TIE[2] - 0.03
+        high = psd_high if index == len(vdd_y) - 1 else y + TIE[2] + 0.03
+        implant -= area(TIE[0] - 0.03, low, TIE[0] + 0.60, high)
         for x, strap_width in floorplan.M4_VDD:
             via(top, floorplan.VIA1, x, y)
             box(top, floorplan.METAL2, x - strap_width / 2, y - 0.145, x + strap_width / 2, y + 0.145)
             via(top, floorplan.VIA2, x, y)
             box(top, floorplan.METAL3, x - strap_width / 2, y - 0.145, x + strap_width / 2, y + 0.145)
             via(top, floorplan.VIA3, x, y)
+    top.shapes(layout.layer(*floorplan.NWELL)).insert(well.merged())
+    top.shapes(layout.layer(*floorplan.PSD)).insert(implant.merged())
 
     # vertical Metal2 tracks and Metal4 straps
     box(top, floorplan.METAL2, 0, 0, floorplan.M2_VSS_LEFT[1] / 2, height)
