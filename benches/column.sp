@@ -59,6 +59,14 @@ meas tran bl_start find v(xcol.bl) at=45.6n
 meas tran bl_end find v(xcol.bl) at=47.4n
 meas tran rbl_start find v(xcol.rbl) at=45.6n
 meas tran rbl_end find v(xcol.rbl) at=47.4n
+* largest move of F while W of the same row pulses in the two reads
+meas tran f5_high0 max v(f5) from=15.5n to=17n
+meas tran f5_low0 min v(f5) from=15.5n to=17n
+meas tran f5_high1 max v(f5) from=35.5n to=37n
+meas tran f5_low1 min v(f5) from=35.5n to=37n
+let f_up = (f5_high0 gt f5_high1) * f5_high0 + (f5_high0 le f5_high1) * f5_high1 - vsup
+let f_down = vsup - ((f5_low0 lt f5_low1) * f5_low0 + (f5_low0 ge f5_low1) * f5_low1)
+let f_step = ((f_up gt f_down) * f_up + (f_up le f_down) * f_down) * 1000
 let errors = (qread0 gt 0.1 * vsup) + (qread1 lt 0.9 * vsup)
 let ratio = (rbl_start - rbl_end) / (bl_start - bl_end)
 let bl_ff = 10u * 1.8n / (bl_start - bl_end) * 1e15
@@ -67,5 +75,6 @@ echo "column_errors = $&errors"
 echo "bl_rbl_cap_ratio = $&ratio"
 echo "bl_ff = $&bl_ff"
 echo "rbl_ff = $&rbl_ff"
+echo "f_step_mv = $&f_step"
 .endc
 .end
