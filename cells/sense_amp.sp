@@ -7,6 +7,10 @@ xtail tail sae vss vss sg13_lv_nmos w=0.40u l=0.30u   $ weak, so the pair integr
 xinb db bl tail vss sg13_lv_nmos w=3.20u l=0.50u      $ 1.6 um2, its channel charge sets most of the read energy and its area the offset
 xinr dr rbl tail vss sg13_lv_nmos w=3.20u l=0.50u     $ 1.6 um2, its channel charge sets most of the read energy and its area the offset
 
+* the inner dummy finger at each end of the pair, gate and far side on vss
+xdt tail vss vss vss sg13_lv_nmos w=0.80u l=0.50u
+xdb tail vss vss vss sg13_lv_nmos w=0.80u l=0.50u
+
 * cross-coupled latch
 * db and dr have no reset device. They settle one latch threshold below the reset outputs, which
 * cancels most of the latch nmos threshold mismatch, and a reset to vdd raised the offset sigma by a third.

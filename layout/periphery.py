@@ -99,9 +99,10 @@ PAIR_FINGER = 0.8
 PAIR_DIFFUSION = 0.38
 PAIR_END = 0.34
 # Adjacent fingers share a drain, so the order ABBA is kept by finger pairs (AA BB BB AA), with
-# two dummy fingers on the tail at each end.
+# two dummy fingers at each end. The dummies' gates and outer diffusions are on vss, so the tail
+# carries only the drains of the inner two, which are off.
 PAIR_ORDER = ["dummy", "dummy", "bl", "bl", "rbl", "rbl", "rbl", "rbl", "bl", "bl", "dummy", "dummy"]
-PAIR_NETS = ["outer", "tail", "tail", "db", "tail", "dr", "tail", "dr", "tail", "db", "tail", "tail", "tail"]
+PAIR_NETS = ["vss", "outer", "tail", "db", "tail", "dr", "tail", "dr", "tail", "db", "tail", "outer", "vss"]
 
 
 def snap(value):
@@ -552,8 +553,17 @@ def draw_sense_amplifier(pen):
         if track:
             pen.via1(track, y, lower=None, upper=None)
     pen.rect(floorplan.METAL1, centre - 0.08, diffusions[1], centre + 0.08, diffusions[0])
+    pen.rect(floorplan.METAL1, centre - 0.08, diffusions[-1], centre + 0.08, diffusions[-2])
 
-    # dummies tied to the outer tail strips, away from the bl fingers
+    # outer strips to vss: the top one to the middle line, the bottom one out to the shields, since
+    # the tail line runs down the middle there
+    pen.via1(centre, diffusions[0], lower=None, upper=None)
+    pen.rect(floorplan.METAL1, SHIELD_TRACK - 0.145, diffusions[-1] - 0.105, mirror(SHIELD_TRACK) + 0.145,
+             diffusions[-1] + 0.105)
+    for x in (SHIELD_TRACK, mirror(SHIELD_TRACK)):
+        pen.via1(x, diffusions[-1], lower=None, upper=None)
+
+    # dummies tied to the outer strips, away from the bl fingers
     for x in (2.86, mirror(2.86)):
         pen.rect(floorplan.METAL1, x - 0.08, gates[1] - 0.13, x + 0.08, diffusions[0])
         pen.rect(floorplan.METAL1, x - 0.08, diffusions[-1], x + 0.08, gates[-2] + 0.13)
@@ -566,7 +576,7 @@ def draw_sense_amplifier(pen):
         pen.via1(x, Y_BITLINE_END + 0.145, lower=None, upper=None)
 
     # pair nodes on metal2, db and dr matched
-    pen.vline(floorplan.METAL2, centre, Y_S2 - 0.145, diffusions[1] + 0.145, 0.2)
+    pen.vline(floorplan.METAL2, centre, Y_S2 - 0.145, diffusions[PAIR_NETS.index("tail")] + 0.145, 0.2)
     for x in (3.18, 4.02):
         pen.vline(floorplan.METAL2, x, Y_S3 - 0.145, diffusions[PAIR_NETS.index("db")] + 0.145, 0.2)
 
@@ -729,7 +739,7 @@ def draw_tracks(pen):
     # The outer vss lines run on beside the pair straps, which would otherwise face d. They stop
     # short of the boundary so that nothing of theirs meets the array's metal2.
     for x in (SHIELD_TRACK, mirror(SHIELD_TRACK)):
-        pen.vline(floorplan.METAL2, x, pair_rows()[0][-2], -0.21, 0.2)
+        pen.vline(floorplan.METAL2, x, pair_rows()[0][-1] - 0.145, -0.21, 0.2)
 
     # d and q reach the bottom edge
     pen.vline(floorplan.METAL2, D_TRACK, BOTTOM, Y_C1 + 0.145, 0.2)
