@@ -251,3 +251,126 @@ the read pulse 18 ps long (gear 10 ps). The checkerboard under the trapezoidal r
 the lowest BL at SAE at ff_hot 11 mV under gear's. The trapezoidal reading errs low on the BL level,
 the safe side of the timing budget, and by about 3 % of the differential, inside every row's margin;
 the verification record gives the figures.
+
+## Column outline and tiling
+
+Two copies of the first drawn column spaced by its box gave 78 DRC errors (DR24), because its Metal1
+rails reached 5 nm past each edge for the Via1 enclosure at the shared edge lines. The rails now end
+at the edges, and each edge via sits 0.105 um in from the edge on a Metal2 pad 0.21 um wide that
+stays inside the outline and 0.23 um from the bitline stub. The vias still alternate between the
+left and right line from rail to rail. A prBoundary outline at the 7.2 um pitch holds every shape,
+and `layout/array.py` places 16 copies by translation as the cell `array`. DRC and LVS of the array
+(3136 devices, 70 ports) pass in `signoff/column.toml`. Run alone on the array, the kit's DRC took
+19.4 CPU seconds (its three passes 6.0, 10.6 and 2.8 s) and LVS 9.7 CPU seconds (Magic's extraction
+3.0 s, netgen 6.7 s).
+
+## VSS straps on Metal4
+
+VSS now reaches a Metal4 strap 0.6 um wide over the column's height, as VDD does, with a stack of
+Via1 to Via3 on every VSS rail. The first Metal3 landing pads of 0.2 by 0.29 um failed M3.d (least
+area 0.144 um2). The pads in the rows are 0.5 um wide, and the one beside the amplifier's switch
+nodes stands upright. In the rows the stack takes the middle VSS line up to a Metal3 bar that reaches
+the strap, and two periphery rails whose own Via1 sits at the column edge reach it the same way.
+
+## Reference row at the row pitch
+
+Drawn at the row pitch of 2.17 um (it was 1.75 um), the reference row failed LVS: the Metal1 that
+ties the reference pull-down's gates to VDD still ended at the old height of the rail. It now runs to
+the rail. RWL is taken up on Metal2 to a Metal3 line 1.6 um above the boundary, clear of the jumper
+that carries RBL across the row.
+
+## W and F of a row
+
+W and F ran 0.28 um apart on Metal3, with 1.344 fF of coupling a column against 2.90 fF of wire on
+F (extracted column). W is now taken down from its gate pad and F up from its own, with a VSS
+shield on Metal3 midway, tied to the middle VSS line and the strap. The coupling is 0.209 fF against
+3.00 fF of wire on F, and W carries 2.27 fF of wire (2.25 fF before). The column bench now prints
+f_step_mv, the largest move of F while W of the same row pulses, with F fed through 200 ohm: 0.81 mV
+at tt, 0.89 mV at ff_hot and 0.72 mV at ss_cold, against 3.69, 4.07 and 3.32 mV on the column before.
+Scaled by the same ratio, the excursions of 0.14 to 0.19 V that the whole macro showed would be 31 to
+42 mV, which the whole-macro benches were not run to confirm.
+
+The first shield lay 0.22 um from W and raised W's wire to 2.99 fF. With it, the access bench's least
+BL minus RBL at SAE fell from 165.0 to 141.8 mV at tt and from 162.9 to 140.0 mV at ss_cold. The
+shield is now 0.36 um from both lines, which gave 158.2 mV at tt. The lines themselves had grown
+6.9 % heavier in these steps (56.09 to 59.95 fF by the column bench's discharge at tt, and BL's
+extracted wire from 22.9 to 26.7 fF), so the line loads were trimmed from 1.6 to 1.3 um wide
+(56.17 fF). The bench then gave 167.9 mV at tt, before the ties moved into the strip.
+
+## Amplifier pair and its wells
+
+The pair keeps the order A A B B B B A A, which is ABBA by finger pairs, because adjacent fingers
+share a drain and a finer order would leave the drain diffusions unequal. Two dummy fingers now lie
+at each end. With all four shorted to the tail, as the single dummies were, the whole-macro read
+energy at tt rose from 2.430 to 2.510 pJ, over the 2.5 pJ limit, and the access time from 1.742 to
+1.774 ns, because their gates loaded the tail. Their gates and outer diffusions are now on VSS. LVS
+drops the outer pair, and the inner two, whose drains are the tail's, are off devices in the
+schematic. The read energy is then 2.388 pJ and the access time 1.743 ns.
+
+The bleed devices' wells flanked the upper fingers and stopped short of the lower ones (DR26).
+They now run past the lower fingers to 2.1 um beyond the last active finger, symmetric about the
+pair's middle, so every finger of both devices lies 1.35 um beside them. The switch well above is
+2.6 um from the first active finger, and the latch well below 5.5 um from the last. The periphery
+is 1.9 um taller, and the column is 7.2 by 68.4 um.
+
+## Narrower column
+
+The dummy slice on RBL copied the cell's Metal1 and Metal2 and took 3.6 um of the column's 7.2
+(DR31). It is now a strip beside the cell: the cell's A1 and A2 drawn with the same BL side
+diffusion, gates tied off and far sides left open, so the strip carries their junctions and gate
+overlaps on RBL without their leakage. The reference cell reaches RBL on a Metal3 jumper, and RBL
+and the middle VSS line jog in the reference row to the periphery's tracks.
+
+| Attempt | Column pitch | Array part | Result |
+|---|---|---|---|
+| 1 | 7.2 um | strip from 3.51 to 4.43 um with the ties at its left end under the rails | DRC fails Act.d (tie of 0.09 um2), pSD.a and pSD.l, line_match 1.125 to 1.138 |
+| 1b | 7.2 um | ties moved right of the strip (4.85 um), dummies in the cell's own bands | DRC passes, line_match 1.089 to 1.101 |
+| 1c | 7.2 um | VSS lines 0.21 um from RBL on both sides | line_match 0.914 to 0.922 |
+| 1d | 7.2 um | the outer VSS line 0.6 um from RBL | line_match 0.996 to 1.004, passes |
+| 2 | 7.2 um | ties back in the strip's left end, the dummies moved off the rails, so the array's devices and lines lie within 4.8 um | line_match 1.019 to 1.029 with the outer line 0.5 um from RBL, 0.997 to 1.006 at 0.36 um, passes |
+
+In attempt 1 the implant around each tie was too small (pSD.l asks 0.25 um2 for an opening) and the
+tie itself under the least active area. Attempt 2 keeps the implant 0.3 um from the dummies' gates
+and 0.18 um from their diffusions: the dummies stand 0.51 um above the VSS rail and 0.415 um below the
+VDD rail, the well and implant reach further down beside the strip, and the implant opening around
+each well tie is 0.63 by 0.42 um. Its first run failed pSD.a at the first and last VDD rail, where the
+opening left a sliver of implant on the side without a row, and the grid check on a Via1 off the
+5 nm grid. The opening now runs out of the implant there, and the via is snapped.
+
+The column stays at the 7.2 um pitch, 15.6 um2 a bit, because the periphery is drawn for it: the line
+loads span 0.18 to 7.02 um, the write driver and precharge rows 0.3 to 6.9 um, the amplifier with its
+bleed devices 0.82 to 6.38 um and the Q latch 0.36 to 6.83 um. A periphery at 4.8 um needs those rows
+redrawn, and it was not attempted in this round, so a third attempt was not made.
+
+## Coupling to the neighbouring columns
+
+In the extracted array the middle column's BL couples 0.202 fF to the left neighbour's RBL and
+0.055 fF in all to the other lines of both neighbours, against 26.9 fF of wire on BL. With the first
+tiled column, whose dummy copied the cell at the right edge, the same figure was 0.878 fF.
+
+## Whole-macro figures on the tile-ready column
+
+The benches below were run one at a time with `signoff sim signoff/retbit.toml BENCH --corner C` on
+the extracted column as committed, and on the column as it stood before this work, with the
+schematic periphery of the other blocks in both.
+
+| Bench | Corner | Figure | Before | Now |
+|---|---|---|---|---|
+| access | tt | t_access_ns | 1.742 | 1.743 |
+| access | tt | least BL minus RBL at SAE (mV) | 165.0 | 166.4 |
+| access | tt | lowest BL at SAE (V) | 0.827 | 0.824 |
+| access | tt | sae_after_w_ps | 204.2 | 204.2 |
+| access | ss_cold | t_access_ns | 2.762 | 2.760 |
+| access | ss_cold | least BL minus RBL at SAE (mV) | 162.9 | 164.7 |
+| access | ss_cold | lowest BL at SAE (V) | 0.731 | 0.726 |
+| access | ss_cold | sae_after_w_ps | 315.4 | 314.8 |
+| energy | tt | e_read_pj | 2.430 | 2.388 |
+| leakage | ff_hot | leak_na_per_bit | 13.82 | 8.99 |
+| sense | ss_cold, 20 samples | read_differential, mean minus 3 sigma (mV) | 92.0 | 67.7 |
+| sense | ss_cold, 100 samples | read_differential, mean minus 3 sigma (mV) | 89.6 | 90.4 |
+
+The leakage falls by 4.8 nA a bit because the strip's dummies have open far sides. The lowest BL at
+SAE is 3 to 5 mV lower, 24 mV over VDD - 0.4 V at tt and 46 mV at ss_cold. The two 20-sample figures
+of the sense bench draw different mismatch, because the netlists hold different devices, and their
+means differ by 15.7 mV against a spread of 23 to 25 mV a sample. The 100-sample runs agree within
+0.8 mV.
