@@ -368,6 +368,7 @@ schematic periphery of the other blocks in both.
 | leakage | ff_hot | leak_na_per_bit | 13.82 | 8.99 |
 | sense | ss_cold, 20 samples | read_differential, mean minus 3 sigma (mV) | 92.0 | 67.7 |
 | sense | ss_cold, 100 samples | read_differential, mean minus 3 sigma (mV) | 89.6 | 90.4 |
+| offset | ff_hot, 100 samples | sa_offset, sigma (mV) | 9.20 | 8.98 |
 
 The leakage falls by 4.8 nA a bit because the strip's dummies have open far sides. The lowest BL at
 SAE is 3 to 5 mV lower, 24 mV over VDD - 0.4 V at tt and 46 mV at ss_cold. The two 20-sample figures
