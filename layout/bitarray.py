@@ -72,8 +72,8 @@ TIE = (3.50, 3.84, 0.18)
 
 # array tracks on metal2 (centre x, width); the periphery takes RBL and the middle vss line
 # further right, so both jog in the reference row
-# RBL lies between two vss lines at the least spacing, which gives it the wire that BL has in its
-# stubs and straps.
+# RBL lies close between two vss lines, which gives it the wire that BL has in its stubs and
+# straps; the outer line's spacing is set by the column bench's discharge figure.
 LINE_RBL = (STRIP_X + 0.15, 0.3)
 LINE_VSS = (LINE_RBL[0] - 0.51, 0.3)
 LINE_VSS_OUTER = (LINE_RBL[0] + 0.66, 0.3)

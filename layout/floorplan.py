@@ -22,7 +22,8 @@ WIDTH = 7.2
 
 # vertical metal2 tracks (centre x, width), full height of the column
 # The edge lines are drawn half in each column and are shared on abutment, so every bitline
-# faces only vss or its own column's other line.
+# faces only vss or its own column's other line. RBL and the middle line run further left over the
+# array and jog onto these tracks in the reference row.
 M2_VSS_LEFT = (0.0, 0.4)
 M2_BL = (2.4, 0.3)
 M2_VSS_MID = (3.6, 0.3)
@@ -30,7 +31,6 @@ M2_RBL = (4.8, 0.3)
 M2_VSS_RIGHT = (WIDTH, 0.4)
 
 # vertical metal4 supply straps (centre x, width), full height of the column
-# The vss strap runs over the middle vss line, so BL and RBL see the straps alike.
 M4_VDD = ((1.2, 0.6), (6.0, 0.6))
 M4_VSS = (3.6, 0.6)
 
