@@ -261,8 +261,8 @@ stays inside the outline and 0.23 um from the bitline stub. The vias still alter
 left and right line from rail to rail. A prBoundary outline at the 7.2 um pitch holds every shape,
 and `layout/array.py` places 16 copies by translation as the cell `array`. DRC and LVS of the array
 (3136 devices, 70 ports) pass in `signoff/column.toml`. Run alone on the array, the kit's DRC took
-19.4 CPU seconds (its three passes 6.0, 10.6 and 2.8 s) and LVS 9.7 CPU seconds (Magic's extraction
-3.0 s, netgen 6.7 s).
+19.1 CPU seconds (its three passes 5.7, 10.4 and 3.0 s) and LVS 6.8 CPU seconds (Magic's extraction
+3.2 s, netgen 3.6 s, which took 6.7 s in an earlier run of the same kind).
 
 ## VSS straps on Metal4
 
