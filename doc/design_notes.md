@@ -337,10 +337,19 @@ each well tie is 0.63 by 0.42 um. Its first run failed pSD.a at the first and la
 opening left a sliver of implant on the side without a row, and the grid check on a Via1 off the
 5 nm grid. The opening now runs out of the implant there, and the via is snapped.
 
+As a third attempt the array part alone was drawn at a 4.8 um pitch by the same script, with RBL and
+the middle line kept on their array tracks (no periphery to jog to), the outer VSS line run into the
+right edge line, every edge via on the left line, and one VDD strap. Sixteen copies abutted pass the
+kit's DRC (all three passes) and the project's LU.b and wide-metal measure, at 10.4 um2 a bit. That
+drawing is not part of the column.
+
 The column stays at the 7.2 um pitch, 15.6 um2 a bit, because the periphery is drawn for it: the line
 loads span 0.18 to 7.02 um, the write driver and precharge rows 0.3 to 6.9 um, the amplifier with its
-bleed devices 0.82 to 6.38 um and the Q latch 0.36 to 6.83 um. A periphery at 4.8 um needs those rows
-redrawn, and it was not attempted in this round, so a third attempt was not made.
+bleed devices 0.82 to 6.38 um and the Q latch 0.36 to 6.83 um. Outside BL and RBL the periphery runs
+four Metal2 tracks on each side (D or Q, the pad, the supply stack and the shield), where a 4.8 um
+column with the same pair leaves room for one, and the bleed devices' wells reach 1.5 um beyond RBL,
+where 1.2 um would be left to the column edge.
+A periphery at 4.8 um therefore needs its rows and their wiring redrawn, which was not done.
 
 ## Coupling to the neighbouring columns
 
