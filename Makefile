@@ -22,10 +22,12 @@ stimuli:
 # every drawn block, written to build/layout and never committed
 layout:
 	$(PYTHON) layout/column.py build/layout/column.gds
+	$(PYTHON) layout/array.py build/layout/array.gds
 
-# the project's own measure of LU.b and the wide-metal spacing rules on the drawn column
+# the project's own measure of LU.b and the wide-metal spacing rules on the column and the array
 layout-rules: layout
 	$(PYTHON) layout/rules.py build/layout/column.gds --top column
+	$(PYTHON) layout/rules.py build/layout/array.gds --top array
 
 # main job: the whole macro writes and reads the checkerboard at typical
 checkerboard: $(BUILT)

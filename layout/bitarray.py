@@ -47,15 +47,44 @@ X_VDD = 2.32
 
 Y_W = 0.85
 Y_F = 1.33
+
+# row lines on metal3, W and F apart with a vss shield between them
+# W is taken down from its gate pad and F up from its own, so an edge on W reaches F only through
+# the shield, and neither line lies close enough to the shield to load its driver much.
+Y_W_LINE = 0.55
+Y_F_LINE = 1.66
+Y_SHIELD = 1.105
 Y_QB = 0.80
 Y_F_CONTACT = 1.19
 Y_F_VIA = 1.165
 X_F_VIA = 1.78
 Y_Q = 1.53
 
+# RBL strip beside the cell: the dummy a1 and a2, with the ties of the row pair under the rails at
+# its left end
+# The dummies stand further from the rails than the cell's devices, because the implant around each
+# tie must keep 0.3 um from their gates.
+STRIP_X = 3.51
+N_STRIP = (0.51, 0.81)
+P_STRIP = (1.455, 1.755)
+FAR_SIDE = 0.23
+TIE = (3.50, 3.84, 0.18)
+
+# array tracks on metal2 (centre x, width); the periphery takes RBL and the middle vss line
+# further right, so both jog in the reference row
+# RBL lies close between two vss lines, which gives it the wire that BL has in its stubs and
+# straps; the outer line's spacing is set by the column bench's discharge figure.
+LINE_RBL = (STRIP_X + 0.15, 0.3)
+LINE_VSS = (LINE_RBL[0] - 0.51, 0.3)
+LINE_VSS_OUTER = (LINE_RBL[0] + 0.66, 0.3)
+JOG_RBL = 0.95
+JOG_VSS = 0.4
+
+# RWL rises in every read, so its line is kept well above the jumper that takes RBL through the row
+Y_RWL_LINE = 1.41
+
 # column
-TAP_X = 3.75
-EDGE_VIA_X = (0.1, 7.1)
+EDGE_VIA_X = (0.105, floorplan.WIDTH - 0.105)
 RAIL = 0.3
 WELL_REACH = 0.89
 
@@ -85,8 +114,8 @@ def narrow_gate(cell, x, length, width, bottom=N_BOTTOM, top=None):
         box(cell, floorplan.ACTIV, x - length / 2 - 0.07, top - width, x + length / 2 + 0.07, top)
 
 
-def bitline_end(cell, pmos=True, stub=0.0):
-    """BL side of a1 (and a2) and its Metal2 stub to the bitline, the same in the dummy and the reference."""
+def bitline_end(cell, pmos=True, stub=0.0, run=True):
+    """BL side of a1 (and a2) and its Metal2 stub, run over to the bitline unless run is false."""
     box(cell, floorplan.ACTIV, X_BL - 0.15, N_BOTTOM, X_A1 - 0.195, N_BOTTOM + 0.30)
     narrow_gate(cell, X_A1, 0.25, 0.15)
     contact(cell, X_BL, N_CONTACT)
@@ -96,7 +125,8 @@ def bitline_end(cell, pmos=True, stub=0.0):
     # The stub runs over the VSS rail, where the mirrored row shares it, so the bitline meets no
     # cell node on its way.
     box(cell, floorplan.METAL2, X_BL - 0.10, stub - 0.10, X_BL + 0.10, 0.585)
-    box(cell, floorplan.METAL2, X_BL - 0.10, stub - 0.10, floorplan.M2_BL[0], stub + 0.10)
+    if run:
+        box(cell, floorplan.METAL2, X_BL - 0.10, stub - 0.10, floorplan.M2_BL[0], stub + 0.10)
     if pmos:
         box(cell, floorplan.ACTIV, X_BL - 0.15, P_BOTTOM, X_A1 - 0.135, P_TOP)
         narrow_gate(cell, X_A1, 0.13, 0.20, top=P_TOP)
@@ -105,14 +135,17 @@ def bitline_end(cell, pmos=True, stub=0.0):
         box(cell, floorplan.METAL1, X_BL - 0.13, P_CONTACT - 0.08, X_BL + 0.13, P_CONTACT + 0.08)
 
 
-def gate_stack(cell, x, y, line=True):
-    """Gate contact taken up to a Metal3 line at the same height."""
+def gate_stack(cell, x, y, line=True, line_y=None):
+    """Gate contact taken up to a Metal3 line at line_y (default the same height)."""
     poly_contact(cell, x, y)
     box(cell, floorplan.METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     via(cell, floorplan.VIA1, x, y)
     box(cell, floorplan.METAL2, x - 0.145, y - 0.12, x + 0.455, y + 0.12)
+    if line_y is not None:
+        low, high = (line_y - 0.145, y + 0.12) if line_y < y else (y - 0.12, line_y + 0.145)
+        box(cell, floorplan.METAL2, x - 0.10, low, x + 0.10, high)
     if line:
-        via(cell, floorplan.VIA2, x, y)
+        via(cell, floorplan.VIA2, x, y if line_y is None else line_y)
 
 
 def core_wiring(cell):
@@ -177,9 +210,9 @@ def bitcell(layout):
 
     # gates
     box(cell, floorplan.GATPOLY, X_A1 - 0.125, N_BOTTOM - ENDCAP, X_A1 + 0.125, Y_W)
-    gate_stack(cell, X_A1, Y_W)
+    gate_stack(cell, X_A1, Y_W, line_y=Y_W_LINE)
     box(cell, floorplan.GATPOLY, X_A1 - 0.065, Y_F, X_A1 + 0.065, P_TOP + ENDCAP)
-    gate_stack(cell, X_A1, Y_F)
+    gate_stack(cell, X_A1, Y_F, line_y=Y_F_LINE)
     box(cell, floorplan.GATPOLY, X_M3 - 0.15, 1.38, X_M3 + 0.15, P_TOP + ENDCAP)
     box(cell, floorplan.GATPOLY, X_M3 - 0.065, N_TOP, X_M3 + 0.065, 1.38)
     contact(cell, X_M3, Y_Q)
@@ -198,31 +231,31 @@ def bitcell(layout):
 
 
 def dummy(layout):
+    """RBL strip of one row: a1 and a2 with their gates off and the BL side diffusion of each."""
     cell = layout.create_cell("array_dummy")
-    bitline_end(cell)
+    x = STRIP_X
 
-    # a1 off, far side to vss
-    box(cell, floorplan.ACTIV, X_A1 + 0.195, N_BOTTOM, X_QB + 0.15, N_BOTTOM + 0.30)
-    box(cell, floorplan.ACTIV, X_QB - 0.15, -0.15, X_QB + 0.15, N_BOTTOM)
-    contact(cell, X_QB, 0)
-    box(cell, floorplan.GATPOLY, X_A1 - 0.125, 0, X_A1 + 0.125, Y_W)
-    poly_contact(cell, X_A1, 0)
+    # The far sides are left open, so the strip carries the junctions and gate overlaps of the
+    # cell's a1 and a2 on RBL without their leakage, and fits beside the ties.
+    for (low, high), length, width, gate_pad in ((N_STRIP, 0.25, 0.15, 0.0), (P_STRIP, 0.13, 0.20, PITCH)):
+        near = 0.365 if length > 0.2 else 0.425
+        gate = x + near + 0.07 + length / 2
+        box(cell, floorplan.ACTIV, x, low, x + near, high)
+        box(cell, floorplan.ACTIV, x + near, low, gate + length / 2 + FAR_SIDE, low + width)
+        box(cell, floorplan.GATPOLY, gate - length / 2, min(low - ENDCAP, gate_pad), gate + length / 2,
+            max(low + width + ENDCAP, gate_pad))
+        poly_contact(cell, gate, gate_pad)
+        contact(cell, x + 0.15, (low + high) / 2)
 
-    # a2 off, far side to vdd
-    box(cell, floorplan.ACTIV, X_A1 + 0.135, P_BOTTOM, X_QB + 0.15, P_TOP)
-    contact(cell, X_QB, P_CONTACT)
-    box(cell, floorplan.METAL1, X_QB - 0.13, P_CONTACT - 0.08, X_QB + 0.13, P_CONTACT + 0.08)
-    box(cell, floorplan.METAL1, X_QB - 0.08, P_CONTACT - 0.08, X_QB + 0.08, PITCH)
-    box(cell, floorplan.GATPOLY, X_A1 - 0.065, Y_F, X_A1 + 0.065, PITCH)
-    poly_contact(cell, X_A1, PITCH)
-
-    # The cell's gate pads and the tracks that pass under BL are repeated here on vss (a1 gate and
-    # q strap, tied down to the VSS rail) and vdd (a2 gate), so RBL sees the wiring that BL sees.
-    gate_stack(cell, X_A1, Y_W, line=False)
-    gate_stack(cell, X_A1, Y_F, line=False)
-    core_wiring(cell)
-    box(cell, floorplan.METAL1, X_Q - 0.08, 0, X_Q + 0.08, N_CONTACT)
-    box(cell, floorplan.METAL1, X_M4 + 0.13, Y_QB - 0.08, X_Q, Y_QB + 0.08)
+    # rbl strap between the two diffusions
+    x_line = LINE_RBL[0]
+    n_contact, p_contact = sum(N_STRIP) / 2, sum(P_STRIP) / 2
+    box(cell, floorplan.METAL1, x_line - 0.145, n_contact - 0.085, x_line + 0.145, n_contact + 0.085)
+    box(cell, floorplan.METAL1, x_line - 0.13, p_contact - 0.08, x_line + 0.13, p_contact + 0.08)
+    box(cell, floorplan.METAL1, x_line - 0.08, n_contact - 0.085, x_line + 0.08, p_contact + 0.08)
+    y_via = round((n_contact + p_contact) / 2 / 0.005) * 0.005
+    box(cell, floorplan.METAL1, x_line - 0.105, y_via - 0.145, x_line + 0.105, y_via + 0.145)
+    via(cell, floorplan.VIA1, x_line, y_via)
     return cell
 
 
@@ -230,10 +263,15 @@ def refcell(layout):
     """Reference cell in the cell's frame, a1 and m3-a3 drawn as in the cell with SERIES between."""
     cell = layout.create_cell("array_refcell")
 
-    # The stub is lifted 0.1 um to keep clear of the periphery's Metal2 below the boundary.
-    bitline_end(cell, pmos=False, stub=0.10)
+    # The stub is lifted 0.1 um to keep clear of the periphery's Metal2 below the boundary, and
+    # crosses BL and the middle vss line on a metal3 jumper to RBL below its jog.
+    bitline_end(cell, pmos=False, stub=0.10, run=False)
+    box(cell, floorplan.METAL2, X_BL - 0.105, -0.105, X_BL + 0.105, 0.585)
+    via(cell, floorplan.VIA2, X_BL, 0.44)
+    box(cell, floorplan.METAL3, X_BL - 0.145, 0.34, floorplan.M2_RBL[0] + 0.145, 0.54)
+    via(cell, floorplan.VIA2, floorplan.M2_RBL[0], 0.44)
     box(cell, floorplan.GATPOLY, X_A1 - 0.125, N_BOTTOM - ENDCAP, X_A1 + 0.125, Y_W)
-    gate_stack(cell, X_A1, Y_W)
+    gate_stack(cell, X_A1, Y_W, line_y=Y_RWL_LINE)
 
     # series devices on the rwl bar
     # Consecutive gates keep 0.30 um apart, so a step in the diffusion between devices of
@@ -261,8 +299,15 @@ def refcell(layout):
     box(cell, floorplan.GATPOLY, x_m3 - 0.065, N_BOTTOM, x_m3 + 0.065, 1.04)
     box(cell, floorplan.GATPOLY, x_m3 - 0.235, 1.04, x_m3 + 0.065, 1.34)
     contact(cell, x_m3 - 0.085, Y_F_CONTACT)
-    box(cell, floorplan.METAL1, x_m3 - 0.215, Y_F_CONTACT - 0.08, x_a3 + 0.215, reference_height())
+    box(cell, floorplan.METAL1, x_m3 - 0.215, Y_F_CONTACT - 0.08, x_a3 + 0.215, PITCH - REF_BASE)
     return cell
+
+
+def tie(cell, y):
+    """Substrate or well tie under a rail at the strip's left end."""
+    left, right, half = TIE
+    box(cell, floorplan.ACTIV, left, y - half, right, y + half)
+    contact(cell, (left + right) / 2, y)
 
 
 def reference_height():
@@ -284,73 +329,116 @@ def draw(layout):
         dx = round(width / dbu) if mirror_x else 0
         top.insert(db.CellInstArray(child.cell_index(), db.Trans(code, dx, round(y / dbu))))
 
-    # rows, mirrored in pairs about their VSS rail
-    first_vdd = REF_BASE + reference_height()
-    vdd_y = [first_vdd + 2 * PITCH * pair for pair in range(ROWS // 2 + 1)]
+    # rows, mirrored in pairs about their VSS rail, above the reference row at the same pitch
+    if REF_BASE + reference_height() > PITCH:
+        raise ValueError(f"reference row needs {REF_BASE + reference_height():.2f} um, more than the row pitch")
+    vdd_y = [PITCH + 2 * PITCH * pair for pair in range(ROWS // 2 + 1)]
     vss_y = [y + PITCH for y in vdd_y[:-1]]
     height = vdd_y[-1] + 0.46
     ports = {}
+    vss_x = floorplan.M4_VSS[0]
     for row in range(ROWS):
         centre = vss_y[row // 2]
         lower = row % 2 == 0
         place(cells[0], False, lower, centre)
-        place(cells[1], True, lower, centre)
+        place(cells[1], False, lower, centre)
         sign = -1 if lower else 1
-        for name, offset in (("w", Y_W), ("f", Y_F)):
+        for name, offset in (("w", Y_W_LINE), ("f", Y_F_LINE)):
             y = centre + sign * offset
             box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
             ports[f"{name}{row}"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
-    place(cells[2], True, False, REF_BASE)
-    y = REF_BASE + Y_W
+        y = centre + sign * Y_SHIELD
+        box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
+        via(top, floorplan.VIA2, LINE_VSS[0], y)
+        via(top, floorplan.VIA3, vss_x, y)
+
+    place(cells[2], False, False, REF_BASE)
+    y = REF_BASE + Y_RWL_LINE
     box(top, floorplan.METAL3, 0, y - floorplan.M3_WIDTH / 2, width, y + floorplan.M3_WIDTH / 2)
     ports["rwl"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
 
     # boundary rail and VSS rails with the substrate ties
-    # The rails reach 5 nm past the column edges for the V1 enclosure at the edge lines. The edge
-    # via alternates between the left and right line from rail to rail, because the neighbouring
-    # column's via on the same shared line would stand 0.01 um away.
-    box(top, floorplan.METAL1, -0.005, 0, width + 0.005, floorplan.BOUNDARY_RAIL / 2)
+    # The edge via alternates between the left and right line from rail to rail, because the
+    # neighbouring column's via on the same shared line would stand 0.02 um away. Its pad stays
+    # inside the outline and keeps 0.23 um from the bitline stub.
+    box(top, floorplan.METAL1, 0, 0, width, floorplan.BOUNDARY_RAIL / 2)
     for y in vss_y:
-        box(top, floorplan.METAL1, -0.005, y - RAIL / 2, width + 0.005, y + RAIL / 2)
-        box(top, floorplan.ACTIV, TAP_X - 0.21, y - 0.15, TAP_X + 0.21, y + 0.15)
-        box(top, floorplan.PSD, TAP_X - 0.24, y - 0.27, TAP_X + 0.24, y + 0.27)
-        contact(top, TAP_X, y)
+        box(top, floorplan.METAL1, 0, y - RAIL / 2, width, y + RAIL / 2)
+        tie(top, y)
+        box(top, floorplan.PSD, TIE[0] - 0.03, y - TIE[2] - 0.03, TIE[0] + 0.57, y + TIE[2] + 0.03)
     for index, y in enumerate([floorplan.BOUNDARY_RAIL / 4] + vss_y):
-        via(top, floorplan.VIA1, EDGE_VIA_X[index % 2], y)
-        via(top, floorplan.VIA1, floorplan.M2_VSS_MID[0], y)
+        x = EDGE_VIA_X[index % 2]
+        via(top, floorplan.VIA1, x, y)
+        pad = (0, 0.21) if index % 2 == 0 else (width - 0.21, width)
+        box(top, floorplan.METAL2, pad[0], y - 0.15, pad[1], y + 0.15)
+
+        # stack to the vss strap, over a metal3 bar from the middle line in the rows
+        line = floorplan.M2_VSS_MID[0] if index == 0 else LINE_VSS[0]
+        via(top, floorplan.VIA1, line, y)
+        via(top, floorplan.VIA2, line, y)
+        box(top, floorplan.METAL3, min(line - 0.1, vss_x - 0.25), y - 0.145, vss_x + 0.25, y + 0.145)
+        via(top, floorplan.VIA3, vss_x, y)
 
     # VDD rails with the NWell ties, wells and straps
+    # Beside each strip the well and implant reach further from the rail to enclose the dummy a2,
+    # and the implant opens only around the tie.
+    well = db.Region()
+    implant = db.Region()
+
+    def area(x1, y1, x2, y2):
+        return db.Region(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+
+    strip_end = STRIP_X + 0.425 + 0.07 + 0.13 + FAR_SIDE
+    reach = PITCH - P_STRIP[0]
     for index, y in enumerate(vdd_y):
-        box(top, floorplan.METAL1, -0.005, y - RAIL / 2, width + 0.005, y + RAIL / 2)
-        box(top, floorplan.ACTIV, TAP_X - 0.21, y - 0.15, TAP_X + 0.21, y + 0.15)
-        contact(top, TAP_X, y)
+        box(top, floorplan.METAL1, 0, y - RAIL / 2, width, y + RAIL / 2)
+        tie(top, y)
         well_low = y - (0.46 if index == 0 else WELL_REACH)
         well_high = y + (0.46 if index == len(vdd_y) - 1 else WELL_REACH)
         psd_low = y - (0.33 if index == 0 else WELL_REACH)
         psd_high = y + (0.33 if index == len(vdd_y) - 1 else WELL_REACH)
-        box(top, floorplan.NWELL, 0, well_low, width, well_high)
-        box(top, floorplan.PSD, 0, psd_low, TAP_X - 0.24, psd_high)
-        box(top, floorplan.PSD, TAP_X + 0.24, psd_low, width, psd_high)
+        well += area(0, well_low, width, well_high)
+        implant += area(0, psd_low, width, psd_high)
+        for side, present in ((-1, index > 0), (1, index < len(vdd_y) - 1)):
+            if present:
+                well += area(STRIP_X - 0.31, y, strip_end + 0.31, y + side * (reach + 0.31))
+                implant += area(STRIP_X - 0.18, y, strip_end + 0.18, y + side * (reach + 0.30))
+        # at the first and last rail the opening runs out of the implant on the side without a row
+        low = psd_low if index == 0 else y - TIE[2] - 0.03
+        high = psd_high if index == len(vdd_y) - 1 else y + TIE[2] + 0.03
+        implant -= area(TIE[0] - 0.03, low, TIE[0] + 0.60, high)
         for x, strap_width in floorplan.M4_VDD:
             via(top, floorplan.VIA1, x, y)
             box(top, floorplan.METAL2, x - strap_width / 2, y - 0.145, x + strap_width / 2, y + 0.145)
             via(top, floorplan.VIA2, x, y)
             box(top, floorplan.METAL3, x - strap_width / 2, y - 0.145, x + strap_width / 2, y + 0.145)
             via(top, floorplan.VIA3, x, y)
+    top.shapes(layout.layer(*floorplan.NWELL)).insert(well.merged())
+    top.shapes(layout.layer(*floorplan.PSD)).insert(implant.merged())
 
     # vertical Metal2 tracks and Metal4 straps
     box(top, floorplan.METAL2, 0, 0, floorplan.M2_VSS_LEFT[1] / 2, height)
     box(top, floorplan.METAL2, width - floorplan.M2_VSS_RIGHT[1] / 2, 0, width, height)
-    for x, line_width in (floorplan.M2_BL, floorplan.M2_VSS_MID, floorplan.M2_RBL):
-        box(top, floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, height)
-    for x, strap_width in floorplan.M4_VDD:
+    x, line_width = floorplan.M2_BL
+    box(top, floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, height)
+    for (x, line_width), (x_low, _), jog in ((LINE_VSS, floorplan.M2_VSS_MID, JOG_VSS),
+                                             (LINE_RBL, floorplan.M2_RBL, JOG_RBL)):
+        half = line_width / 2
+        box(top, floorplan.METAL2, x - half, jog - half, x + half, height)
+        box(top, floorplan.METAL2, min(x, x_low) - half, jog - half, max(x, x_low) + half, jog + half)
+        box(top, floorplan.METAL2, x_low - half, 0, x_low + half, jog + half)
+    x, line_width = LINE_VSS_OUTER
+    box(top, floorplan.METAL2, x - line_width / 2, JOG_RBL + 0.51, x + line_width / 2, height)
+    for y in vss_y:
+        via(top, floorplan.VIA1, x, y)
+    for x, strap_width in floorplan.M4_VDD + (floorplan.M4_VSS,):
         box(top, floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, height)
 
-    lines = {"bl": floorplan.M2_BL, "rbl": floorplan.M2_RBL, "vss": floorplan.M2_VSS_MID}
+    lines = {"bl": floorplan.M2_BL, "rbl": floorplan.M2_RBL}
     for name, (x, line_width) in lines.items():
         ports[name] = (floorplan.METAL2, x - line_width / 2, 0, x + line_width / 2, 0.3)
-    x, strap_width = floorplan.M4_VDD[0]
-    ports["vdd"] = (floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, 0.6)
+    for name, (x, strap_width) in (("vdd", floorplan.M4_VDD[0]), ("vss", floorplan.M4_VSS)):
+        ports[name] = (floorplan.METAL4, x - strap_width / 2, 0, x + strap_width / 2, 0.6)
     return top, ports
 
 

@@ -22,18 +22,23 @@ WIDTH = 7.2
 
 # vertical metal2 tracks (centre x, width), full height of the column
 # The edge lines are drawn half in each column and are shared on abutment, so every bitline
-# faces only vss or its own column's other line.
+# faces only vss or its own column's other line. RBL and the middle line run further left over the
+# array and jog onto these tracks in the reference row.
 M2_VSS_LEFT = (0.0, 0.4)
 M2_BL = (2.4, 0.3)
 M2_VSS_MID = (3.6, 0.3)
 M2_RBL = (4.8, 0.3)
 M2_VSS_RIGHT = (WIDTH, 0.4)
 
-# vertical metal4 vdd straps (centre x, width), full height of the column
+# vertical metal4 supply straps (centre x, width), full height of the column
 M4_VDD = ((1.2, 0.6), (6.0, 0.6))
+M4_VSS = (3.6, 0.6)
 
 # horizontal metal3 control lines run the full width, so they connect on abutment
 M3_WIDTH = 0.2
+
+# outline (prBoundary)
+BOUNDARY = (189, 0)
 
 # the periphery sits below the array; the boundary carries a vss metal1 rail drawn half on
 # each side

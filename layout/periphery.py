@@ -44,35 +44,35 @@ Y_D_VIA = -9.45
 Y_RB = -9.95
 Y_PAIR = -10.35
 Y_BITLINE_END = -11.025
-Y_RS1 = -19.81
-Y_S2 = -20.45
-Y_TAIL_BAR = -20.87
-Y_TAIL_VIA = -21.2
-Y_S3 = -21.85
-Y_OUT = -22.65
-Y_OUTB = -23.05
-Y_S4 = -23.45
-Y_RESET_CONTACT = -23.85
-Y_SAE = -24.2
-Y_RS2 = -24.7
-Y_QI_LANE = -25.2
-Y_QP = -25.95
-Y_LATCH_RESET = -26.5
-Y_LATCH_NODE = -26.9
-Y_QN = -27.4
-Y_QB_LANE = -28.1
-Y_QB_ROUTE = -28.4
-Y_RBOT = -28.9
-BOTTOM = -29.15
+Y_RS1 = -21.71
+Y_S2 = -22.35
+Y_TAIL_BAR = -22.77
+Y_TAIL_VIA = -23.1
+Y_S3 = -23.75
+Y_OUT = -24.55
+Y_OUTB = -24.95
+Y_S4 = -25.35
+Y_RESET_CONTACT = -25.75
+Y_SAE = -26.1
+Y_RS2 = -26.6
+Y_QI_LANE = -27.1
+Y_QP = -27.85
+Y_LATCH_RESET = -28.4
+Y_LATCH_NODE = -28.8
+Y_QN = -29.3
+Y_QB_LANE = -30.0
+Y_QB_ROUTE = -30.3
+Y_RBOT = -30.8
+BOTTOM = -31.05
 
 # nwell bands (top, bottom)
 WELL_P = (-4.5, -7.9)
-WELL_S = (-22.7, -26.8)
+WELL_S = (-24.60, -28.70)
 
 # line load, two fingers each side of the axis
 LOAD_GATES = (1.02, 2.4)
 LOAD_LENGTH = 1.0
-LOAD_FINGER = 0.8
+LOAD_FINGER = 0.65
 
 # bleed switches under the precharge bar, their gate hanging from its middle
 SWITCH_X = 3.255
@@ -98,8 +98,11 @@ PAIR_LENGTH = 0.5
 PAIR_FINGER = 0.8
 PAIR_DIFFUSION = 0.38
 PAIR_END = 0.34
-PAIR_ORDER = ["dummy", "bl", "bl", "rbl", "rbl", "rbl", "rbl", "bl", "bl", "dummy"]
-PAIR_NETS = ["outer", "tail", "db", "tail", "dr", "tail", "dr", "tail", "db", "tail", "tail"]
+# Adjacent fingers share a drain, so the order ABBA is kept by finger pairs (AA BB BB AA), with
+# two dummy fingers at each end. The dummies' gates and outer diffusions are on vss, so the tail
+# carries only the drains of the inner two, which are off.
+PAIR_ORDER = ["dummy", "dummy", "bl", "bl", "rbl", "rbl", "rbl", "rbl", "bl", "bl", "dummy", "dummy"]
+PAIR_NETS = ["vss", "outer", "tail", "db", "tail", "dr", "tail", "dr", "tail", "db", "tail", "outer", "vss"]
 
 
 def snap(value):
@@ -247,6 +250,18 @@ class Pen:
         if middle:
             self.via1(floorplan.M2_VSS_MID[0], y, lower=None, upper=None)
 
+    def vss_stack(self, y, x=None):
+        """Via stack from the rail to the vss strap, over a metal3 bar where the rail's via lies elsewhere."""
+        strap = floorplan.M4_VSS[0]
+        x = strap if x is None else x
+        if x == strap:
+            # a pad upright, clear of the switch nodes beside it, with the area that metal3 needs
+            self.via2(x, y, lower=None, upper=(0.2, 0.75))
+        else:
+            self.via2(x, y, lower=None, upper=None)
+            self.rect(floorplan.METAL3, x - 0.1, y - 0.145, strap + 0.1, y + 0.145)
+        self.via3(strap, y, lower=None)
+
     def vdd_stack(self, x, y, vertical_pad):
         # a flat metal2 pad would reach the shield, so upright ones are used beside it
         strap = min(floorplan.M4_VDD, key=lambda item: abs(item[0] - x))[0]
@@ -299,6 +314,7 @@ def draw_precharge_and_driver(pen):
     # supplies
     pen.rail(Y_RA)
     pen.vss_rail(Y_RB, shields=True, middle=True)
+    pen.vss_stack(Y_RB)
     for x in (STACK_TRACK, mirror(STACK_TRACK)):
         pen.vdd_stack(x, Y_RA, vertical_pad=True)
     straps = [nor_n[0], nor_n[2], pull[1], balance_n[0], inverter_n[1]]
@@ -472,7 +488,11 @@ def draw_bleed(pen, fx):
     pen.contact(x, Y_BLEED_TIE)
     pen.centred(floorplan.METAL1, x, Y_BLEED_TIE, 0.44, 0.23)
     pen.vdd_stack(x, Y_BLEED_TIE, vertical_pad=True)
-    pen.rect(floorplan.NWELL, x - 0.47, Y_BLEED_TIE - 0.39, x + 0.47, Y_BLEED_NODE + 0.46)
+
+    # The well runs on past the lower fingers, symmetric about the pair's middle, so every finger
+    # of both devices lies beside it alike.
+    well_top = Y_BLEED_NODE + 0.46
+    pen.rect(floorplan.NWELL, x - 0.47, Y_PAIR + pair_rows()[2] - well_top, x + 0.47, well_top)
 
     # gate and source to the shield, node up to the crossing
     pen.contact(gate_x, Y_BLEED_GATE)
@@ -503,7 +523,7 @@ def draw_sense_amplifier(pen):
     right = floorplan.M2_RBL[0]
     centre = floorplan.M2_VSS_MID[0]
 
-    # input pair, horizontal fingers stacked down the axis: dummy, A A B B B B A A, dummy
+    # input pair, horizontal fingers stacked down the axis: two dummies, A A B B B B A A, two dummies
     diffusions, gates, bottom = pair_rows()
     x1 = centre - PAIR_FINGER / 2
     x2 = centre + PAIR_FINGER / 2
@@ -533,11 +553,20 @@ def draw_sense_amplifier(pen):
         if track:
             pen.via1(track, y, lower=None, upper=None)
     pen.rect(floorplan.METAL1, centre - 0.08, diffusions[1], centre + 0.08, diffusions[0])
+    pen.rect(floorplan.METAL1, centre - 0.08, diffusions[-1], centre + 0.08, diffusions[-2])
 
-    # dummies tied to the outer tail strips, away from the bl fingers
+    # outer strips to vss: the top one to the middle line, the bottom one out to the shields, since
+    # the tail line runs down the middle there
+    pen.via1(centre, diffusions[0], lower=None, upper=None)
+    pen.rect(floorplan.METAL1, SHIELD_TRACK - 0.145, diffusions[-1] - 0.105, mirror(SHIELD_TRACK) + 0.145,
+             diffusions[-1] + 0.105)
+    for x in (SHIELD_TRACK, mirror(SHIELD_TRACK)):
+        pen.via1(x, diffusions[-1], lower=None, upper=None)
+
+    # dummies tied to the outer strips, away from the bl fingers
     for x in (2.86, mirror(2.86)):
-        pen.rect(floorplan.METAL1, x - 0.08, gates[0] - 0.13, x + 0.08, diffusions[0])
-        pen.rect(floorplan.METAL1, x - 0.08, diffusions[-1], x + 0.08, gates[-1] + 0.13)
+        pen.rect(floorplan.METAL1, x - 0.08, gates[1] - 0.13, x + 0.08, diffusions[0])
+        pen.rect(floorplan.METAL1, x - 0.08, diffusions[-1], x + 0.08, gates[-2] + 0.13)
     for y in (diffusions[0], diffusions[-1]):
         pen.rect(floorplan.METAL1, 2.78, y - 0.105, mirror(2.78), y + 0.105)
 
@@ -547,9 +576,9 @@ def draw_sense_amplifier(pen):
         pen.via1(x, Y_BITLINE_END + 0.145, lower=None, upper=None)
 
     # pair nodes on metal2, db and dr matched
-    pen.vline(floorplan.METAL2, centre, Y_S2 - 0.145, diffusions[1] + 0.145, 0.2)
+    pen.vline(floorplan.METAL2, centre, Y_S2 - 0.145, diffusions[PAIR_NETS.index("tail")] + 0.145, 0.2)
     for x in (3.18, 4.02):
-        pen.vline(floorplan.METAL2, x, Y_S3 - 0.145, diffusions[2] + 0.145, 0.2)
+        pen.vline(floorplan.METAL2, x, Y_S3 - 0.145, diffusions[PAIR_NETS.index("db")] + 0.145, 0.2)
 
     # tail, two fingers about the axis
     tail = pen.mos(Y_S2, [(3.23, 0.3, 0.2), (3.97, 0.3, 0.2)], ["c", centre, "c"])
@@ -614,6 +643,7 @@ def draw_sense_amplifier(pen):
     # wells, implant and ties
     pen.rect(floorplan.PSD, 1.685, Y_S4 - 0.45, 5.515, Y_S4 + 0.45)
     pen.vss_rail(Y_RS1)
+    pen.vss_stack(Y_RS1, x=0.125)
     pen.tap(0.3, 6.9, Y_RS1, substrate=True)
 
 
@@ -693,6 +723,7 @@ def draw_q_latch(pen):
     for x in (STACK_TRACK, mirror(STACK_TRACK)):
         pen.vdd_stack(x, Y_RS2, vertical_pad=False)
     pen.vss_rail(Y_RBOT, offset=0.45)
+    pen.vss_stack(Y_RBOT, x=0.125)
     pen.tap(0.3, 6.9, Y_RBOT, substrate=True)
 
 
@@ -708,7 +739,7 @@ def draw_tracks(pen):
     # The outer vss lines run on beside the pair straps, which would otherwise face d. They stop
     # short of the boundary so that nothing of theirs meets the array's metal2.
     for x in (SHIELD_TRACK, mirror(SHIELD_TRACK)):
-        pen.vline(floorplan.METAL2, x, pair_rows()[0][-2], -0.21, 0.2)
+        pen.vline(floorplan.METAL2, x, pair_rows()[0][-1] - 0.145, -0.21, 0.2)
 
     # d and q reach the bottom edge
     pen.vline(floorplan.METAL2, D_TRACK, BOTTOM, Y_C1 + 0.145, 0.2)
@@ -717,7 +748,7 @@ def draw_tracks(pen):
     # control lines and vdd straps run the full width and height
     for y in (Y_PRE, Y_WDEN, Y_SAE):
         pen.hline(floorplan.METAL3, 0.0, floorplan.WIDTH, y, floorplan.M3_WIDTH)
-    for x, width in floorplan.M4_VDD:
+    for x, width in floorplan.M4_VDD + (floorplan.M4_VSS,):
         pen.vline(floorplan.METAL4, x, BOTTOM, 0.0, width)
 
 
@@ -739,7 +770,7 @@ def draw(layout):
         "d": (floorplan.METAL2, D_TRACK - 0.1, BOTTOM, D_TRACK + 0.1, BOTTOM + 0.3),
         "q": (floorplan.METAL2, mirror(D_TRACK) - 0.1, BOTTOM, mirror(D_TRACK) + 0.1, BOTTOM + 0.3),
         "vdd": (floorplan.METAL4, 0.9, -1.0, 1.5, -0.4),
-        "vss": (floorplan.METAL2, 0.0, -1.0, 0.2, -0.4),
+        "vss": (floorplan.METAL4, 3.3, -1.0, 3.9, -0.4),
     }
     return cell, ports
 
