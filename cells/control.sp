@@ -7,9 +7,9 @@
 * belongs in cextra as well.
 xrp replica clk vdd vdd sg13_lv_pmos w=0.60u l=0.13u  $ restores the replica well inside the low phase
 xrd replica vdd vss dummy_cell cells=8
-crbl replica vss 11.5f  $ half the wire of the extracted bl, 23.1 fF
+crbl replica vss 13.4f  $ half the wire of the extracted bl, 26.9 fF
 crblx replica vss {cextra}  $ extra replica load, matches any added bitline load
-xrload vss replica vss vss sg13_lv_nmos w=0.80u l=1.00u  $ half the column's line load
+xrload vss replica vss vss sg13_lv_nmos w=0.65u l=1.00u  $ half the column's line load
 
 * replica read stacks, 8 reference cells on rwl
 xrr0 replica rwl vdd vss refcell

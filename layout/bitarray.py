@@ -16,7 +16,7 @@ PITCH = 2.17
 # reference cell as in its netlist, the devices in series between a1 and m3 as (W, L) in um and
 # the width of its m3 and a3, which keep the cell's length
 SERIES = [(0.15, 0.25)]
-PULLDOWN_WIDTH = 0.30
+PULLDOWN_WIDTH = 0.27
 
 # The reference row starts 0.19 um up, which keeps its FEOL and wiring clear of the periphery's
 # half of the 0.6 um boundary rail. The first VDD rail sits high enough for the NWell under it
