@@ -70,10 +70,10 @@ P_STRIP = (1.455, 1.755)
 FAR_SIDE = 0.23
 TIE = (3.50, 3.84, 0.18)
 
-# array tracks on metal2 (centre x, width); the periphery takes RBL and the middle vss line
-# further right, so both jog in the reference row
+# array tracks on metal2 (centre x, width)
 # RBL lies close between two vss lines, which gives it the wire that BL has in its stubs and
-# straps; the outer line's spacing is set by the column bench's discharge figure.
+# straps; the outer line's spacing is set by the column bench's discharge figure. The outer line
+# runs on into the right edge line, which lies too close to keep apart.
 LINE_RBL = (STRIP_X + 0.15, 0.3)
 LINE_VSS = (LINE_RBL[0] - 0.51, 0.3)
 LINE_VSS_OUTER = (LINE_RBL[0] + 0.66, 0.3)
@@ -84,7 +84,7 @@ JOG_VSS = 0.4
 Y_RWL_LINE = 1.41
 
 # column
-EDGE_VIA_X = (0.105, floorplan.WIDTH - 0.105)
+EDGE_VIA_X = 0.105
 RAIL = 0.3
 WELL_REACH = 0.89
 
@@ -358,19 +358,17 @@ def draw(layout):
     ports["rwl"] = (floorplan.METAL3, 0, y - 0.1, 0.2, y + 0.1)
 
     # boundary rail and VSS rails with the substrate ties
-    # The edge via alternates between the left and right line from rail to rail, because the
-    # neighbouring column's via on the same shared line would stand 0.02 um away. Its pad stays
-    # inside the outline and keeps 0.23 um from the bitline stub.
+    # Every edge via sits on the left line, because a via on the right one would stand too close to
+    # the outer line's via on the same rail, and to the next column's via on the shared line. Its
+    # pad stays inside the outline and keeps 0.23 um from the bitline stub.
     box(top, floorplan.METAL1, 0, 0, width, floorplan.BOUNDARY_RAIL / 2)
     for y in vss_y:
         box(top, floorplan.METAL1, 0, y - RAIL / 2, width, y + RAIL / 2)
         tie(top, y)
         box(top, floorplan.PSD, TIE[0] - 0.03, y - TIE[2] - 0.03, TIE[0] + 0.57, y + TIE[2] + 0.03)
     for index, y in enumerate([floorplan.BOUNDARY_RAIL / 4] + vss_y):
-        x = EDGE_VIA_X[index % 2]
-        via(top, floorplan.VIA1, x, y)
-        pad = (0, 0.21) if index % 2 == 0 else (width - 0.21, width)
-        box(top, floorplan.METAL2, pad[0], y - 0.15, pad[1], y + 0.15)
+        via(top, floorplan.VIA1, EDGE_VIA_X, y)
+        box(top, floorplan.METAL2, 0, y - 0.15, 0.21, y + 0.15)
 
         # stack to the vss strap, over a metal3 bar from the middle line in the rows
         line = floorplan.M2_VSS_MID[0] if index == 0 else LINE_VSS[0]
@@ -428,7 +426,7 @@ def draw(layout):
         box(top, floorplan.METAL2, min(x, x_low) - half, jog - half, max(x, x_low) + half, jog + half)
         box(top, floorplan.METAL2, x_low - half, 0, x_low + half, jog + half)
     x, line_width = LINE_VSS_OUTER
-    box(top, floorplan.METAL2, x - line_width / 2, JOG_RBL + 0.51, x + line_width / 2, height)
+    box(top, floorplan.METAL2, x - line_width / 2, JOG_RBL + 0.51, max(x + line_width / 2, width), height)
     for y in vss_y:
         via(top, floorplan.VIA1, x, y)
     for x, strap_width in floorplan.M4_VDD + (floorplan.M4_VSS,):

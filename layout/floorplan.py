@@ -18,20 +18,20 @@ PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 # column outline; 16 columns abut side by side at this pitch
-WIDTH = 7.2
+WIDTH = 4.8
 
-# vertical metal2 tracks (centre x, width), full height of the column
+# vertical metal2 tracks over the array (centre x, width), where they meet the periphery
 # The edge lines are drawn half in each column and are shared on abutment, so every bitline
-# faces only vss or its own column's other line. RBL and the middle line run further left over the
-# array and jog onto these tracks in the reference row.
+# faces only vss or its own column's other line. The periphery takes BL, RBL and the middle line
+# onto its own tracks just below the boundary.
 M2_VSS_LEFT = (0.0, 0.4)
 M2_BL = (2.4, 0.3)
-M2_VSS_MID = (3.6, 0.3)
-M2_RBL = (4.8, 0.3)
+M2_VSS_MID = (3.15, 0.3)
+M2_RBL = (3.66, 0.3)
 M2_VSS_RIGHT = (WIDTH, 0.4)
 
 # vertical metal4 supply straps (centre x, width), full height of the column
-M4_VDD = ((1.2, 0.6), (6.0, 0.6))
+M4_VDD = ((1.2, 0.6),)
 M4_VSS = (3.6, 0.6)
 
 # horizontal metal3 control lines run the full width, so they connect on abutment

@@ -1,4 +1,4 @@
-"""Drawn periphery of one column: line load, precharge, write driver, sense amplifier and Q latch."""
+"""Drawn periphery of one column: line load, write logic and driver, precharge, sense amplifier and Q latch."""
 
 import sys
 
@@ -14,34 +14,70 @@ GRID = 0.005
 CUT = 0.16
 VIA = 0.19
 
-# metal2 tracks left of bl (centre x), mirrored right of rbl
-D_TRACK = 0.56
-PAD_TRACK = 0.97
-STACK_TRACK = 1.38
-SHIELD_TRACK = 1.79
+# The periphery is drawn in a frame whose axis lies at x = 3.6, with the column's left edge at
+# LEFT. Every shape is moved left by LEFT as it is drawn.
+LEFT = 1.2
+RIGHT = LEFT + floorplan.WIDTH
+AXIS = 3.6
 
-# metal2 vias between bl and the middle vss line, as far from bl as the rules allow
-INNER_TRACK = 3.14
+# metal2 lines in the frame, full height down to the pair
+BL_X = 2.4
+MID_X = 3.6
+RBL_X = 4.8
 
-# rail and row heights (centre y), top to bottom
-Y_LOAD = -1.05
-Y_LOAD_GATE = -2.03
-Y_LOAD_BOTTOM = -2.2
-Y_WDENB_LANE = -2.6
-Y_N1 = -3.55
-Y_C1 = -4.35
+# via stacks beside the lines: the left strip between the edge line and BL, and the gaps either
+# side of the middle line
+STRIP = 1.75
+GAP_LEFT = 3.0
+GAP_RIGHT = 4.2
+
+# metal4: d beside the vdd strap
+D_X = 1.75
+VDD_STRAP = LEFT + floorplan.M4_VDD[0][0]
+VSS_STRAP = LEFT + floorplan.M4_VSS[0]
+
+# The upper part (line load and write logic) is drawn at its own heights. The driver, precharge,
+# amplifier and Q latch below keep the heights of the earlier 7.2 um layout, moved down by DROP.
+DROP = -5.7
+
+# line load rows and their gates, bl left of the axis
+LOAD_ROWS = (-0.8, -1.95)
+LOAD_GATES = (2.91, 4.29)
+LOAD_LENGTH = 1.0
+LOAD_FINGER = 0.65
+Y_LOAD_GATE = -1.375
+
+# jogs from the array's tracks onto the periphery's
+Y_JOG_BL = -0.3
+Y_JOG_MID = -0.85
+Y_JOG_RBL = -1.35
+
+# write logic: inverter, nor and nand in one pmos and one nmos row
+Y_R1 = -3.0
+Y_LP = -3.8
+Y_D = -4.55
+Y_W = -5.15
+Y_HB = -5.75
+Y_NG = -6.2
+Y_WB = -6.65
+Y_LN = -7.2
+Y_RS = -8.05
+WELL_L = (-2.6, -4.5)
+
+# driver rows, in the heights of the lower part
+Y_N1 = -3.35
+Y_C1 = -4.15
+Y_C2 = -4.65
 Y_P1 = -5.35
 Y_RA = -6.25
-Y_HOLD = -6.66
 Y_P2 = -7.25
 Y_BAR = -7.775
-Y_WDEN = -7.65
 Y_PRE = -8.3
-Y_WDEN_CONTACT = -8.2
-Y_N2 = -8.65
-Y_D_CONTACT = -9.1
-Y_D_VIA = -9.45
-Y_RB = -9.95
+Y_RB = -14.6
+
+# The amplifier and the Q latch keep their earlier heights too, moved down by AMP more to make room
+# for the bleed devices under the switches.
+AMP = -4.65
 Y_PAIR = -10.35
 Y_BITLINE_END = -11.025
 Y_RS1 = -21.71
@@ -63,36 +99,41 @@ Y_QN = -29.3
 Y_QB_LANE = -30.0
 Y_QB_ROUTE = -30.3
 Y_RBOT = -30.8
-BOTTOM = -31.05
+Y_BN = -31.55
+Y_QI_GATE = -32.05
+Y_QB_GATE = -32.6
+Y_Q = -33.15
+Y_BP = -33.75
+Y_RV = -34.65
+BOTTOM = -35.05
 
 # nwell bands (top, bottom)
-WELL_P = (-4.5, -7.9)
+WELL_P = (-4.3, -7.9)
 WELL_S = (-24.60, -28.70)
+WELL_B = (-32.9, BOTTOM)
 
-# line load, two fingers each side of the axis
-LOAD_GATES = (1.02, 2.4)
-LOAD_LENGTH = 1.0
-LOAD_FINGER = 0.65
+# qi and qb leave the latch beside the edge lines
+QI_X = 1.75
 
-# bleed switches under the precharge bar, their gate hanging from its middle
+# Q latch gates left of the axis (qb, reset, out), mirrored on the right. The amplifier's out and
+# outb columns jog in by OUT_JOG under the vdd rail to reach them.
+OUT_JOG = 0.13
+LATCH_GATES = (1.79 + OUT_JOG, 2.33 + OUT_JOG, 2.84 + OUT_JOG)
+Y_OUT_JOG = -27.2
+Q_X = 4.6
+
+# bleed switches under the precharge bar, their gate hanging from its middle, each in series with
+# its long device in one strip of diffusion running down to vss
 SWITCH_X = 3.255
 Y_SWITCH = -9.1
 Y_SWITCH_TOP = Y_SWITCH + 0.285
-Y_SWITCH_BOTTOM = Y_SWITCH - 0.285
-WELL_SWITCH = (2.795, Y_SWITCH - 0.745)
-
-# the switch node passes under the bitline on poly, clear of the nand gates
-BRIDGE = (1.45, 2.69)
-Y_BRIDGE = -9.4
-BRIDGE_CONTACT = (2.85, -8.7)
-
-# long bleed devices beside the pair, channel running down from the switch node
+Y_SWITCH_VIA = -8.95
 BLEED_LENGTH = 4.0
 BLEED_WIDTH = 0.15
-Y_BLEED_NODE = -10.8
-Y_BLEED_GATE = -14.87
-Y_BLEED_SOURCE = -15.24
-Y_BLEED_TIE = -15.76
+Y_BLEED_TOP = Y_SWITCH - 0.065 - 0.18
+Y_BLEED_SOURCE = Y_BLEED_TOP - BLEED_LENGTH - 0.14 - CUT / 2
+Y_BLEED_GATE = -11.3
+WELL_BLEED = (2.795, Y_BLEED_SOURCE - 0.15 - 0.385)
 
 PAIR_LENGTH = 0.5
 PAIR_FINGER = 0.8
@@ -110,15 +151,17 @@ def snap(value):
 
 
 def mirror(x):
-    return round(floorplan.WIDTH - x, 4)
+    return round(2 * AXIS - x, 4)
 
 
 class Pen:
-    def __init__(self, cell):
+    def __init__(self, cell, dy=0.0):
         self.cell = cell
+        self.dy = dy
 
     def rect(self, layer, x1, y1, x2, y2):
-        floorplan.box(self.cell, layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        floorplan.box(self.cell, layer, min(x1, x2) - LEFT, min(y1, y2) + self.dy, max(x1, x2) - LEFT,
+                      max(y1, y2) + self.dy)
 
     def centred(self, layer, x, y, width, height):
         self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -154,6 +197,11 @@ class Pen:
 
     def via3(self, x, y, lower=(0.2, 0.29)):
         self.via(floorplan.VIA3, floorplan.METAL3, floorplan.METAL4, x, y, lower, None)
+
+    def lift(self, x, y, pad=(0.38, 0.38), lower=(0.21, 0.29)):
+        """Via1 and via2 on one metal2 pad, large enough for its least area."""
+        self.via1(x, y, lower=lower, upper=pad)
+        self.via2(x, y, lower=None, upper=None)
 
     # devices
 
@@ -230,173 +278,169 @@ class Pen:
             self.contact(snap(start + index * 0.34), y)
 
     def rail(self, y, width=0.3):
-        self.hline(floorplan.METAL1, 0.0, floorplan.WIDTH, y, width)
+        self.hline(floorplan.METAL1, LEFT, RIGHT, y, width)
 
-    def vss_rail(self, y, shields=False, middle=False, offset=-0.45):
+    def vss_rail(self, y, offset=-0.45):
         self.rail(y)
-        self.rect(floorplan.METAL2, 0.0, y - 0.15, 0.25, y + 0.15)
-        self.via1(0.125, y, lower=None, upper=None)
+        self.rect(floorplan.METAL2, LEFT, y - 0.15, LEFT + 0.25, y + 0.15)
+        self.via1(LEFT + 0.125, y, lower=None, upper=None)
+        if offset is None:
+            return
 
         # The right edge line is shared with the next column's left one, whose via sits on this
         # rail, so this column's via is moved off the rail to keep the two apart.
-        right = floorplan.WIDTH - 0.125
-        self.rect(floorplan.METAL1, floorplan.WIDTH - 0.25, min(y, y + offset - 0.145),
-                  floorplan.WIDTH, max(y, y + offset + 0.145))
-        self.rect(floorplan.METAL2, floorplan.WIDTH - 0.25, y + offset - 0.145, floorplan.WIDTH, y + offset + 0.145)
+        right = RIGHT - 0.125
+        self.rect(floorplan.METAL1, RIGHT - 0.25, min(y, y + offset - 0.145), RIGHT, max(y, y + offset + 0.145))
+        self.rect(floorplan.METAL2, RIGHT - 0.25, y + offset - 0.145, RIGHT, y + offset + 0.145)
         self.via1(right, y + offset, lower=None, upper=None)
-        if shields:
-            for x in (SHIELD_TRACK, mirror(SHIELD_TRACK)):
-                self.via1(x, y, lower=None, upper=None)
-        if middle:
-            self.via1(floorplan.M2_VSS_MID[0], y, lower=None, upper=None)
 
-    def vss_stack(self, y, x=None):
-        """Via stack from the rail to the vss strap, over a metal3 bar where the rail's via lies elsewhere."""
-        strap = floorplan.M4_VSS[0]
-        x = strap if x is None else x
-        if x == strap:
-            # a pad upright, clear of the switch nodes beside it, with the area that metal3 needs
-            self.via2(x, y, lower=None, upper=(0.2, 0.75))
-        else:
-            self.via2(x, y, lower=None, upper=None)
-            self.rect(floorplan.METAL3, x - 0.1, y - 0.145, strap + 0.1, y + 0.145)
-        self.via3(strap, y, lower=None)
-
-    def vdd_stack(self, x, y, vertical_pad):
-        # a flat metal2 pad would reach the shield, so upright ones are used beside it
-        strap = min(floorplan.M4_VDD, key=lambda item: abs(item[0] - x))[0]
-        if vertical_pad:
-            self.via1(x, y, lower=None, upper=(0.2, 0.76))
-        else:
-            self.via1(x, y, lower=None, upper=None)
-            left = x - 0.51 if x < floorplan.WIDTH / 2 else x - 0.12
-            self.rect(floorplan.METAL2, left, y - 0.145, left + 0.63, y + 0.145)
+    def vss_stack(self, x, y):
+        """Via2 on a vss metal2 line at (x, y) and a metal3 bar to the vss strap."""
         self.via2(x, y, lower=None, upper=None)
-        self.rect(floorplan.METAL3, strap - 0.3, y - 0.145, strap + 0.3, y + 0.145)
-        self.via3(x, y, lower=None)
+        self.rect(floorplan.METAL3, min(x, VSS_STRAP - 0.15) - 0.1, y - 0.145, max(x, VSS_STRAP + 0.15) + 0.1,
+                  y + 0.145)
+        self.via3(VSS_STRAP, y, lower=None)
+
+    def vdd_stack(self, x, y, pad=(0.38, 0.38)):
+        """Via1 and via2 from a vdd rail at (x, y) and a metal3 bar to the vdd strap."""
+        self.lift(x, y, pad)
+        self.rect(floorplan.METAL3, min(x, VDD_STRAP - 0.25) - 0.1, y - 0.145, max(x, VDD_STRAP + 0.25) + 0.1,
+                  y + 0.145)
+        self.via3(VDD_STRAP, y, lower=None)
 
 
-def draw_precharge_and_driver(pen):
-    # boundary rail, shared with the array above, whose vias sit on its half
+def draw_line_load(pen):
+    # gate capacitors on vss in two rows, bl left of the axis and rbl mirrored, each gate running
+    # through both rows and fed from its line between them
     pen.rail(-0.15)
-    pen.rect(floorplan.METAL1, 3.455, -0.545, 3.745, -0.3)
-    pen.via1(floorplan.M2_VSS_MID[0], -0.4, lower=None, upper=None)
+    for y in LOAD_ROWS:
+        columns = pen.mos(y, [(x, LOAD_LENGTH, LOAD_FINGER) for x in LOAD_GATES], ["c"] * (len(LOAD_GATES) + 1))
+    for x in columns:
+        pen.rect(floorplan.METAL1, x - 0.08, LOAD_ROWS[-1], x + 0.08, -0.15)
+    for x, line in zip(LOAD_GATES, (BL_X, RBL_X)):
+        pen.rect(floorplan.GATPOLY, x - LOAD_LENGTH / 2, LOAD_ROWS[-1], x + LOAD_LENGTH / 2, LOAD_ROWS[0])
+        pen.poly_contact(x, Y_LOAD_GATE, metal=(0.26, 0.36))
+        pen.via1(x, Y_LOAD_GATE, upper=None)
+        pen.rect(floorplan.METAL2, min(line, x - 0.1), Y_LOAD_GATE - 0.145, max(line, x + 0.1), Y_LOAD_GATE + 0.145)
 
-    # nmos row: nor, write pull-down, rbl balance, enable inverter
-    nor_n = pen.mos(Y_N1, [(1.035, 0.13, 0.15), (1.605, 0.13, 0.15)], ["c", "c", "c"])
-    pull = pen.mos(Y_N1, [(2.655, 0.13, 1.0)], [2.4, "c"])
-    balance_n = pen.mos(Y_N1, [(4.545, 0.13, 0.85)], ["c", 4.8])
-    inverter_n = pen.mos(Y_N1, [(5.785, 0.13, 0.15)], ["c", "c"])
 
-    # pmos row: nor, hold, rbl balance, enable inverter
-    nor_p = pen.mos(Y_P1, [(1.035, 0.13, 0.6), (1.605, 0.13, 0.6)], ["c", None, "c"])
-    hold = pen.mos(Y_P1, [(2.655, 0.13, 0.8)], [2.4, "c"])
-    balance_p = pen.mos(Y_P1, [(4.545, 0.13, 0.8)], ["c", 4.8])
-    inverter_p = pen.mos(Y_P1, [(5.785, 0.13, 0.3)], ["c", "c"])
+def draw_write_logic(pen):
+    # vdd rail above, its well reaching down past the pmos row
+    pen.rail(Y_R1)
+    pen.tap(LEFT + 0.25, RIGHT - 0.25, Y_R1, substrate=False)
+    pen.vdd_stack(STRIP, Y_R1, pad=(0.2, 0.76))
+    pen.rect(floorplan.NWELL, LEFT, WELL_L[1], RIGHT, WELL_L[0])
+    pen.rect(floorplan.PSD, LEFT, Y_LP - 0.6, RIGHT, Y_LP + 0.6)
 
-    # pmos row: hold nand, precharge, equaliser
-    nand_p = pen.mos(Y_P2, [(1.035, 0.13, 0.15), (1.605, 0.13, 0.15), (2.145, 0.13, 0.6), (3.6, 0.13, 0.3),
-                         (5.055, 0.13, 0.6)], ["c", "c", "c", 2.4, 4.8, "c"])
-
-    # nmos row: hold nand
-    nand_n = pen.mos(Y_N2, [(1.035, 0.13, 0.4), (1.605, 0.13, 0.4)], ["c", None, "c"])
-
-    # wells, implant and ties
-    pen.rect(floorplan.NWELL, 0.0, WELL_P[1], floorplan.WIDTH, WELL_P[0])
-    pen.rect(floorplan.PSD, 0.45, Y_P1 - 0.7, 6.37, Y_P1 + 0.7)
-    pen.rect(floorplan.PSD, 0.42, Y_P2 - 0.6, 5.64, Y_P2 + 0.6)
-    for x1, x2 in ((0.3, 1.1), (2.8, 4.3), (4.8, 6.9)):
-        pen.tap(x1, x2, Y_RA, substrate=False)
-    # the switch well below the bar splits the tie
-    for x1, x2 in ((0.3, 2.5), (mirror(2.5), 6.9)):
-        pen.tap(x1, x2, Y_RB, substrate=True)
+    # inverter, nor and nand, each gate running from the pmos row to the nmos row
+    inverter, nor, nand = (1.945,), (3.025, 3.595), (4.675, 5.245)
+    pen.mos(Y_LP, [(inverter[0], 0.13, 0.3)], [1.66, 2.23])
+    pen.mos(Y_LP, [(nor[0], 0.13, 0.6), (nor[1], 0.13, 0.6)], [2.74, None, 3.88])
+    pen.mos(Y_LP, [(nand[0], 0.13, 0.15), (nand[1], 0.13, 0.15)], [4.39, 4.96, 5.53])
+    pen.mos(Y_LN, [(inverter[0], 0.13, 0.15)], [1.66, 2.23])
+    pen.mos(Y_LN, [(nor[0], 0.13, 0.15), (nor[1], 0.13, 0.15)], [2.74, 3.31, 3.88])
+    pen.mos(Y_LN, [(nand[0], 0.13, 0.4), (nand[1], 0.13, 0.4)], [4.39, None, 5.53])
+    for x in inverter + nor + nand:
+        pen.rect(floorplan.GATPOLY, x - 0.065, Y_LN, x + 0.065, Y_LP)
 
     # supplies
-    pen.rail(Y_RA)
-    pen.vss_rail(Y_RB, shields=True, middle=True)
-    pen.vss_stack(Y_RB)
-    for x in (STACK_TRACK, mirror(STACK_TRACK)):
-        pen.vdd_stack(x, Y_RA, vertical_pad=True)
-    straps = [nor_n[0], nor_n[2], pull[1], balance_n[0], inverter_n[1]]
-    for x in straps:
-        pen.rect(floorplan.METAL1, x - 0.08, Y_N1, x + 0.08, -0.15)
-    for x in (nor_p[0], hold[1], balance_p[0], inverter_p[1]):
-        pen.rect(floorplan.METAL1, x - 0.08, Y_RA, x + 0.08, Y_P1)
-    for x in (nand_p[0], nand_p[2], nand_p[5]):
-        pen.rect(floorplan.METAL1, x - 0.08, Y_P2, x + 0.08, Y_RA)
-    pen.rect(floorplan.METAL1, nand_n[2] - 0.08, Y_RB, nand_n[2] + 0.08, Y_N2)
+    for x in (1.66, 3.88, 4.39, 5.53):
+        pen.rect(floorplan.METAL1, x - 0.08, Y_LP, x + 0.08, Y_R1)
+    for x in (1.66, 2.74, 3.88, 5.53):
+        pen.rect(floorplan.METAL1, x - 0.08, Y_RS, x + 0.08, Y_LN)
 
-    # vss beside rbl, matching the nand's strap and the ngate route beside bl
-    x = mirror(nand_n[2])
-    pen.rect(floorplan.METAL1, x - 0.08, Y_RB, x + 0.08, Y_N2 + 0.13)
+    # d from the metal4 line to both d gates, over a metal3 bar
+    pen.rect(floorplan.GATPOLY, nor[1] - 0.065, Y_D - 0.065, nand[0] + 0.065, Y_D + 0.065)
+    pen.poly_contact(GAP_RIGHT, Y_D, metal=(0.26, 0.36))
+    pen.lift(GAP_RIGHT, Y_D)
+    pen.rect(floorplan.METAL3, D_X - 0.1, Y_D - 0.145, GAP_RIGHT + 0.19, Y_D + 0.145)
+    pen.via3(D_X, Y_D, lower=None)
+
+    # wden down from its metal3 line to the inverter and the nand
+    for gate, x_contact, x_via in ((inverter[0], 1.81, STRIP), (nand[1], 5.36, mirror(STRIP))):
+        pen.rect(floorplan.GATPOLY, min(gate, x_contact) - 0.065, Y_W - 0.065, max(gate, x_contact) + 0.065,
+                 Y_W + 0.065)
+        pen.poly_contact(x_contact, Y_W)
+        pen.rect(floorplan.METAL1, min(x_contact - 0.13, x_via - 0.105), Y_W - 0.18,
+                 max(x_contact + 0.13, x_via + 0.105), Y_W + 0.18)
+        pen.lift(x_via, Y_W, pad=(0.2, 0.76))
+
+    # wdenb from the inverter to the nor
+    pen.rect(floorplan.METAL1, 2.15, Y_LN, 2.31, Y_LP)
+    pen.rect(floorplan.GATPOLY, 2.76, Y_WB - 0.15, nor[0] + 0.065, Y_WB + 0.15)
+    pen.poly_contact(2.91, Y_WB)
+    pen.rect(floorplan.METAL1, 2.15, Y_WB - 0.08, 3.04, Y_WB + 0.08)
+
+    # ngate and hold_b leave on metal3 for the driver rows
+    pen.rect(floorplan.METAL1, 2.66, Y_NG, 2.82, Y_LP)
+    pen.rect(floorplan.METAL1, 2.66, Y_NG - 0.145, 3.39, Y_NG + 0.145)
+    pen.rect(floorplan.METAL1, 3.23, Y_LN, 3.39, Y_NG)
+    pen.lift(GAP_LEFT, Y_NG)
+    pen.rect(floorplan.METAL1, 4.88, Y_HB, 5.04, Y_LP)
+    pen.rect(floorplan.METAL1, GAP_RIGHT - 0.105, Y_HB - 0.145, 5.04, Y_HB + 0.145)
+    pen.rect(floorplan.METAL1, 4.31, Y_LN, 4.47, Y_HB)
+    pen.lift(GAP_RIGHT, Y_HB)
+    pen.rect(floorplan.METAL3, GAP_LEFT - 0.1, Y_C1 + DROP - 0.145, GAP_LEFT + 0.1, Y_NG + 0.145)
+    pen.rect(floorplan.METAL3, GAP_RIGHT - 0.1, Y_C2 + DROP - 0.145, GAP_RIGHT + 0.1, Y_HB + 0.145)
+
+    # vss rail below
+    pen.vss_rail(Y_RS)
+    pen.tap(LEFT + 0.25, RIGHT - 0.25, Y_RS, substrate=True)
+    pen.vss_stack(RIGHT - 0.125, Y_RS - 0.45)
+
+
+def draw_driver_and_precharge(pen):
+    # nmos row: write pull-down on bl, rbl balance mirrored
+    pull = pen.mos(Y_N1, [(2.655, 0.13, 1.0)], [BL_X, "c"])
+    balance_n = pen.mos(Y_N1, [(4.545, 0.13, 0.85)], ["c", RBL_X])
+    for x in (pull[1], balance_n[0]):
+        pen.rect(floorplan.METAL1, x - 0.08, Y_RS - DROP, x + 0.08, Y_N1)
+
+    # pmos row: write-1 hold on bl, rbl balance mirrored
+    hold = pen.mos(Y_P1, [(2.655, 0.13, 0.8)], [BL_X, "c"])
+    balance_p = pen.mos(Y_P1, [(4.545, 0.13, 0.8)], ["c", RBL_X])
+    for x in (hold[1], balance_p[0]):
+        pen.rect(floorplan.METAL1, x - 0.08, Y_RA, x + 0.08, Y_P1)
+
+    # precharge row: bl, equaliser and rbl
+    precharge = pen.mos(Y_P2, [(2.145, 0.13, 0.6), (3.6, 0.13, 0.3), (5.055, 0.13, 0.6)], ["c", BL_X, RBL_X, "c"])
+    for x in (precharge[0], precharge[3]):
+        pen.rect(floorplan.METAL1, x - 0.08, Y_P2, x + 0.08, Y_RA)
 
     # bitlines on the drains
     for y in (Y_N1, Y_P1):
-        pen.via1(floorplan.M2_BL[0], y, upper=None)
-        pen.via1(floorplan.M2_RBL[0], y, upper=None)
-    for x in (floorplan.M2_BL[0], floorplan.M2_RBL[0]):
+        pen.via1(BL_X, y, upper=None)
+        pen.via1(RBL_X, y, upper=None)
+    for x in (BL_X, RBL_X):
         pen.via1(x, Y_P2, lower=(0.21, 0.7), upper=None)
 
-    # rbl balance gates, vss in the channel and vdd under the rail
-    pen.poly_contact(4.545, Y_C1)
-    pen.rect(floorplan.GATPOLY, 4.48, Y_C1, 4.61, Y_N1)
-    pen.rect(floorplan.METAL1, balance_n[0] - 0.08, Y_C1 - 0.08, balance_n[0] + 0.08, Y_N1)
-    pen.rect(floorplan.METAL1, balance_n[0] - 0.08, Y_C1 - 0.08, mirror(2.215), Y_C1 + 0.08)
+    # pull-down gate from ngate, rbl balance gate on vss, both in the upper lane
+    for x, x_metal in ((2.655, GAP_LEFT), (4.545, GAP_RIGHT)):
+        pen.rect(floorplan.GATPOLY, x - 0.065, Y_C1, x + 0.065, Y_N1)
+        pen.poly_contact(x, Y_C1, metal=(0.16, 0.16))
+        pen.rect(floorplan.METAL1, min(x, x_metal) - 0.145, Y_C1 - 0.105, max(x, x_metal) + 0.145, Y_C1 + 0.105)
+    pen.rect(floorplan.METAL1, balance_n[0] - 0.08, Y_C1, balance_n[0] + 0.08, Y_N1)
+    pen.lift(GAP_LEFT, Y_C1, lower=(0.29, 0.21))
+
+    # hold gate from hold_b in the lower lane
+    pen.rect(floorplan.GATPOLY, 2.59, Y_P1, 2.72, Y_C2)
+    pen.poly_contact(2.655, Y_C2, metal=(0.16, 0.16))
+    pen.rect(floorplan.METAL1, 2.51, Y_C2 - 0.105, GAP_RIGHT + 0.145, Y_C2 + 0.105)
+    pen.lift(GAP_RIGHT, Y_C2, lower=(0.29, 0.21))
+
+    # rbl balance pmos gate on vdd under the rail
     pen.rect(floorplan.GATPOLY, 4.48, Y_RA, 4.61, Y_P1)
     pen.centred(floorplan.GATPOLY, 4.545, Y_RA, 0.30, 0.30)
     pen.contact(4.545, Y_RA)
 
-    # nor: d from the left, wdenb over the top lane, ngate to the pull-down
-    pen.rect(floorplan.GATPOLY, 0.97, Y_P1, 1.10, Y_N1)
-    pen.rect(floorplan.GATPOLY, 0.70, Y_C1 - 0.15, 1.10, Y_C1 + 0.15)
-    pen.contact(0.85, Y_C1)
-    pen.via1(D_TRACK, Y_C1, upper=None)
-    pen.rect(floorplan.METAL1, D_TRACK - 0.105, Y_C1 - 0.08, 0.98, Y_C1 + 0.08)
-    pen.rect(floorplan.GATPOLY, 1.54, Y_P1, 1.67, Y_WDENB_LANE)
-    pen.rect(floorplan.GATPOLY, 1.54, Y_WDENB_LANE - 0.075, 5.65, Y_WDENB_LANE + 0.075)
-    pen.poly_contact(inverter_n[0], Y_WDENB_LANE)
-    pen.rect(floorplan.METAL1, inverter_n[0] - 0.08, Y_N1, inverter_n[0] + 0.08, Y_WDENB_LANE)
-    pen.rect(floorplan.METAL1, nor_n[1] - 0.08, Y_C1, nor_n[1] + 0.08, Y_N1)
-    pen.rect(floorplan.METAL1, nor_p[2] - 0.08, Y_P1, nor_p[2] + 0.08, Y_C1)
-    pen.rect(floorplan.METAL1, nor_n[1] - 0.08, Y_C1 - 0.08, 2.785, Y_C1 + 0.08)
-    pen.rect(floorplan.GATPOLY, 2.59, Y_C1, 2.72, Y_N1)
-    pen.poly_contact(2.655, Y_C1, metal=(0.16, 0.16))
-
-    # enable inverter: wden from the right pad track, wdenb between the rows
-    pen.rect(floorplan.METAL1, inverter_n[0] - 0.08, Y_P1, inverter_p[0] + 0.08, Y_N1)
-    pen.rect(floorplan.GATPOLY, 5.72, Y_P1, 5.85, Y_N1)
-    pen.rect(floorplan.GATPOLY, 5.72, Y_C1 - 0.15, 6.20, Y_C1 + 0.15)
-    pen.contact(6.05, Y_C1)
-    pen.rect(floorplan.METAL1, 5.92, Y_C1 - 0.08, mirror(PAD_TRACK) + 0.105, Y_C1 + 0.08)
-    pen.via1(mirror(PAD_TRACK), Y_C1, upper=None)
-    pen.vline(floorplan.METAL2, mirror(PAD_TRACK), Y_WDEN - 0.145, Y_C1 + 0.145, 0.2)
-    pen.via2(mirror(PAD_TRACK), Y_WDEN, lower=None, upper=None)
-
-    # hold gate under the vdd rail to the nand output
-    pen.rect(floorplan.GATPOLY, 2.59, Y_RA - 0.075, 2.72, Y_P1)
-    pen.rect(floorplan.GATPOLY, 1.245, Y_RA - 0.075, 2.72, Y_RA + 0.075)
-    pen.rect(floorplan.GATPOLY, 1.245, Y_HOLD, 1.395, Y_RA + 0.075)
-    pen.poly_contact(1.32, Y_HOLD)
-    pen.rect(floorplan.METAL1, 1.24, Y_BAR - 0.08, 1.40, Y_HOLD)
-    pen.rect(floorplan.METAL1, nand_n[0] - 0.08, Y_BAR - 0.08, 1.40, Y_BAR + 0.08)
-    pen.rect(floorplan.METAL1, nand_n[0] - 0.08, Y_N2, nand_n[0] + 0.08, Y_BAR)
-
-    # nand wden from the left pad track
-    pen.rect(floorplan.GATPOLY, 1.54, Y_N2, 1.67, Y_P2)
-    pen.centred(floorplan.GATPOLY, 1.605, Y_WDEN_CONTACT, 0.30, 0.30)
-    pen.contact(1.605, Y_WDEN_CONTACT)
-    pen.rect(floorplan.METAL1, STACK_TRACK - 0.145, Y_WDEN_CONTACT - 0.105, 1.735, Y_WDEN_CONTACT + 0.105)
-    pen.via1(STACK_TRACK, Y_WDEN_CONTACT, lower=None, upper=None)
-    pen.vline(floorplan.METAL2, STACK_TRACK, Y_WDEN_CONTACT - 0.145, Y_WDEN + 0.145, 0.2)
-    pen.via2(STACK_TRACK, Y_WDEN, lower=None, upper=None)
-
-    # nand d over the lane below the nmos row
-    pen.rect(floorplan.GATPOLY, 0.97, Y_D_CONTACT, 1.10, Y_P2)
-    pen.rect(floorplan.GATPOLY, 0.41, Y_D_CONTACT - 0.075, 1.10, Y_D_CONTACT + 0.075)
-    pen.centred(floorplan.GATPOLY, D_TRACK, Y_D_CONTACT, 0.30, 0.30)
-    pen.contact(D_TRACK, Y_D_CONTACT)
-    pen.rect(floorplan.METAL1, D_TRACK - 0.105, Y_D_VIA - 0.145, D_TRACK + 0.105, Y_D_CONTACT + 0.13)
-    pen.via1(D_TRACK, Y_D_VIA, lower=None, upper=None)
+    # wells, implant and ties
+    pen.rect(floorplan.NWELL, LEFT, WELL_P[1], RIGHT, WELL_P[0])
+    pen.rect(floorplan.PSD, 2.05, Y_P1 - 0.7, 5.15, Y_P1 + 0.7)
+    pen.rect(floorplan.PSD, 1.56, Y_P2 - 0.6, 5.64, Y_P2 + 0.6)
+    for x1, x2 in ((LEFT + 0.25, 2.3), (2.8, 4.3), (4.8, RIGHT - 0.25)):
+        pen.tap(x1, x2, Y_RA, substrate=False)
+    pen.rail(Y_RA)
+    pen.vdd_stack(STRIP, Y_RA, pad=(0.2, 0.76))
 
     # pre_b: the three precharge gates meet in a bar, fed from both sides of the axis
     for x in (2.145, 3.6, 5.055):
@@ -405,102 +449,45 @@ def draw_precharge_and_driver(pen):
     for x, fx in ((3.0, lambda x: x), (mirror(3.0), mirror)):
         pen.centred(floorplan.GATPOLY, x, Y_BAR, 0.30, 0.30)
         pen.contact(x, Y_BAR)
-        pen.rect(floorplan.METAL1, fx(2.87), Y_BAR - 0.16, fx(INNER_TRACK + 0.15), Y_BAR + 0.16)
-        pen.via1(fx(INNER_TRACK), Y_BAR, lower=None, upper=None)
-        pen.rect(floorplan.METAL2, fx(INNER_TRACK - 0.1), Y_PRE - 0.145, fx(INNER_TRACK + 0.1), Y_BAR + 0.145)
-        pen.via2(fx(INNER_TRACK), Y_PRE, lower=None, upper=None)
-    return straps
+        pen.rect(floorplan.METAL1, fx(2.87), Y_BAR - 0.16, fx(3.14 + 0.15), Y_BAR + 0.16)
+        pen.via1(fx(3.14), Y_BAR, lower=None, upper=None)
+        pen.rect(floorplan.METAL2, fx(3.14 - 0.1), Y_PRE - 0.145, fx(3.14 + 0.1), Y_BAR + 0.145)
+        pen.via2(fx(3.14), Y_PRE, lower=None, upper=None)
+
+    # vss rail under the bleed devices; its stack goes by the right edge, clear of the pair nodes
+    pen.tap(LEFT + 0.25, RIGHT - 0.25, Y_RB, substrate=True)
+    pen.vss_rail(Y_RB)
+    pen.vss_stack(RIGHT - 0.125, Y_RB - 0.45)
 
 
-def draw_line_load(pen, straps):
-    # gate capacitors on vss, bl left of the axis and rbl mirrored, each fed straight from its track
-    columns = []
-    for x_line, gates in ((floorplan.M2_BL[0], LOAD_GATES), (floorplan.M2_RBL[0], sorted(map(mirror, LOAD_GATES)))):
-        columns += pen.mos(Y_LOAD, [(x, LOAD_LENGTH, LOAD_FINGER) for x in gates], ["c"] * (len(gates) + 1))
-        pen.rect(floorplan.GATPOLY, gates[0] - LOAD_LENGTH / 2, Y_LOAD_GATE - 0.15, gates[-1] + LOAD_LENGTH / 2,
-                 Y_LOAD - LOAD_FINGER / 2 - 0.18)
-        pen.contact(x_line, Y_LOAD_GATE)
-        pen.via1(x_line, Y_LOAD_GATE, lower=(0.32, 0.3), upper=None)
+def draw_bleeds(pen):
+    # switch on pre_b and long device on vss in one strip each, db left of the axis, dr mirrored
+    for x in (SWITCH_X, mirror(SWITCH_X)):
+        pen.rect(floorplan.ACTIV, x - BLEED_WIDTH / 2, Y_BLEED_SOURCE, x + BLEED_WIDTH / 2, Y_SWITCH_TOP)
+        for y in (Y_SWITCH_TOP, Y_BLEED_SOURCE):
+            pen.centred(floorplan.ACTIV, x, y, 0.30, 0.30)
+            pen.contact(x, y)
+    pen.rect(floorplan.GATPOLY, MID_X - 0.065, Y_SWITCH, MID_X + 0.065, Y_BAR)
+    pen.rect(floorplan.GATPOLY, SWITCH_X - 0.255, Y_SWITCH - 0.065, mirror(SWITCH_X - 0.255), Y_SWITCH + 0.065)
+    pen.rect(floorplan.GATPOLY, SWITCH_X - 0.255, Y_BLEED_TOP - BLEED_LENGTH, mirror(SWITCH_X - 0.255), Y_BLEED_TOP)
 
-    # The driver's vss straps cross the band to the rail. Each gets a mirrored copy there, and a
-    # contact column next to a strap is widened to meet it, so both gates lie under the same metal1.
-    straps = sorted(set(straps) | set(map(mirror, straps)))
-    for x in columns:
-        near = [strap for strap in straps if abs(strap - x) < 0.34]
-        x1, x2 = min([x] + near) - 0.08, max([x] + near) + 0.08
-        pen.rect(floorplan.METAL1, x1, Y_LOAD_BOTTOM if near else Y_LOAD, x2, -0.15)
-    for x in straps:
-        pen.rect(floorplan.METAL1, x - 0.08, Y_LOAD_BOTTOM, x + 0.08, -0.15)
+    # long devices' gate and sources to the middle line
+    pen.poly_contact(MID_X, Y_BLEED_GATE, metal=(0.26, 0.36))
+    pen.via1(MID_X, Y_BLEED_GATE, lower=None, upper=None)
+    pen.rect(floorplan.METAL1, SWITCH_X - 0.13, Y_BLEED_SOURCE - 0.105, mirror(SWITCH_X) + 0.13, Y_BLEED_SOURCE + 0.105)
+    pen.via1(MID_X, Y_BLEED_SOURCE, lower=None, upper=None)
 
+    # switch nodes down to the pair's top drains on metal3, away from the bitlines
+    y_drain = pair_rows()[0][PAIR_NETS.index("db")] + AMP
+    for fx in (lambda x: x, mirror):
+        pen.rect(floorplan.METAL1, fx(3.03 - 0.105), Y_SWITCH_VIA - 0.145, fx(SWITCH_X + 0.13), Y_SWITCH_TOP + 0.13)
+        pen.lift(fx(3.03), Y_SWITCH_VIA)
+        pen.rect(floorplan.METAL3, fx(2.93), y_drain - 0.145, fx(3.28), Y_SWITCH_VIA + 0.145)
+        pen.via2(fx(3.18), y_drain, lower=None, upper=None)
 
-def draw_switch(pen, fx):
-    # channel running down across the shared gate
-    pen.rect(floorplan.ACTIV, fx(SWITCH_X - 0.075), Y_SWITCH_BOTTOM, fx(SWITCH_X + 0.075), Y_SWITCH_TOP)
-    for y in (Y_SWITCH_TOP, Y_SWITCH_BOTTOM):
-        pen.centred(floorplan.ACTIV, fx(SWITCH_X), y, 0.30, 0.30)
-        pen.contact(fx(SWITCH_X), y)
-
-    # node to the long device, under the bitline on poly
-    left, right = BRIDGE
-    pen.rect(floorplan.METAL1, fx(BRIDGE_CONTACT[0] - 0.08), Y_SWITCH_TOP - 0.13, fx(SWITCH_X + 0.08),
-             BRIDGE_CONTACT[1] + 0.13)
-    pen.centred(floorplan.GATPOLY, fx(BRIDGE_CONTACT[0]), BRIDGE_CONTACT[1], 0.30, 0.30)
-    pen.contact(fx(BRIDGE_CONTACT[0]), BRIDGE_CONTACT[1])
-    pen.rect(floorplan.GATPOLY, fx(right - 0.065), BRIDGE_CONTACT[1] - 0.065, fx(BRIDGE_CONTACT[0]),
-             BRIDGE_CONTACT[1] + 0.065)
-    pen.rect(floorplan.GATPOLY, fx(right - 0.065), Y_BRIDGE - 0.065, fx(right + 0.065), BRIDGE_CONTACT[1] + 0.065)
-    pen.rect(floorplan.GATPOLY, fx(left), Y_BRIDGE - 0.065, fx(right + 0.065), Y_BRIDGE + 0.065)
-    pen.centred(floorplan.GATPOLY, fx(left), Y_BRIDGE, 0.30, 0.30)
-    pen.contact(fx(left), Y_BRIDGE)
-    pen.rect(floorplan.METAL1, fx(STACK_TRACK - 0.105), Y_BRIDGE - 0.15, fx(left + 0.13), Y_BRIDGE + 0.15)
-    pen.via1(fx(STACK_TRACK), Y_BRIDGE, lower=None, upper=None)
-
-    # pair node down to the pair's top drain on metal3, away from the bitline
-    y_drain = pair_rows()[0][PAIR_NETS.index("db")]
-    pen.rect(floorplan.METAL1, fx(INNER_TRACK - 0.105), Y_SWITCH_BOTTOM - 0.155, fx(SWITCH_X + 0.08),
-             Y_SWITCH_BOTTOM + 0.155)
-    pen.via1(fx(INNER_TRACK), Y_SWITCH_BOTTOM, lower=None, upper=(0.2, 0.76))
-    pen.via2(fx(INNER_TRACK), Y_SWITCH_BOTTOM, lower=None, upper=None)
-    pen.rect(floorplan.METAL3, fx(3.04), y_drain - 0.145, fx(3.28), Y_SWITCH_BOTTOM + 0.145)
-    pen.via2(fx(3.18), y_drain, lower=None, upper=None)
-
-
-def draw_bleed(pen, fx):
-    x = fx(STACK_TRACK)
-    gate_x = fx(PAD_TRACK)
-    vss_x = fx(SHIELD_TRACK)
-    side = 1 if vss_x > x else -1
-    top = Y_BLEED_NODE - CUT / 2 - 0.14
-    bottom = top - BLEED_LENGTH
-    assert abs(bottom - 0.14 - CUT / 2 - Y_BLEED_SOURCE) < 1e-6
-
-    # channel running down from the switch node, gate contacted beside it
-    for y in (Y_BLEED_NODE, Y_BLEED_SOURCE):
-        pen.centred(floorplan.ACTIV, x, y, 0.30, 0.30)
-        pen.contact(x, y)
-    pen.rect(floorplan.ACTIV, x - BLEED_WIDTH / 2, Y_BLEED_SOURCE, x + BLEED_WIDTH / 2, Y_BLEED_NODE)
-    pen.rect(floorplan.GATPOLY, x - BLEED_WIDTH / 2 - 0.18, bottom, x + BLEED_WIDTH / 2 + 0.18, top)
-    pen.rect(floorplan.GATPOLY, gate_x - side * 0.15, Y_BLEED_GATE - 0.15, x, Y_BLEED_GATE + 0.15)
-    pen.rect(floorplan.PSD, x - 0.375, Y_BLEED_SOURCE - 0.33, x + 0.375, Y_BLEED_NODE + 0.33)
-
-    # nwell tie to the vdd strap
-    pen.centred(floorplan.ACTIV, x, Y_BLEED_TIE, 0.44, 0.30)
-    pen.contact(x, Y_BLEED_TIE)
-    pen.centred(floorplan.METAL1, x, Y_BLEED_TIE, 0.44, 0.23)
-    pen.vdd_stack(x, Y_BLEED_TIE, vertical_pad=True)
-
-    # The well runs on past the lower fingers, symmetric about the pair's middle, so every finger
-    # of both devices lies beside it alike.
-    well_top = Y_BLEED_NODE + 0.46
-    pen.rect(floorplan.NWELL, x - 0.47, Y_PAIR + pair_rows()[2] - well_top, x + 0.47, well_top)
-
-    # gate and source to the shield, node up to the crossing
-    pen.contact(gate_x, Y_BLEED_GATE)
-    pen.rect(floorplan.METAL1, gate_x - 0.105, Y_BLEED_SOURCE - 0.105, gate_x + 0.105, Y_BLEED_GATE + 0.13)
-    pen.hline(floorplan.METAL1, gate_x - side * 0.105, vss_x, Y_BLEED_SOURCE, 0.21)
-    pen.via1(vss_x, Y_BLEED_SOURCE, upper=None)
-    pen.via1(x, Y_BLEED_NODE, lower=(0.21, 0.45), upper=None)
-    pen.vline(floorplan.METAL2, x, Y_BLEED_NODE - 0.145, Y_BRIDGE + 0.145, 0.2)
+    # well from the driver's down past the long devices, implant around both strips
+    pen.rect(floorplan.NWELL, WELL_BLEED[0], WELL_BLEED[1], mirror(WELL_BLEED[0]), WELL_P[1])
+    pen.rect(floorplan.PSD, SWITCH_X - 0.405, Y_BLEED_SOURCE - 0.45, mirror(SWITCH_X - 0.405), Y_SWITCH_TOP + 0.33)
 
 
 def pair_rows():
@@ -519,9 +506,9 @@ def pair_rows():
 
 
 def draw_sense_amplifier(pen):
-    left = floorplan.M2_BL[0]
-    right = floorplan.M2_RBL[0]
-    centre = floorplan.M2_VSS_MID[0]
+    left = BL_X
+    right = RBL_X
+    centre = MID_X
 
     # input pair, horizontal fingers stacked down the axis: two dummies, A A B B B B A A, two dummies
     diffusions, gates, bottom = pair_rows()
@@ -555,13 +542,13 @@ def draw_sense_amplifier(pen):
     pen.rect(floorplan.METAL1, centre - 0.08, diffusions[1], centre + 0.08, diffusions[0])
     pen.rect(floorplan.METAL1, centre - 0.08, diffusions[-1], centre + 0.08, diffusions[-2])
 
-    # outer strips to vss: the top one to the middle line, the bottom one out to the shields, since
-    # the tail line runs down the middle there
+    # outer strips to vss: the top one to the middle line, the bottom one out to the left edge line,
+    # since the tail line runs down the middle there
     pen.via1(centre, diffusions[0], lower=None, upper=None)
-    pen.rect(floorplan.METAL1, SHIELD_TRACK - 0.145, diffusions[-1] - 0.105, mirror(SHIELD_TRACK) + 0.145,
-             diffusions[-1] + 0.105)
-    for x in (SHIELD_TRACK, mirror(SHIELD_TRACK)):
-        pen.via1(x, diffusions[-1], lower=None, upper=None)
+    pen.rect(floorplan.METAL1, LEFT + 0.02, diffusions[-1] - 0.105, mirror(2.0), diffusions[-1] + 0.105)
+    pen.rect(floorplan.METAL2, LEFT, diffusions[-1] - 0.145, LEFT + 0.25, diffusions[-1] + 0.145)
+    pen.rect(floorplan.METAL1, LEFT + 0.02, diffusions[-1] - 0.145, LEFT + 0.23, diffusions[-1] + 0.145)
+    pen.via1(LEFT + 0.125, diffusions[-1], lower=None, upper=None)
 
     # dummies tied to the outer strips, away from the bl fingers
     for x in (2.86, mirror(2.86)):
@@ -612,7 +599,11 @@ def draw_sense_amplifier(pen):
     # cross coupling, with the out and outb gates running on through the rail into the q latch
     for x, y_contact, x_contact in ((2.84, Y_OUT, 3.18), (4.36, Y_OUTB, 4.02)):
         pen.rect(floorplan.GATPOLY, x - 0.15, Y_S4 + 0.25, x + 0.15, Y_S3)
-        pen.rect(floorplan.GATPOLY, x - 0.065, Y_QN - 0.33, x + 0.065, Y_S4)
+        jog = OUT_JOG if x < centre else -OUT_JOG
+        pen.rect(floorplan.GATPOLY, x - 0.065, Y_OUT_JOG - 0.065, x + 0.065, Y_S4)
+        pen.rect(floorplan.GATPOLY, min(x, x + jog) - 0.065, Y_OUT_JOG - 0.065, max(x, x + jog) + 0.065,
+                 Y_OUT_JOG + 0.065)
+        pen.rect(floorplan.GATPOLY, x + jog - 0.065, Y_QN - 0.33, x + jog + 0.065, Y_OUT_JOG + 0.065)
         pen.rect(floorplan.GATPOLY, min(x - 0.15, x_contact - 0.15), y_contact - 0.15,
                max(x + 0.15, x_contact + 0.15), y_contact + 0.15)
         pen.contact(x_contact, y_contact)
@@ -631,146 +622,183 @@ def draw_sense_amplifier(pen):
         pen.via1(x_contact, Y_SAE, lower=None, upper=(0.2, 0.76))
         pen.via2(x_contact, Y_SAE, lower=None, upper=None)
 
-    # bleeds: switches under the precharge bar, long devices beside the pair
-    for fx in (lambda x: x, mirror):
-        draw_switch(pen, fx)
-        draw_bleed(pen, fx)
-    pen.rect(floorplan.GATPOLY, centre - 0.065, Y_SWITCH, centre + 0.065, Y_BAR)
-    pen.rect(floorplan.GATPOLY, SWITCH_X - 0.255, Y_SWITCH - 0.065, mirror(SWITCH_X - 0.255), Y_SWITCH + 0.065)
-    pen.rect(floorplan.NWELL, WELL_SWITCH[0], WELL_SWITCH[1], mirror(WELL_SWITCH[0]), WELL_P[1])
-    pen.rect(floorplan.PSD, SWITCH_X - 0.405, Y_SWITCH_BOTTOM - 0.33, mirror(SWITCH_X - 0.405), Y_SWITCH_TOP + 0.33)
-
     # wells, implant and ties
     pen.rect(floorplan.PSD, 1.685, Y_S4 - 0.45, 5.515, Y_S4 + 0.45)
     pen.vss_rail(Y_RS1)
-    pen.vss_stack(Y_RS1, x=0.125)
-    pen.tap(0.3, 6.9, Y_RS1, substrate=True)
+    pen.vss_stack(LEFT + 0.125, Y_RS1)
+    pen.tap(LEFT + 0.25, RIGHT - 0.25, Y_RS1, substrate=True)
 
 
 def draw_q_latch(pen):
-    # pmos: dummy buffer, nor and reset inverter on the left, mirrored on the right
-    dummy_p = pen.mos(Y_QP, [(0.77, 0.13, 0.6)], ["c", "c"])
-    nor_pa = pen.mos(Y_QP, [(1.79, 0.13, 0.6), (2.33, 0.13, 0.6), (2.84, 0.13, 0.6)], ["c", None, "c", "c"])
-    nor_pb = pen.mos(Y_QP, [(4.36, 0.13, 0.6), (4.87, 0.13, 0.6), (5.41, 0.13, 0.6)], ["c", "c", None, "c"])
-    buffer_p = pen.mos(Y_QP, [(6.43, 0.13, 0.6)], ["c", "c"])
+    # pmos: nor and reset inverter on the left, mirrored on the right
+    qb, reset, out = LATCH_GATES
+    nor_pa = pen.mos(Y_QP, [(qb, 0.13, 0.6), (reset, 0.13, 0.6), (out, 0.13, 0.6)], ["c", None, "c", "c"])
+    nor_pb = pen.mos(Y_QP, [(mirror(x), 0.13, 0.6) for x in (out, reset, qb)], ["c", "c", None, "c"])
 
     # nmos
-    left_n = pen.mos(Y_QN, [(0.77, 0.13, 0.3), (1.79, 0.13, 0.15), (2.33, 0.13, 0.3), (2.84, 0.13, 0.3)],
-                   ["c", "c", "c", "c", "c"])
-    right_n = pen.mos(Y_QN, [(4.36, 0.13, 0.3), (4.87, 0.13, 0.3), (5.41, 0.13, 0.15), (6.43, 0.13, 0.3)],
-                    ["c", "c", "c", "c", "c"])
+    left_n = pen.mos(Y_QN, [(qb, 0.13, 0.15), (reset, 0.13, 0.3), (out, 0.13, 0.3)], ["c", "c", "c", "c"])
+    right_n = pen.mos(Y_QN, [(mirror(out), 0.13, 0.3), (mirror(reset), 0.13, 0.3), (mirror(qb), 0.13, 0.15)],
+                      ["c", "c", "c", "c"])
 
     # supplies
-    for x in (dummy_p[1], nor_pa[2], nor_pb[1], buffer_p[0]):
+    for x in (nor_pa[2], nor_pb[1]):
         pen.rect(floorplan.METAL1, x - 0.08, Y_QP, x + 0.08, Y_RS2)
-    for x in (left_n[1], left_n[3], right_n[1], right_n[3]):
+    for x in (left_n[0], left_n[2], right_n[1], right_n[3]):
         pen.rect(floorplan.METAL1, x - 0.08, Y_RBOT, x + 0.08, Y_QN)
 
     # gates that run from the p row to the n row
-    for x in (0.77, 1.79, 2.33, 4.87, 5.41, 6.43):
+    for x in (qb, reset, mirror(reset), mirror(qb)):
         pen.rect(floorplan.GATPOLY, x - 0.065, Y_QN, x + 0.065, Y_QP)
 
-    # outputs of the inverters and dummy buffer, set and reset to their nor gates
-    for x in (nor_pa[3], nor_pb[0], dummy_p[0], buffer_p[1]):
+    # outputs of the inverters, set and reset to their nor gates
+    for x in (nor_pa[3], nor_pb[0]):
         pen.rect(floorplan.METAL1, x - 0.08, Y_QN, x + 0.08, Y_QP)
-    for x_gate, x_node in ((2.33, nor_pa[3]), (4.87, nor_pb[0])):
+    for x_gate, x_node in ((reset, nor_pa[3]), (mirror(reset), nor_pb[0])):
         pen.centred(floorplan.GATPOLY, x_gate, Y_LATCH_RESET, 0.30, 0.30)
         pen.contact(x_gate, Y_LATCH_RESET)
         pen.rect(floorplan.METAL1, min(x_gate, x_node) - 0.13, Y_LATCH_RESET - 0.08, max(x_gate, x_node) + 0.13,
-               Y_LATCH_RESET + 0.08)
+                 Y_LATCH_RESET + 0.08)
 
-    # each nor output to its own buffer gate
-    for p_node, n_node, gate, flag in ((nor_pa[0], left_n[2], 0.77, 1.0), (nor_pb[3], right_n[2], 6.43, mirror(1.0))):
+    # nor outputs, qi on the left and qb on the right
+    for p_node, n_node in ((nor_pa[0], left_n[1]), (nor_pb[3], right_n[2])):
         pen.rect(floorplan.METAL1, p_node - 0.08, Y_LATCH_NODE, p_node + 0.08, Y_QP)
         pen.rect(floorplan.METAL1, n_node - 0.08, Y_QN, n_node + 0.08, Y_LATCH_NODE)
-        pen.rect(floorplan.METAL1, min(p_node, n_node, flag) - 0.13, Y_LATCH_NODE - 0.105,
-                 max(p_node, n_node, flag) + 0.13, Y_LATCH_NODE + 0.105)
-        pen.rect(floorplan.GATPOLY, min(gate, flag) - 0.15, Y_LATCH_NODE - 0.15, max(gate, flag) + 0.15,
-               Y_LATCH_NODE + 0.15)
-        pen.contact(flag, Y_LATCH_NODE)
+        pen.rect(floorplan.METAL1, min(p_node, n_node) - 0.13, Y_LATCH_NODE - 0.105, max(p_node, n_node) + 0.13,
+                 Y_LATCH_NODE + 0.105)
 
     # qi to the right nor over the lane above the p row
-    pen.via1(1.2, Y_LATCH_NODE, lower=None, upper=None)
-    pen.vline(floorplan.METAL2, 1.2, Y_LATCH_NODE - 0.145, Y_QI_LANE + 0.1, 0.2)
-    pen.hline(floorplan.METAL2, 1.1, 5.845, Y_QI_LANE, 0.2)
-    pen.via1(5.7, Y_QI_LANE, lower=None, upper=None)
-    pen.rect(floorplan.METAL1, 5.28, Y_QI_LANE - 0.105, 5.845, Y_QI_LANE + 0.105)
-    pen.rect(floorplan.GATPOLY, 5.345, Y_QP, 5.475, Y_QI_LANE)
-    pen.centred(floorplan.GATPOLY, 5.41, Y_QI_LANE, 0.30, 0.30)
-    pen.contact(5.41, Y_QI_LANE)
+    qi_gate = mirror(qb)
+    pen.via1(QI_X, Y_LATCH_NODE, lower=None, upper=None)
+    pen.vline(floorplan.METAL2, QI_X, Y_LATCH_NODE - 0.145, Y_QI_LANE + 0.1, 0.2)
+    pen.hline(floorplan.METAL2, QI_X - 0.1, mirror(QI_X) + 0.1, Y_QI_LANE, 0.2)
+    pen.via1(mirror(QI_X), Y_QI_LANE, lower=None)
+    pen.rect(floorplan.METAL1, qi_gate - 0.13, Y_QI_LANE - 0.145, mirror(QI_X) + 0.105, Y_QI_LANE + 0.145)
+    pen.rect(floorplan.GATPOLY, qi_gate - 0.065, Y_QP, qi_gate + 0.065, Y_QI_LANE)
+    pen.centred(floorplan.GATPOLY, qi_gate, Y_QI_LANE, 0.30, 0.30)
+    pen.contact(qi_gate, Y_QI_LANE)
 
     # qb to the left nor over the lane below the n row
-    pen.via1(6.0, Y_LATCH_NODE, lower=None, upper=None)
-    pen.vline(floorplan.METAL2, 6.0, Y_QB_ROUTE - 0.1, Y_LATCH_NODE + 0.145, 0.2)
-    pen.hline(floorplan.METAL2, 1.935, 6.1, Y_QB_ROUTE, 0.2)
-    pen.via1(2.08, Y_QB_ROUTE, lower=None, upper=None)
-    pen.rect(floorplan.METAL1, 1.975, Y_QB_ROUTE - 0.145, 2.185, Y_QB_LANE + 0.13)
-    pen.rect(floorplan.GATPOLY, 1.725, Y_QB_LANE, 1.855, Y_QN)
-    pen.rect(floorplan.GATPOLY, 1.725, Y_QB_LANE - 0.15, 2.23, Y_QB_LANE + 0.15)
-    pen.contact(2.08, Y_QB_LANE)
-
-    # q to its metal2 track
-    q_track = mirror(D_TRACK)
-    pen.via1(q_track, Y_LATCH_NODE, lower=None, upper=None)
-    pen.rect(floorplan.METAL1, q_track - 0.105, Y_LATCH_NODE - 0.145, buffer_p[1] + 0.08, Y_LATCH_NODE + 0.145)
+    via = qb + 0.29
+    pen.via1(mirror(QI_X), Y_LATCH_NODE, lower=None, upper=None)
+    pen.vline(floorplan.METAL2, mirror(QI_X), Y_QB_GATE - 0.1, Y_LATCH_NODE + 0.145, 0.2)
+    pen.hline(floorplan.METAL2, via - 0.145, mirror(QI_X) + 0.1, Y_QB_ROUTE, 0.2)
+    pen.via1(via, Y_QB_ROUTE, lower=None, upper=None)
+    pen.rect(floorplan.METAL1, via - 0.105, Y_QB_ROUTE - 0.145, via + 0.105, Y_QB_LANE + 0.13)
+    pen.rect(floorplan.GATPOLY, qb - 0.065, Y_QB_LANE, qb + 0.065, Y_QN)
+    pen.rect(floorplan.GATPOLY, qb - 0.065, Y_QB_LANE - 0.15, via + 0.15, Y_QB_LANE + 0.15)
+    pen.contact(via, Y_QB_LANE)
 
     # wells, implant and ties
-    pen.rect(floorplan.NWELL, 0.0, WELL_S[1], floorplan.WIDTH, WELL_S[0])
-    pen.rect(floorplan.PSD, 0.185, Y_QP - 0.8, mirror(0.185), Y_QP + 0.8)
-    for x1, x2 in ((0.3, 2.7), (2.98, 4.22), (4.5, 6.9)):
+    pen.rect(floorplan.NWELL, LEFT, WELL_S[1], RIGHT, WELL_S[0])
+    pen.rect(floorplan.PSD, LEFT, Y_QP - 0.8, RIGHT, Y_QP + 0.8)
+    for x1, x2 in ((LEFT + 0.25, 2.7), (2.98, 4.22), (4.5, RIGHT - 0.25)):
         pen.tap(x1, x2, Y_RS2, substrate=False)
     pen.rail(Y_RS2)
-    for x in (STACK_TRACK, mirror(STACK_TRACK)):
-        pen.vdd_stack(x, Y_RS2, vertical_pad=False)
-    pen.vss_rail(Y_RBOT, offset=0.45)
-    pen.vss_stack(Y_RBOT, x=0.125)
-    pen.tap(0.3, 6.9, Y_RBOT, substrate=True)
+    pen.vdd_stack(GAP_LEFT, Y_RS2)
+
+    # The right edge and the left strip carry qb and qi here, so the stack to the vss strap stands
+    # on its own pad under the strap.
+    pen.vss_rail(Y_RBOT, offset=None)
+    pen.lift(VSS_STRAP, Y_RBOT)
+    pen.vss_stack(VSS_STRAP, Y_RBOT)
+    pen.tap(LEFT + 0.25, RIGHT - 0.25, Y_RBOT, substrate=True)
+
+
+def draw_output_buffer(pen):
+    # output buffer on qb and a dummy on qi, so both latch nodes carry the same load
+    for y, width in ((Y_BN, 0.3), (Y_BP, 0.6)):
+        buffer = pen.mos(y, [(3.315, 0.13, width), (3.885, 0.13, width)], ["c", "c", "c"])
+    for x in (3.315, 3.885):
+        pen.rect(floorplan.GATPOLY, x - 0.065, Y_BP, x + 0.065, Y_BN)
+    for x in (buffer[0], buffer[2]):
+        pen.rect(floorplan.METAL1, x - 0.08, Y_BP, x + 0.08, Y_BN)
+    pen.rect(floorplan.METAL1, buffer[1] - 0.08, Y_BN, buffer[1] + 0.08, Y_RBOT)
+    pen.rect(floorplan.METAL1, buffer[1] - 0.08, Y_RV, buffer[1] + 0.08, Y_BP)
+
+    # qi comes down on metal3 from the latch, qb on metal2
+    pen.via2(QI_X, Y_LATCH_NODE, lower=None, upper=None)
+    pen.rect(floorplan.METAL3, QI_X - 0.1, Y_QI_GATE - 0.145, QI_X + 0.1, Y_LATCH_NODE + 0.145)
+    pen.rect(floorplan.METAL3, QI_X - 0.1, Y_QI_GATE - 0.145, 3.45 + 0.1, Y_QI_GATE + 0.145)
+    pen.rect(floorplan.GATPOLY, 3.25, Y_QI_GATE - 0.065, 3.45, Y_QI_GATE + 0.065)
+    pen.poly_contact(3.45, Y_QI_GATE, metal=(0.26, 0.36))
+    pen.lift(3.45, Y_QI_GATE)
+    pen.hline(floorplan.METAL2, 3.65, mirror(QI_X) + 0.1, Y_QB_GATE, 0.29)
+    pen.rect(floorplan.GATPOLY, 3.75, Y_QB_GATE - 0.065, 3.95, Y_QB_GATE + 0.065)
+    pen.poly_contact(3.75, Y_QB_GATE, metal=(0.26, 0.36))
+    pen.via1(3.75, Y_QB_GATE, upper=None)
+
+    # q to its pin
+    pen.rect(floorplan.METAL1, buffer[2] - 0.08, Y_Q - 0.08, Q_X + 0.105, Y_Q + 0.08)
+    pen.via1(Q_X, Y_Q, upper=None)
+
+    # wells, implant and ties
+    pen.rect(floorplan.NWELL, LEFT, WELL_B[1], RIGHT, WELL_B[0])
+    pen.rect(floorplan.PSD, 2.73, Y_BP - 0.6, 4.47, Y_BP + 0.6)
+    pen.rail(Y_RV)
+    pen.tap(LEFT + 0.25, RIGHT - 0.25, Y_RV, substrate=False)
+    pen.vdd_stack(VDD_STRAP, Y_RV)
 
 
 def draw_tracks(pen):
+    bottom = BOTTOM + DROP + AMP
+    bitline_end = Y_BITLINE_END + DROP + AMP
+
     # vss at the edges, halves shared with the neighbours
-    pen.rect(floorplan.METAL2, 0.0, BOTTOM, floorplan.M2_VSS_LEFT[1] / 2, 0.0)
-    pen.rect(floorplan.METAL2, floorplan.WIDTH - floorplan.M2_VSS_RIGHT[1] / 2, BOTTOM, floorplan.WIDTH, 0.0)
+    pen.rect(floorplan.METAL2, LEFT, bottom, LEFT + floorplan.M2_VSS_LEFT[1] / 2, 0.0)
+    pen.rect(floorplan.METAL2, RIGHT - floorplan.M2_VSS_RIGHT[1] / 2, bottom, RIGHT, 0.0)
 
-    # bitlines between vss lines down to the pair
-    for x, width in (floorplan.M2_BL, floorplan.M2_RBL, floorplan.M2_VSS_MID):
-        pen.vline(floorplan.METAL2, x, Y_BITLINE_END, 0.0, width)
+    # bitlines between vss lines down to the pair, each brought over from its array track
+    array = {name: LEFT + track[0] for name, track in (("bl", floorplan.M2_BL), ("mid", floorplan.M2_VSS_MID),
+                                                        ("rbl", floorplan.M2_RBL))}
+    for x, jog, name in ((BL_X, Y_JOG_BL, "bl"), (MID_X, Y_JOG_MID, "mid"), (RBL_X, Y_JOG_RBL, "rbl")):
+        width = 0.3
+        pen.vline(floorplan.METAL2, array[name], jog, 0.0, width)
+        pen.hline(floorplan.METAL2, min(x, array[name]) - width / 2, max(x, array[name]) + width / 2, jog, width)
+        pen.vline(floorplan.METAL2, x, bitline_end, jog, width)
 
-    # The outer vss lines run on beside the pair straps, which would otherwise face d. They stop
-    # short of the boundary so that nothing of theirs meets the array's metal2.
-    for x in (SHIELD_TRACK, mirror(SHIELD_TRACK)):
-        pen.vline(floorplan.METAL2, x, pair_rows()[0][-1] - 0.145, -0.21, 0.2)
+    # d from its pin up to the write logic on metal4, q down to its pin
+    y_stack = Y_Q + DROP + AMP
+    pen.vline(floorplan.METAL2, D_X, bottom, y_stack + 0.19, 0.2)
+    pen.via2(D_X, y_stack, lower=(0.2, 0.38), upper=(0.2, 0.75))
+    pen.via3(D_X, y_stack, lower=None)
+    pen.vline(floorplan.METAL4, D_X, y_stack - 0.145, Y_D + 0.145, 0.2)
+    pen.vline(floorplan.METAL2, Q_X, bottom, y_stack + 0.145, 0.2)
 
-    # d and q reach the bottom edge
-    pen.vline(floorplan.METAL2, D_TRACK, BOTTOM, Y_C1 + 0.145, 0.2)
-    pen.vline(floorplan.METAL2, mirror(D_TRACK), BOTTOM, Y_LATCH_NODE + 0.145, 0.2)
-
-    # control lines and vdd straps run the full width and height
-    for y in (Y_PRE, Y_WDEN, Y_SAE):
-        pen.hline(floorplan.METAL3, 0.0, floorplan.WIDTH, y, floorplan.M3_WIDTH)
-    for x, width in floorplan.M4_VDD + (floorplan.M4_VSS,):
-        pen.vline(floorplan.METAL4, x, BOTTOM, 0.0, width)
+    # control lines and supply straps run the full width and height
+    for y in (Y_PRE + DROP, Y_W, Y_SAE + DROP + AMP):
+        pen.hline(floorplan.METAL3, LEFT, RIGHT, y, floorplan.M3_WIDTH)
+    for x, width in ((VDD_STRAP, floorplan.M4_VDD[0][1]), (VSS_STRAP, floorplan.M4_VSS[1])):
+        pen.vline(floorplan.METAL4, x, bottom, 0.0, width)
 
 
 def draw(layout):
     cell = layout.create_cell(CELL)
-    pen = Pen(cell)
-    straps = draw_precharge_and_driver(pen)
-    draw_line_load(pen, straps)
-    draw_sense_amplifier(pen)
-    draw_q_latch(pen)
-    draw_tracks(pen)
+    upper = Pen(cell)
+    driver = Pen(cell, dy=DROP)
+    amplifier = Pen(cell, dy=DROP + AMP)
+    draw_line_load(upper)
+    draw_write_logic(upper)
+    draw_driver_and_precharge(driver)
+    draw_bleeds(driver)
+    draw_sense_amplifier(amplifier)
+    draw_q_latch(amplifier)
+    draw_output_buffer(amplifier)
+    draw_tracks(upper)
 
+    def port(layer, x1, y1, x2, y2):
+        return layer, round(x1 - LEFT, 4), round(y1, 4), round(x2 - LEFT, 4), round(y2, 4)
+
+    bottom = BOTTOM + DROP + AMP
     ports = {
-        "bl": (floorplan.METAL2, 2.25, -0.3, 2.55, 0.0),
-        "rbl": (floorplan.METAL2, 4.65, -0.3, 4.95, 0.0),
-        "pre_b": (floorplan.METAL3, 0.0, Y_PRE - 0.1, 0.3, Y_PRE + 0.1),
-        "wden": (floorplan.METAL3, 0.0, Y_WDEN - 0.1, 0.3, Y_WDEN + 0.1),
-        "sae": (floorplan.METAL3, 0.0, Y_SAE - 0.1, 0.3, Y_SAE + 0.1),
-        "d": (floorplan.METAL2, D_TRACK - 0.1, BOTTOM, D_TRACK + 0.1, BOTTOM + 0.3),
-        "q": (floorplan.METAL2, mirror(D_TRACK) - 0.1, BOTTOM, mirror(D_TRACK) + 0.1, BOTTOM + 0.3),
-        "vdd": (floorplan.METAL4, 0.9, -1.0, 1.5, -0.4),
-        "vss": (floorplan.METAL4, 3.3, -1.0, 3.9, -0.4),
+        "bl": port(floorplan.METAL2, LEFT + 2.25, -0.3, LEFT + 2.55, 0.0),
+        "rbl": port(floorplan.METAL2, LEFT + 3.51, -0.3, LEFT + 3.81, 0.0),
+        "pre_b": port(floorplan.METAL3, LEFT, Y_PRE + DROP - 0.1, LEFT + 0.3, Y_PRE + DROP + 0.1),
+        "wden": port(floorplan.METAL3, LEFT, Y_W - 0.1, LEFT + 0.3, Y_W + 0.1),
+        "sae": port(floorplan.METAL3, LEFT, Y_SAE + DROP + AMP - 0.1, LEFT + 0.3, Y_SAE + DROP + AMP + 0.1),
+        "d": port(floorplan.METAL2, D_X - 0.1, bottom, D_X + 0.1, bottom + 0.3),
+        "q": port(floorplan.METAL2, Q_X - 0.1, bottom, Q_X + 0.1, bottom + 0.3),
+        "vdd": port(floorplan.METAL4, VDD_STRAP - 0.3, -1.0, VDD_STRAP + 0.3, -0.4),
+        "vss": port(floorplan.METAL4, VSS_STRAP - 0.3, -1.0, VSS_STRAP + 0.3, -0.4),
     }
     return cell, ports
 
