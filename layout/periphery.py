@@ -20,7 +20,7 @@ LEFT = 1.2
 RIGHT = LEFT + floorplan.WIDTH
 AXIS = 3.6
 
-# metal2 lines in the frame, full height down to the pair
+# metal2 lines in the frame, from their jogs below the boundary down to the pair
 BL_X = 2.4
 MID_X = 3.6
 RBL_X = 4.8
@@ -112,15 +112,15 @@ WELL_P = (-4.3, -7.9)
 WELL_S = (-24.60, -28.70)
 WELL_B = (-32.9, BOTTOM)
 
-# qi and qb leave the latch beside the edge lines
+# qi and qb leave the latch beside the edge lines, q leaves the buffer on its own track
 QI_X = 1.75
+Q_X = 4.6
 
 # Q latch gates left of the axis (qb, reset, out), mirrored on the right. The amplifier's out and
 # outb columns jog in by OUT_JOG under the vdd rail to reach them.
 OUT_JOG = 0.13
 LATCH_GATES = (1.79 + OUT_JOG, 2.33 + OUT_JOG, 2.84 + OUT_JOG)
 Y_OUT_JOG = -27.2
-Q_X = 4.6
 
 # bleed switches under the precharge bar, their gate hanging from its middle, each in series with
 # its long device in one strip of diffusion running down to vss

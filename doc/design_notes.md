@@ -318,16 +318,19 @@ is 1.9 um taller, and the column is 7.2 by 68.4 um.
 The dummy slice on RBL copied the cell's Metal1 and Metal2 and took 3.6 um of the column's 7.2
 (DR31). It is now a strip beside the cell: the cell's A1 and A2 drawn with the same BL side
 diffusion, gates tied off and far sides left open, so the strip carries their junctions and gate
-overlaps on RBL without their leakage. The reference cell reaches RBL on a Metal3 jumper, and RBL
-and the middle VSS line jog in the reference row to the periphery's tracks.
+overlaps on RBL without their leakage. The reference cell reaches RBL on a Metal3 jumper. At the
+7.2 um pitch RBL and the middle VSS line jogged in the reference row to the periphery's tracks; at
+4.8 um all three lines keep their array tracks through the reference row and jog in the periphery.
 
-| Attempt | Column pitch | Array part | Result |
+| Attempt | Column pitch | Change | Result |
 |---|---|---|---|
 | 1 | 7.2 um | strip from 3.51 to 4.43 um with the ties at its left end under the rails | DRC fails Act.d (tie of 0.09 um2), pSD.a and pSD.l, line_match 1.125 to 1.138 |
 | 1b | 7.2 um | ties moved right of the strip (4.85 um), dummies in the cell's own bands | DRC passes, line_match 1.089 to 1.101 |
 | 1c | 7.2 um | VSS lines 0.21 um from RBL on both sides | line_match 0.914 to 0.922 |
 | 1d | 7.2 um | the outer VSS line 0.6 um from RBL | line_match 0.996 to 1.004, passes |
 | 2 | 7.2 um | ties back in the strip's left end, the dummies moved off the rails, so the array's devices and lines lie within 4.8 um | line_match 1.019 to 1.029 with the outer line 0.5 um from RBL, 0.997 to 1.006 at 0.36 um, passes |
+| 3 | 4.8 um | array part alone, described below | DRC of 16 abutted copies passes, no column |
+| 4 | 4.8 um | whole column: periphery redrawn into more rows (see Column at a 4.8 um pitch), outer VSS line run into the right edge line, every edge via on the left line, one VDD strap | `signoff/column.toml` passes, line_match 0.998 to 1.006 |
 
 In attempt 1 the implant around each tie was too small (pSD.l asks 0.25 um2 for an opening) and the
 tie itself under the least active area. Attempt 2 keeps the implant 0.3 um from the dummies' gates
@@ -343,19 +346,65 @@ right edge line, every edge via on the left line, and one VDD strap. Sixteen cop
 kit's DRC (all three passes) and the project's LU.b and wide-metal measure, at 10.4 um2 a bit. That
 drawing is not part of the column.
 
-The column stays at the 7.2 um pitch, 15.6 um2 a bit, because the periphery is drawn for it: the line
-loads span 0.18 to 7.02 um, the write driver and precharge rows 0.3 to 6.9 um, the amplifier with its
-bleed devices 0.82 to 6.38 um and the Q latch 0.36 to 6.83 um. Outside BL and RBL the periphery runs
-four Metal2 tracks on each side (D or Q, the pad, the supply stack and the shield), where a 4.8 um
-column with the same pair leaves room for one, and the bleed devices' wells reach 1.5 um beyond RBL,
-where 1.2 um would be left to the column edge.
-A periphery at 4.8 um therefore needs its rows and their wiring redrawn, which was not done.
+After attempt 3 the column still stood at the 7.2 um pitch, 15.6 um2 a bit, because the periphery was
+drawn for it: the line loads spanned 0.18 to 7.02 um, the write driver and precharge rows 0.3 to
+6.9 um, the amplifier with its bleed devices 0.82 to 6.38 um and the Q latch 0.36 to 6.83 um. Outside
+BL and RBL the periphery ran four Metal2 tracks on each side (D or Q, the pad, the supply stack and
+the shield), where a 4.8 um column with the same pair leaves room for one, and the bleed devices'
+wells reached 1.5 um beyond RBL, where 1.2 um would be left to the column edge. Attempt 4 redraws
+the periphery.
+
+## Column at a 4.8 um pitch
+
+The column is 4.8 by 82.75 um (397.2 um2), against 7.2 by 68.4 um (492.5 um2) at the 7.2 um pitch,
+and the array takes 10.4 um2 a bit. The array part is the one of attempt 3. The periphery is 45.4 um
+tall, 14.35 um more than before, because what stood side by side now stands in rows of its own.
+
+| Region, top to bottom | Contents |
+|---|---|
+| line load | two rows of 1.0 um gates, one BL finger left of the axis and one RBL finger right of it in each row, each gate running through both rows and fed from its line between them |
+| write logic | enable inverter, NOR and NAND in one PMOS and one NMOS row, between a VDD and a VSS rail |
+| driver | write pull-down and its RBL copy, then the write-1 hold device and its RBL copy, as before |
+| precharge | precharge devices and equaliser, with the PRE_b bar below |
+| bleed | each switch in series with its long device in one strip of diffusion under the PRE_b bar, both strips in one well on the axis |
+| sense | the amplifier as before |
+| output | Q latch, then the output buffer and its dummy in rows of their own |
+
+In the periphery BL, the middle VSS line and RBL run on Metal2 at 1.2, 2.4 and 3.6 um, so the
+amplifier keeps its earlier drawing about the axis at 2.4 um. The lines reach these tracks from the
+array's (2.4, 3.15 and 3.66 um) by jogs just below the boundary; BL's jog is 1.2 um long and RBL's
+0.06 um, which the extracted line_match covers. The four Metal2 tracks beside each line are gone.
+D comes up from its pin on a Metal4 line at 0.55 um, 0.25 um beside the VDD strap, and drops to the
+NOR and NAND over a Metal3 bar. The NOR and NAND outputs reach the driver's gates on short Metal3
+lines, and WDEN runs on its Metal3 line through the write logic. Over the whole column there is one
+VDD strap at 1.2 um and the VSS strap at 3.6 um.
+
+Along their length BL and RBL face only VSS lines on Metal2. Via pads of the write logic stand
+beside them, 0.26 to 0.4 um away and 0.38 to 0.76 um long (D, WDEN, the NOR and NAND outputs and two
+VDD stacks), as the PRE_b drops and the switch pads did at 7.2 um.
+
+The bleed devices' wells no longer flank the pair. The well of the switches and long devices is
+symmetric about the pair's axis, and its lower edge lies 3.0 um above the first active finger. The
+latch well below is 5.5 um from the last finger, as before. The long devices' gate and sources are
+tied to the middle VSS line between the two strips.
+
+The Q latch keeps its mirrored halves, moved 0.13 um towards the axis so that its PMOS lie 0.31 um
+inside the well at the column's edge. The amplifier's out and outb gates jog by the same amount under
+the VDD rail to reach them. qi reaches the dummy buffer on Metal3 and qb the output buffer on Metal2.
+The wells and the PMOS implant of the write logic and the latch run to the column's edges and merge
+with the neighbour's.
+
+`signoff run signoff/column.toml -j 3` passes: DRC and LVS of the column and the array, the column
+bench (no bit errors, line_match 0.998 at ff_hot to 1.006 at tt, ss_cold and sf_cold, f_step_mv
+0.80 at tt, 0.89 at ff_hot and 0.72 at ss_cold) and the planted LVS fault. `make layout-rules`
+finds no LU.b or wide-metal spacing violation on the column or the array.
 
 ## Coupling to the neighbouring columns
 
-In the extracted array the middle column's BL couples 0.202 fF to the left neighbour's RBL and
-0.055 fF in all to the other lines of both neighbours, against 26.9 fF of wire on BL. With the first
-tiled column, whose dummy copied the cell at the right edge, the same figure was 0.878 fF.
+In the extracted array of 7.2 um columns the middle column's BL couples 0.202 fF to the left
+neighbour's RBL and 0.055 fF in all to the other lines of both neighbours, against 26.9 fF of wire on
+BL. With the first tiled column, whose dummy copied the cell at the right edge, the same figure was
+0.878 fF.
 
 ## Whole-macro figures on the tile-ready column
 
