@@ -433,3 +433,30 @@ SAE is 3 to 5 mV lower, 24 mV over VDD - 0.4 V at tt and 46 mV at ss_cold. The t
 of the sense bench draw different mismatch, because the netlists hold different devices, and their
 means differ by 15.7 mV against a spread of 23 to 25 mV a sample. The 100-sample runs agree within
 0.8 mV.
+
+## Whole-macro figures on the 4.8 um column
+
+The benches below were run one at a time with `signoff sim signoff/retbit.toml BENCH --corner C` on
+the extracted 4.8 um column, with the schematic periphery of the other blocks as before. The leakage
+and offset benches simulate the bit column and the amplifier from their schematics, so their figures
+do not depend on the drawing and repeat those of the 7.2 um column.
+
+| Bench | Corner | Figure | 7.2 um column | 4.8 um column | Limit |
+|---|---|---|---|---|---|
+| access | tt | t_access_ns | 1.743 | 1.759 | 3 (stretched) |
+| access | tt | least BL minus RBL at SAE (mV) | 166.4 | 168.1 | |
+| access | tt | lowest BL at SAE (V) | 0.824 | 0.823 | |
+| access | tt | sae_after_w_ps | 204.2 | 206 | at least 0 |
+| access | ss_cold | t_access_ns | 2.760 | 2.804 | 3 (stretched) |
+| access | ss_cold | least BL minus RBL at SAE (mV) | 164.7 | 167.2 | |
+| access | ss_cold | lowest BL at SAE (V) | 0.726 | 0.729 | |
+| access | ss_cold | sae_after_w_ps | 314.8 | 314.6 | at least 0 |
+| energy | tt | e_read_pj | 2.388 | 2.354 | 2.5 |
+| leakage | ff_hot | leak_na_per_bit | 8.99 | 8.99 | 15 |
+| sense | ss_cold, 100 samples | read_differential, mean minus 3 sigma (mV) | 90.4 | 85.7 | at least 60 |
+| offset | ff_hot, 100 samples | sa_offset, sigma (mV) | 8.98 | 8.98 | 10 |
+
+Every row is met. Two move towards their limits. The access time at ss_cold rose by 44 ps, which
+leaves 196 ps under the 3 ns of the stretched access row instead of 240 ps, and the sense bench's
+mean minus 3 sigma fell by 4.7 mV, which leaves 25.7 mV over its limit instead of 30.4 mV. The
+lowest BL at SAE is 23 mV over VDD - 0.4 V at tt and 49 mV at ss_cold.
