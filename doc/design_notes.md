@@ -406,6 +406,14 @@ neighbour's RBL and 0.055 fF in all to the other lines of both neighbours, again
 BL. With the first tiled column, whose dummy copied the cell at the right edge, the same figure was
 0.878 fF.
 
+In the extracted array of 4.8 um columns (`signoff extract signoff/column.toml array`) the middle
+column's BL couples 0.539 fF to the left neighbour's RBL and 0.122 fF in all to the other nets of both
+neighbours, against 27.75 fF on BL, and its RBL couples 0.539 fF to the right neighbour's BL. The RBL
+strip of one column now stands 0.82 um from the next column's cell, where it stood 3.2 um away at the
+7.2 um pitch. The column bench extracts the column alone and does not see this coupling. Scaled by
+the neighbour's RBL swing at SAE (0.21 V at tt, 0.19 V at ss_cold in the access bench), it would move
+BL by about 4 mV, which no bench was run to confirm.
+
 ## Whole-macro figures on the tile-ready column
 
 The benches below were run one at a time with `signoff sim signoff/retbit.toml BENCH --corner C` on
