@@ -502,3 +502,24 @@ Every row is met. Two move towards their limits. The access time at ss_cold rose
 leaves 196 ps under the 3 ns of the stretched access row instead of 240 ps, and the sense bench's
 mean minus 3 sigma fell by 4.7 mV, which leaves 25.7 mV over its limit instead of 30.4 mV. The
 lowest BL at SAE is 23 mV over VDD - 0.4 V at tt and 49 mV at ss_cold.
+
+## Reference ratio at the cold, high-supply crossing
+
+The reference cell's current was 0.555 of the cell's at ss, 1.32 V and -40 C, over the 0.45 to 0.55
+that keeps read-0 and read-1 differentials alike. The series stack of the reference loses less to
+velocity saturation than the cell's single A1 at a high supply, so the ratio rises with the supply.
+M3 and A3 of the reference were narrowed from 0.30 to 0.27 um, which moves every ratio down by
+about 0.013. Over the five corners and the sixteen crossings of supply and temperature the ratio
+now lies within 0.467 (ff, 1.08 V, 105 C) and 0.541 (ss, 1.32 V, -40 C). The lower reference
+current lengthens the read pulse slightly, which put BL at SAE 5 mV lower at ff_hot in the access
+bench (0.919 to 0.914 V) and raised the least BL minus RBL there from 188.9 to 196.4 mV.
+
+## First write lost at ff_hot under the trapezoidal rule
+
+On the 4.8 um column the checkerboard at ff_hot read 8 wrong bits, all the 1s of the first word
+written. The cells had been written, and returned to their old state as W fell and F rose at the end
+of the write. The integrator had stepped 0.25 ns across that edge under the trapezoidal rule with
+its 1 ns step limit, and the undamped rule rang the cell through its trip point. The same 20 ns
+under gear, or under the trapezoidal rule with a 20 ps step limit, kept the written value. The
+checkerboard and sense decks now damp the trapezoidal rule slightly (xmu = 0.4), which kept the
+value and took no more CPU time over those 20 ns.
