@@ -47,8 +47,7 @@ def predecode():
             line = f"{group}{code}"
             lines += nand(f"{line}g", f"{line}_b", [first, second], "0.60u", "0.45u",
                           "series pair, twice the inverter nmos")
-            lines += inverter(f"{line}d", line, f"{line}_b", "0.60u", "1.20u", "four row gates and 8 fF of wire")
-            lines.append(f"c{line} {line} vss 8f  $ estimated wire load, 40 um")
+            lines += inverter(f"{line}d", line, f"{line}_b", "0.60u", "1.20u", "four row gates and their wire")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -79,9 +78,12 @@ def row_replicas():
     lines.append(device("lw", "vss", "w_replica", "vss", NMOS, "2.40u", "16 copies of the a1 gate", "0.25u"))
     lines.append(device("lfn", "vss", "frep", "vss", NMOS, "11.20u", "16 copies of the a3 gate"))
     lines.append(device("lfp", "vdd", "frep", "vdd", PMOS, "3.20u", "16 copies of the a2 gate"))
-    lines += ["cw_replica w_replica vss 36f  $ wire of 16 extracted columns on a w line",
-              "cfrep frep vss 46f  $ wire of 16 extracted columns on an f line",
-              ".ends"]
+
+    # The wire of 16 extracted columns is drawn as gate area, because an ideal capacitor fails LVS.
+    # About 11.5 fF/um2 over a 0 to 1.2 V swing at tt.
+    lines.append(device("lww", "vss", "w_replica", "vss", NMOS, "3.10u", "36 fF, the w line of 16 columns", "1.00u"))
+    lines.append(device("lfw", "vss", "frep", "vss", NMOS, "4.00u", "46 fF, the f line of 16 columns", "1.00u"))
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
