@@ -6,7 +6,7 @@ CONFIG := signoff/retbit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists stimuli layout layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings model-record bist flow plots clean
+.PHONY: all netlists stimuli layout decoder layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings model-record bist flow plots clean
 
 all: netlists stimuli layout
 
@@ -17,9 +17,14 @@ netlists:
 stimuli:
 	$(PYTHON) -m retbit.stimulus benches/stimuli
 
-# the drawn column, written to build/layout and never committed
+# the drawn column and the decoder beside it, written to build/layout and never committed
 layout:
 	$(PYTHON) layout/column.py build/layout/column.gds
+	$(PYTHON) layout/decoder.py build/layout/column.gds build/layout/decoder.gds
+
+# the decoder alone through its address sweep at typical
+decoder: netlists layout
+	$(SIGNOFF) sim signoff/decoder.toml decoder --corner tt
 
 # the project's own measure of LU.b and the wide-metal spacing rules on the drawn column
 layout-rules: layout

@@ -1,0 +1,432 @@
+"""Drawn row decoder: one row slice per array row, the replica rows and the predecode below them."""
+
+import pathlib
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import floorplan  # noqa: E402
+from floorplan import box  # noqa: E402
+
+ROWS = 16
+PITCH = 2.17
+RAIL = 0.3
+PR_BOUNDARY = (189, 0)
+
+# Rows are drawn with their gates running along the row, so a device's width lies along x and
+# only its fingers stack up the 2.17 um pitch. Heights from the row's VSS rail.
+S0, G1, S1, G2, S2, G3 = 0.41, 0.665, 0.92, 1.175, 1.43, 1.685
+NAND3_GATES = (0.665, 0.975, 1.285)
+NAND3_TOP = 1.54
+WELL_LOW, WELL_HIGH = -0.05, PITCH + 0.46
+STRIP = (0.3, 1.87)
+
+# bus of vertical metal2 lines at the left edge
+BUS_X0 = 0.4
+BUS_PITCH = 0.41
+
+
+class Row:
+    """Pen for one row, from local heights (VSS rail at 0, VDD rail at PITCH) to the cell's."""
+
+    def __init__(self, cell, origin, flip):
+        self.cell = cell
+        self.origin = origin
+        self.sign = -1 if flip else 1
+
+    def y(self, local):
+        return self.origin + self.sign * local
+
+    def local(self, y):
+        return (y - self.origin) * self.sign
+
+    def rect(self, layer, x1, y1, x2, y2):
+        ya, yb = self.y(y1), self.y(y2)
+        box(self.cell, layer, min(x1, x2), min(ya, yb), max(x1, x2), max(ya, yb))
+
+    def hline(self, layer, x1, x2, y, width):
+        self.rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width):
+        self.rect(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def cut(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def contacts(self, x1, x2, y):
+        """Contacts along an active strip from x1 to x2, and the metal1 over them; returns the metal's ends."""
+        count = max(1, int((x2 - x1 - 0.14 + 0.18) / 0.34 + 1e-6))
+        first = (x1 + x2) / 2 - (count - 1) * 0.34 / 2
+        for index in range(count):
+            self.cut(floorplan.CONT, first + index * 0.34, y, 0.16)
+        left, right = first - 0.13, first + (count - 1) * 0.34 + 0.13
+        self.hline(floorplan.METAL1, left, right, y, 0.16)
+        return left, right
+
+    def pad(self, x, y):
+        self.cut(floorplan.GATPOLY, x, y, 0.30)
+        self.cut(floorplan.CONT, x, y, 0.16)
+        self.rect(floorplan.METAL1, x - 0.155, y - 0.15, x + 0.155, y + 0.15)
+
+    def via1(self, x, y):
+        self.cut(floorplan.VIA1, x, y, 0.19)
+        self.rect(floorplan.METAL1, x - 0.155, y - 0.15, x + 0.155, y + 0.15)
+        self.rect(floorplan.METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+    def via2(self, x, y):
+        self.cut(floorplan.VIA2, x, y, 0.19)
+        self.rect(floorplan.METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+        self.rect(floorplan.METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def stack(self, x, y):
+        """Via1 and via2 on one spot, with a metal2 landing large enough to stand alone."""
+        self.via1(x, y)
+        self.via2(x, y)
+        self.rect(floorplan.METAL2, x - 0.36, y - 0.1, x + 0.36, y + 0.1)
+
+    def pmos_zone(self, x0, x1, bottom, top):
+        """Implant and well round a pmos active, and the nwell tie under the VDD rail to its right."""
+        self.rect(floorplan.PSD, x0 - 0.3, bottom - 0.3, x1 + 0.3, top + 0.3)
+        self.rect(floorplan.NWELL, x0 - 0.32, WELL_LOW, x1 + 0.95, WELL_HIGH)
+        self.cut(floorplan.ACTIV, x1 + 0.52, PITCH, 0.36)
+        self.cut(floorplan.CONT, x1 + 0.52, PITCH, 0.16)
+        return x1 + 0.95
+
+    def ptap(self, x):
+        self.rect(floorplan.ACTIV, x - 0.22, -0.15, x + 0.22, 0.15)
+        self.rect(floorplan.PSD, x - 0.25, -0.27, x + 0.25, 0.27)
+        self.cut(floorplan.CONT, x, 0, 0.16)
+
+
+def nand3(row, x, wn, wp, zone):
+    """Inputs c, b, a bottom to top at the pads; returns (gap metal x, right end, pad x)."""
+    pad = x + 0.15
+    for y in (G1, G2, G3):
+        row.pad(pad, y)
+
+    # The nmos stack needs no contacts between its gates and runs at a tighter pitch than the
+    # parallel pmos, so b and a step down before it and back up after it.
+    xb, xa = x + 0.56, x + 0.88
+    n0 = x + 1.02
+    n1 = n0 + zone[0]
+    xa2, xb2 = n1 + 0.15, n1 + 0.46
+    p0 = n1 + 0.65
+    p1 = p0 + zone[1]
+    end = p1 + 0.18
+    poly, width = floorplan.GATPOLY, 0.13
+    row.hline(poly, x, end, G1, width)
+    row.hline(poly, x, xb, G2, width)
+    row.vline(poly, xb, NAND3_GATES[1] - 0.065, G2 + 0.065, width)
+    row.hline(poly, xb, xb2, NAND3_GATES[1], width)
+    row.vline(poly, xb2, NAND3_GATES[1] - 0.065, G2 + 0.065, width)
+    row.hline(poly, xb2, end, G2, width)
+    row.hline(poly, x, xa, G3, width)
+    row.vline(poly, xa, NAND3_GATES[2] - 0.065, G3 + 0.065, width)
+    row.hline(poly, xa, xa2, NAND3_GATES[2], width)
+    row.vline(poly, xa2, NAND3_GATES[2] - 0.065, G3 + 0.065, width)
+    row.hline(poly, xa2, end, G3, width)
+
+    # nmos: vss below c, output above a
+    row.rect(floorplan.ACTIV, n0, 0.26, n0 + wn, NAND3_TOP + 0.15)
+    left, right = row.contacts(n0, n0 + wn, S0)
+    row.rect(floorplan.METAL1, left, 0, right, S0 + 0.08)
+    gap = n1 + 0.32
+    left, _ = row.contacts(n0, n0 + wn, NAND3_TOP)
+    row.hline(floorplan.METAL1, left, gap + 0.08, NAND3_TOP, 0.16)
+    row.vline(floorplan.METAL1, gap, S0 - 0.08, NAND3_TOP + 0.08, 0.16)
+
+    # pmos: output, c, vdd, b, output, a, vdd under the rail
+    row.rect(floorplan.ACTIV, p0, 0.26, p0 + wp, PITCH + 0.15)
+    _, right = row.contacts(p0, p0 + wp, S0)
+    row.hline(floorplan.METAL1, gap - 0.08, right, S0, 0.16)
+    _, right = row.contacts(p0, p0 + wp, S2)
+    row.hline(floorplan.METAL1, gap - 0.08, right, S2, 0.16)
+    left, _ = row.contacts(p0, p0 + wp, S1)
+    supply = p1 + 0.3
+    row.hline(floorplan.METAL1, left, supply + 0.08, S1, 0.16)
+    row.vline(floorplan.METAL1, supply, S1 - 0.08, PITCH, 0.16)
+    # one contact at a fixed place under the rail, since the row across it shares this diffusion
+    row.cut(floorplan.CONT, p0 + 0.15, PITCH, 0.16)
+    return gap, row.pmos_zone(p0, p1, 0.26, PITCH + 0.15), pad
+
+
+def inverter(row, x, wn, wp, zone, out_to):
+    """Input at the pad on G1, output on metal1 at S1 carried to out_to; returns (right end, pad x, gap x)."""
+    pad = x + 0.15
+    row.pad(pad, G1)
+    n0 = x + 0.55
+    n1 = n0 + zone[0]
+    jog = n1 + 0.2
+    p0 = n1 + 0.65
+    p1 = p0 + zone[1]
+    row.hline(floorplan.GATPOLY, x, jog, G1, 0.13)
+    row.vline(floorplan.GATPOLY, jog, G1 - 0.065, G2 + 0.065, 0.13)
+    row.hline(floorplan.GATPOLY, jog, p1 + 0.18, G2, 0.13)
+
+    row.rect(floorplan.ACTIV, n0, 0.26, n0 + wn, S1 + 0.15)
+    left, right = row.contacts(n0, n0 + wn, S0)
+    row.rect(floorplan.METAL1, left, 0, right, S0 + 0.08)
+    left, _ = row.contacts(n0, n0 + wn, S1)
+
+    row.rect(floorplan.ACTIV, p0, S1 - 0.15, p0 + wp, S2 + 0.15)
+    row.contacts(p0, p0 + wp, S1)
+    row.hline(floorplan.METAL1, left, out_to, S1, 0.16)
+    left, right = row.contacts(p0, p0 + wp, S2)
+    row.rect(floorplan.METAL1, left, S2 - 0.08, right, PITCH)
+    return row.pmos_zone(p0, p1, S1 - 0.15, S2 + 0.15), pad, n1 + 0.33
+
+
+def inverter_end(x, zone):
+    return x + 0.55 + zone[0] + 0.65 + zone[1] + 0.95
+
+
+def nand2(row, x, wn, wp, zone):
+    """First input on G2 next to the output, second on G1; returns (gap metal x, right end, pad x)."""
+    pad = x + 0.15
+    row.pad(pad, G1)
+    row.pad(pad, G2)
+    n0 = x + 0.55
+    n1 = n0 + zone[0]
+    p0 = n1 + 0.65
+    p1 = p0 + zone[1]
+    for y in (G1, G2):
+        row.hline(floorplan.GATPOLY, x, p1 + 0.18, y, 0.13)
+
+    row.rect(floorplan.ACTIV, n0, 0.26, n0 + wn, S2 + 0.15)
+    left, right = row.contacts(n0, n0 + wn, S0)
+    row.rect(floorplan.METAL1, left, 0, right, S0 + 0.08)
+    gap = n1 + 0.32
+    left, _ = row.contacts(n0, n0 + wn, S2)
+    row.hline(floorplan.METAL1, left, gap + 0.08, S2, 0.16)
+    row.vline(floorplan.METAL1, gap, S0 - 0.08, S2 + 0.08, 0.16)
+
+    row.rect(floorplan.ACTIV, p0, 0.26, p0 + wp, S2 + 0.15)
+    for y in (S0, S2):
+        _, right = row.contacts(p0, p0 + wp, y)
+        row.hline(floorplan.METAL1, gap - 0.08, right, y, 0.16)
+    left, _ = row.contacts(p0, p0 + wp, S1)
+    supply = p1 + 0.3
+    row.hline(floorplan.METAL1, left, supply + 0.08, S1, 0.16)
+    row.vline(floorplan.METAL1, supply, S1 - 0.08, PITCH, 0.16)
+    return gap, row.pmos_zone(p0, p1, 0.26, S2 + 0.15), pad
+
+
+def load(row, x, width, length, pmos=False):
+    """One gate load drawn along the row, its source and drain on the supply; returns (pad x, right end)."""
+    pad = x + 0.15
+    y = 0.6 + length / 2
+    row.pad(pad, y)
+    a0 = x + 0.55
+    a1 = a0 + width
+    row.hline(floorplan.GATPOLY, x, a1 + 0.18, y, length)
+    row.cut(floorplan.GATPOLY, pad, y, 0.30)
+    row.rect(floorplan.ACTIV, a0, 0.26, a1, y + length / 2 + 0.34)
+    low_left, low_right = row.contacts(a0, a1, S0)
+    high = y + length / 2 + 0.19
+    left, right = row.contacts(a0, a1, high)
+    if pmos:
+        row.rect(floorplan.METAL1, left, high - 0.08, right, PITCH)
+        row.hline(floorplan.METAL1, right - 0.16, right + 0.3, S0, 0.16)
+        row.vline(floorplan.METAL1, right + 0.22, S0 - 0.08, PITCH, 0.16)
+        return pad, row.pmos_zone(a0, a1, 0.26, y + length / 2 + 0.34)
+    row.rect(floorplan.METAL1, low_left, 0, low_right, S0 + 0.08)
+    row.hline(floorplan.METAL1, left, right + 0.16, high, 0.16)
+    row.vline(floorplan.METAL1, right + 0.08, 0, high + 0.08, 0.16)
+    return pad, right + 0.5
+
+
+# bus lines over the rows, left to right
+BUS = ["vss", "vdd", "row_en", "wr", "wr_b", "low0", "low1", "low2", "low3",
+       "high0", "high1", "high2", "high3"]
+
+# device zones of a row slice: the replica rows share them, so wells line up across every rail
+NAND3_ZONE = (2.0, 1.35)
+INVERTER_ZONE = (2.25, 4.5)
+NAND2_ZONE = (1.6, 1.6)
+
+
+def bus_x(net):
+    return BUS_X0 + BUS.index(net) * BUS_PITCH
+
+
+def column_frame(path):
+    """Rails reaching the column's left edge, each with its supply, and the heights of its row labels."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    dbu = layout.dbu
+    edge = db.Region(db.Box(0, top.dbbox().bottom * 1000 - 1000, 20, top.dbbox().top * 1000 + 1000))
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*floorplan.METAL1))) & edge
+    well = db.Region(top.begin_shapes_rec(layout.layer(*floorplan.NWELL)))
+    rails = []
+    for polygon in metal.merged().each():
+        bounds = polygon.bbox()
+        centre = (bounds.bottom + bounds.top) / 2
+        supply = "vdd" if well.interacting(db.Region(db.Box(5, centre - 1, 15, centre + 1))).count() else "vss"
+        rails.append((centre * dbu, (bounds.top - bounds.bottom) * dbu, supply))
+    labels = {}
+    for shape in top.shapes(layout.layer(*floorplan.TEXT[floorplan.METAL3])).each():
+        if shape.is_text():
+            labels[shape.text_string] = shape.text_pos.y * dbu
+    return sorted(rails), labels
+
+
+def row_frame(rails, y):
+    """Origin and flip of the row slice whose row holds height y, anchored on its VDD rail."""
+    below = max((rail for rail in rails if rail[0] < y), default=None)
+    above = min((rail for rail in rails if rail[0] > y), default=None)
+    if below is None or above is None:
+        raise ValueError(f"no rails round y = {y:.3f}")
+    if above[2] == "vdd":
+        return above[0] - PITCH, False
+    if below[2] == "vdd":
+        return below[0] + PITCH, True
+    raise ValueError(f"no VDD rail next to y = {y:.3f}")
+
+
+def driver_slice(row, inputs, sizes, wordline_y=None, fline_y=None, edge=None):
+    """NAND3, W inverter and, unless sizes has no F NAND2, the F NAND2 of one row.
+
+    inputs holds the bus nets of the NAND3 gates c, b, a and of wr; wordline_y and fline_y are the
+    heights of the array's W and F lines, which leave on metal3 at the right edge.
+    Returns the x of the W strip and of the F strip.
+    """
+    (n3, p3), (ni, pi), nand = sizes
+    low, high, enable, write = inputs
+    x = bus_x(BUS[-1]) + 0.6
+    row.ptap(x)
+    gap, end, pad = nand3(row, x + 0.5, n3, p3, NAND3_ZONE)
+
+    # bus to the NAND3 pads on metal3, wr on its own track below them
+    for net, y in ((low, G1), (high, G2), (enable, G3)):
+        row.via2(bus_x(net), y)
+        row.hline(floorplan.METAL3, bus_x(net), pad, y, 0.2)
+        row.stack(pad, y)
+
+    block = end + 1.0
+    row.ptap(block - 0.5)
+    strip = inverter_end(block, INVERTER_ZONE) + 0.35
+    _, inverter_pad, drop = inverter(row, block, ni, pi, INVERTER_ZONE, strip + 0.1)
+
+    # select from the NAND3's gap to the inverter's pad on metal2
+    row.via1(gap, S1)
+    row.hline(floorplan.METAL2, gap, inverter_pad + 0.1, S1, 0.2)
+    row.vline(floorplan.METAL2, inverter_pad, G1, S1 + 0.1, 0.2)
+    row.via1(inverter_pad, G1)
+
+    row.vline(floorplan.METAL2, strip, *STRIP, 0.2)
+    row.via1(strip, S1)
+    if wordline_y is not None:
+        local = row.local(wordline_y)
+        row.via2(strip, local)
+        row.hline(floorplan.METAL3, strip - 0.145, edge, local, 0.2)
+    if nand is None:
+        return strip, None
+
+    # wr from the bus: metal3 over the NAND3, then metal1 under the W strip to the F NAND2's pad
+    row.via2(bus_x(write), 0.25)
+    row.hline(floorplan.METAL3, bus_x(write), drop, 0.25, 0.2)
+    # the drop sits a little above S0, so its metal1 landing keeps clear of the VSS rail
+    row.rect(floorplan.METAL3, drop - 0.145, 0.15, drop + 0.145, S0 + 0.15)
+    row.stack(drop, S0 + 0.08)
+    block = strip + 0.75
+    row.ptap(block - 0.5)
+    nand_gap, nand_end, nand_pad = nand2(row, block, nand[0], nand[1], NAND2_ZONE)
+    row.hline(floorplan.METAL1, drop, nand_pad + 0.08, S0, 0.16)
+    row.rect(floorplan.METAL1, nand_pad - 0.155, S0 - 0.08, nand_pad + 0.155, G1)
+    row.rect(floorplan.METAL1, strip - 0.155, S1, strip + 0.155, G2 + 0.08)
+    row.hline(floorplan.METAL1, strip, nand_pad, G2, 0.16)
+
+    fstrip = nand_end + 0.35
+    row.via1(nand_gap, S1)
+    row.hline(floorplan.METAL2, nand_gap, fstrip, S1, 0.2)
+    row.vline(floorplan.METAL2, fstrip, *STRIP, 0.2)
+    if fline_y is not None:
+        local = row.local(fline_y)
+        row.via2(fstrip, local)
+        row.hline(floorplan.METAL3, fstrip - 0.145, edge, local, 0.2)
+    return strip, fstrip
+
+
+DRIVER = ((0.9, 0.6), (1.0, 2.0), (1.6, 1.6))
+READ_REPLICA = ((2.0, 1.35), (2.25, 4.5), None)
+
+
+def slice_width():
+    x = bus_x(BUS[-1]) + 0.6 + 0.5
+    x += 1.02 + NAND3_ZONE[0] + 0.65 + NAND3_ZONE[1] + 0.95 + 1.0
+    x = inverter_end(x, INVERTER_ZONE) + 0.35 + 0.75
+    x += 0.55 + NAND2_ZONE[0] + 0.65 + NAND2_ZONE[1] + 0.95 + 0.35
+    return round(x + 0.85, 2)
+
+
+def draw(layout, column):
+    rails, labels = column_frame(column)
+    top = layout.create_cell("decoder")
+    edge = slice_width()
+    ports = {}
+
+    # row slices and the read replica beside the reference row
+    frames = []
+    for index in range(ROWS):
+        origin, flip = row_frame(rails, labels[f"w{index}"])
+        row = Row(top, origin, flip)
+        strip, fstrip = driver_slice(row, (f"high{index // 4}", f"low{index % 4}", "row_en", "wr"), DRIVER,
+                                     labels[f"w{index}"], labels[f"f{index}"], edge)
+        frames.append((origin, flip))
+    origin, flip = row_frame(rails, labels["rwl"])
+    row = Row(top, origin, flip)
+    driver_slice(row, ("wr_b", "vdd", "row_en", "wr"), READ_REPLICA, labels["rwl"], None, edge)
+    frames.append((origin, flip))
+    for name in [f"w{index}" for index in range(ROWS)] + [f"f{index}" for index in range(ROWS)] + ["rwl"]:
+        y = labels[name]
+        ports[name] = (floorplan.METAL3, edge - 0.2, y - 0.1, edge, y + 0.1)
+
+    # rails at every row boundary, and the supply lines of the bus tied to them
+    heights = sorted({round(origin, 4) for origin, _ in frames} | {round(origin + (-1 if flip else 1) * PITCH, 4)
+                                                                    for origin, flip in frames})
+    bottom, top_y = heights[0], heights[-1]
+    for y in heights:
+        box(top, floorplan.METAL1, 0, y - RAIL / 2, edge, y + RAIL / 2)
+    for index, y in enumerate(heights):
+        supply = "vdd" if any(abs(rail[0] - y) < 0.01 and rail[2] == "vdd" for rail in rails) else None
+        if supply is None:
+            supply = "vss" if any(abs(rail[0] - y) < 0.01 for rail in rails) else None
+        if supply is None:
+            # the replica's own VSS rail below the reference row
+            supply = "vss"
+        x = bus_x(supply)
+        box(top, floorplan.VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for net in BUS:
+        x = bus_x(net)
+        box(top, floorplan.METAL2, x - 0.1, bottom - 0.15, x + 0.1, top_y + 0.15)
+        ports.setdefault(net, (floorplan.METAL2, x - 0.1, bottom - 0.15, x + 0.1, bottom + 0.15))
+
+    outline = (0, bottom - 0.3, edge, top_y + 0.3)
+    box(top, PR_BOUNDARY, *outline)
+    return top, ports, outline
+
+
+PORTS = ([f"w{row}" for row in range(ROWS)] + [f"f{row}" for row in range(ROWS)]
+         + ["rwl", "row_en", "wr", "vdd", "vss"])
+
+
+def main(column, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, ports, outline = draw(layout, column)
+    for name in PORTS:
+        if name in ports:
+            floorplan.label(top, *ports[name], name)
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(path)
+    width, height = outline[2] - outline[0], outline[3] - outline[1]
+    print(f"decoder: {width:.2f} x {height:.2f} um, {width * height:.1f} um2")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: decoder.py COLUMN.gds OUT.gds")
+    main(*sys.argv[1:])
