@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -69,10 +70,27 @@ def plain_colours(view, layout):
         view.insert_layer(view.end_layers(), node)
 
 
+def add_right(layout, top, path):
+    """Read a second layout and place its top cell with its left edge on top's right edge."""
+    if not path.is_file() or path.stat().st_size == 0:
+        print(f"error: {path}: no such file or empty", file=sys.stderr)
+        return False
+    other = db.Layout()
+    other.read(str(path))
+    cell = layout.create_cell(other.top_cell().name + "_right")
+    cell.copy_tree(other.top_cell())
+    dx = top.dbbox().right - cell.dbbox().left
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, 0)))
+    return True
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
+    parser.add_argument("--right", help="a second GDS abutted at the first one's right edge")
+    parser.add_argument("--window", nargs=4, type=float, metavar=("X1", "Y1", "X2", "Y2"),
+                        help="draw only this box, in um")
     args = parser.parse_args()
 
     gds = Path(args.gds)
@@ -92,6 +110,9 @@ def main():
     if layout.top_cells() == [] or view.cellview(0).cell.bbox().empty():
         print(f"error: {gds}: no shapes to draw", file=sys.stderr)
         return 2
+    if args.right:
+        if not add_right(layout, view.cellview(0).cell, Path(args.right)):
+            return 2
     view.max_hier()
 
     if not kit_colours(view):
@@ -107,6 +128,11 @@ def main():
         iterator.next()
 
     box = view.cellview(0).cell.dbbox()
+    if args.window:
+        box = box & db.DBox(*args.window)
+        if box.empty():
+            print("error: the window holds no part of the layout", file=sys.stderr)
+            return 2
     scale = LONG_SIDE / max(box.width(), box.height())
     width, height = max(round(box.width() * scale), 1), max(round(box.height() * scale), 1)
     view.zoom_box(box)

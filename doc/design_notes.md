@@ -251,3 +251,15 @@ the read pulse 18 ps long (gear 10 ps). The checkerboard under the trapezoidal r
 the lowest BL at SAE at ff_hot 11 mV under gear's. The trapezoidal reading errs low on the BL level,
 the safe side of the timing budget, and by about 3 % of the differential, inside every row's margin;
 the verification record gives the figures.
+
+## Row decoder drawing, first cut
+
+The decoder is drawn by `layout/decoder.py` with its gates running along the row, so a device's width lies along x and only its fingers stack up the 2.17 um pitch. Every device of a row slice then keeps its schematic width in one finger, and no series stack is folded. The NAND3's nmos stack has no contacts between its gates and runs at 0.31 um, while its parallel pmos needs 0.51 um, so two of its gates step in poly on either side of the nmos. Every slice takes the heights of its rails and of the W, F and RWL labels from the column's GDS and anchors on its VDD rail. W and F reach any height through a Metal2 strip over the row.
+
+The first kit DRC run of the decoder alone failed on minimum areas (ptap Activ and pSD, via landings on Metal1 to Metal3), on overlapping contacts under the VDD rail shared by the read replica and row 0, and on Metal1 notches at the wr drop and the F NAND2's pad. Larger landings, one contact at a fixed place under the shared rail and wider pad straps fixed all of them, and the decoder alone now passes the kit's deck.
+
+With the decoder abutted to one column, the deck finds one M1.a error at the column's boundary rail. The read replica is anchored on the reference row's VDD rail, so its own VSS rail lies 0.42 um below the column's boundary rail while the reference row is 1.75 um tall, and the two rails overlap in a 0.03 um step at the edge. The step goes away once the reference row is drawn at the row pitch.
+
+The predecode, the F replica and its loads are not drawn yet, so LVS of the decoder fails on the missing a0 to a3 and frep ports. The wire estimates of the predecode lines are removed from `cells/predecode.sp`. The replica's two wire loads (36 fF on the W replica, 46 fF on F) are drawn as nmos gate area at about 11.5 fF/um2, which is the charge per volt of a 4 by 1 um sg13_lv_nmos gate swung from 0 to 1.2 V at tt.
+
+The decoder bench (`benches/decoder.sp`) reads and writes every address with the row-line loads of 16 columns. On the schematic it finds no wrong line at any of the five corners. Row enable to W at 50 % is 0.13 ns (ff_hot) to 0.25 ns (ss_cold), and the read W pulse is 1.51 to 1.54 ns wide for a 1.5 ns row enable. A run costs 21 to 25 s of CPU a corner.
