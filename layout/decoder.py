@@ -1,4 +1,4 @@
-"""Drawn row decoder: one row slice per array row, the replica rows and the predecode below them."""
+"""Drawn row decoder: one row slice per array row, the replica rows, their loads and the predecode below them."""
 
 import pathlib
 import sys
@@ -98,6 +98,24 @@ class Row:
         self.rect(floorplan.ACTIV, x - 0.22, -0.15, x + 0.22, 0.15)
         self.rect(floorplan.PSD, x - 0.25, -0.27, x + 0.25, 0.27)
         self.cut(floorplan.CONT, x, 0, 0.16)
+
+    def jog(self, x, low, high):
+        """Via1 at low and via2 at high joined on metal2, long enough for its minimum area."""
+        self.via1(x, low)
+        self.via2(x, high)
+        bottom, top = min(low, high) - 0.145, max(low, high) + 0.145
+        if top - bottom < 0.72:
+            top = bottom + 0.72
+        self.vline(floorplan.METAL2, x, bottom, top, 0.2)
+
+    def strip(self, x, track, low=STRIP[0], high=STRIP[1]):
+        """Output strip on metal2 from the metal1 at S1 up or down to a metal3 track."""
+        self.vline(floorplan.METAL2, x, min(low, track - 0.145), max(high, track + 0.145), 0.2)
+        self.via1(x, S1)
+        self.via2(x, track)
+
+    def track(self, x1, x2, y):
+        self.hline(floorplan.METAL3, min(x1, x2) - 0.145, max(x1, x2) + 0.145, y, 0.2)
 
 
 def nand3(row, x, wn, wp, zone):
@@ -213,28 +231,48 @@ def nand2(row, x, wn, wp, zone):
     return gap, row.pmos_zone(p0, p1, 0.26, S2 + 0.15), pad
 
 
-def load(row, x, width, length, pmos=False):
-    """One gate load drawn along the row, its source and drain on the supply; returns (pad x, right end)."""
-    pad = x + 0.15
-    y = 0.6 + length / 2
-    row.pad(pad, y)
-    a0 = x + 0.55
-    a1 = a0 + width
-    row.hline(floorplan.GATPOLY, x, a1 + 0.18, y, length)
-    row.cut(floorplan.GATPOLY, pad, y, 0.30)
-    row.rect(floorplan.ACTIV, a0, 0.26, a1, y + length / 2 + 0.34)
-    low_left, low_right = row.contacts(a0, a1, S0)
-    high = y + length / 2 + 0.19
+LOAD_CONTACT = 0.3
+LOAD_GATE = 0.49
+
+
+def nmos_load(row, x, width, length):
+    """Gate load with both diffusions on VSS, its lower contacts under the rail; returns the pad."""
+    pad = (x + 0.15, LOAD_GATE + length / 2)
+    a0, a1 = x + 0.55, x + 0.55 + width
+    high = LOAD_GATE + length + 0.19
+    row.rect(floorplan.GATPOLY, x, LOAD_GATE, a1 + 0.18, LOAD_GATE + length)
+    row.pad(*pad)
+    row.rect(floorplan.ACTIV, a0, LOAD_CONTACT - 0.15, a1, high + 0.15)
+    left, right = row.contacts(a0, a1, LOAD_CONTACT)
+    row.rect(floorplan.METAL1, left, 0, right, LOAD_CONTACT + 0.08)
     left, right = row.contacts(a0, a1, high)
-    if pmos:
-        row.rect(floorplan.METAL1, left, high - 0.08, right, PITCH)
-        row.hline(floorplan.METAL1, right - 0.16, right + 0.3, S0, 0.16)
-        row.vline(floorplan.METAL1, right + 0.22, S0 - 0.08, PITCH, 0.16)
-        return pad, row.pmos_zone(a0, a1, 0.26, y + length / 2 + 0.34)
-    row.rect(floorplan.METAL1, low_left, 0, low_right, S0 + 0.08)
-    row.hline(floorplan.METAL1, left, right + 0.16, high, 0.16)
-    row.vline(floorplan.METAL1, right + 0.08, 0, high + 0.08, 0.16)
-    return pad, right + 0.5
+    row.hline(floorplan.METAL1, left, a1 + 0.34, high, 0.16)
+    row.vline(floorplan.METAL1, a1 + 0.26, 0, high + 0.08, 0.16)
+    return pad
+
+
+def pmos_load(row, x, width, length, well):
+    """Gate load with both diffusions on VDD, upper contacts merged into the rail; returns the pad.
+
+    well is the nwell column it shares with the row across the VDD rail.
+    """
+    top = PITCH - 0.41
+    gate = top - 0.19 - length
+    low = gate - 0.19
+    pad = (x + 0.15, gate + length / 2)
+    a0, a1 = x + 0.55, x + 0.55 + width
+    row.rect(floorplan.GATPOLY, x, gate, a1 + 0.18, gate + length)
+    row.pad(*pad)
+    row.rect(floorplan.ACTIV, a0, low - 0.15, a1, top + 0.15)
+    # the implant runs on up to meet the W driver's across the rail, since a gap would be too narrow
+    row.rect(floorplan.PSD, a0 - 0.3, low - 0.45, a1 + 0.3, 2 * PITCH - S2 - 0.45)
+    row.rect(floorplan.NWELL, well[0], low - 0.46, well[1], PITCH)
+    left, right = row.contacts(a0, a1, top)
+    row.rect(floorplan.METAL1, left, top - 0.08, right, PITCH)
+    left, right = row.contacts(a0, a1, low)
+    row.hline(floorplan.METAL1, left, a1 + 0.34, low, 0.16)
+    row.vline(floorplan.METAL1, a1 + 0.26, low - 0.08, PITCH, 0.16)
+    return pad
 
 
 # bus lines over the rows, left to right
@@ -362,55 +400,217 @@ def slice_width():
     return round(x + 0.85, 2)
 
 
+# predecode rows: an address channel and two gate slots for each of the two groups
+PREDECODE_NAND = ((0.6, 0.45), (0.6, 0.6))
+PREDECODE_DRIVER = ((0.6, 1.2), (0.6, 1.2))
+ADDRESS_INVERTER = (0.3, 0.6)
+CHANNEL_PITCH = 0.41
+GROUPS = (("low", 0, 1, 6.0), ("high", 2, 3, 17.3))
+LOAD_GAP = 2.6
+
+
+def group_frame(channel):
+    """Channel lines, the x of both slots and of the output strips of a predecode group."""
+    lines = [channel + index * CHANNEL_PITCH for index in range(4)]
+    first = lines[-1] + 0.77
+    first_end = first + 0.55 + PREDECODE_NAND[1][0] + 0.65 + PREDECODE_NAND[1][1] + 0.95
+    second = first_end + 1.0
+    second_end = second + 0.55 + PREDECODE_DRIVER[1][0] + 0.65 + PREDECODE_DRIVER[1][1] + 0.95
+    return lines, first, first_end + 0.15, second, second_end + 0.35
+
+
+def channel_nets(low, high):
+    return [f"a{low}", f"a{low}_b", f"a{high}", f"a{high}_b"]
+
+
+def predecode_slots(row, groups):
+    for _, _, _, channel in groups:
+        _, first, _, second, _ = group_frame(channel)
+        row.ptap(first - 0.5)
+        row.ptap(second - 0.5)
+
+
+def predecode_line(row, channel, low, high, code, name):
+    """NAND2 and driver of one predecode line, its output carried to the bus on metal3."""
+    lines, first, _, second, strip = group_frame(channel)
+    nets = channel_nets(low, high)
+    gap, _, pad = nand2(row, first, *PREDECODE_NAND[0], PREDECODE_NAND[1])
+    inputs = (nets[0] if code & 1 else nets[1], nets[2] if code & 2 else nets[3])
+    for net, y in zip(inputs, (G2, G1)):
+        x = lines[nets.index(net)]
+        row.via2(x, y)
+        row.track(x, pad, y)
+        row.stack(pad, y)
+
+    _, driver_pad, _ = inverter(row, second, *PREDECODE_DRIVER[0], PREDECODE_DRIVER[1], strip + 0.1)
+    row.via1(gap, S1)
+    row.hline(floorplan.METAL2, gap, driver_pad + 0.1, S1, 0.2)
+    row.vline(floorplan.METAL2, driver_pad, G1, S1 + 0.1, 0.2)
+    row.via1(driver_pad, G1)
+
+    # low lines return on G3, high lines below on their own track, since the high ones cross the low group
+    track = G3 if name.startswith("low") else 0.25
+    row.strip(strip, track, low=min(STRIP[0], track - 0.145))
+    row.via2(bus_x(name), track)
+    row.track(bus_x(name), strip, track)
+
+
+def address_inverters(row, channel, low, high):
+    """Complements of both address bits of a group, each returned to its channel line."""
+    lines, first, first_strip, second, strip = group_frame(channel)
+    _, pad, _ = inverter(row, first, *ADDRESS_INVERTER, PREDECODE_NAND[1], first_strip + 0.1)
+    row.via2(lines[0], G1)
+    row.track(lines[0], pad, G1)
+    row.stack(pad, G1)
+    row.strip(first_strip, G3, low=S1 - 0.1)
+    row.via2(lines[1], G3)
+    row.track(lines[1], first_strip, G3)
+
+    # the second input comes in on G2 and steps down at the pad, since G1 carries the first
+    _, pad, _ = inverter(row, second, *ADDRESS_INVERTER, PREDECODE_DRIVER[1], strip + 0.1)
+    row.via2(lines[2], G2)
+    row.track(lines[2], pad, G2)
+    row.jog(pad, G1, G2)
+    row.strip(strip, 0.25, low=0.105)
+    row.via2(lines[3], 0.25)
+    row.track(lines[3], strip, 0.25)
+
+
+def write_inverter(row, channel):
+    """wr_b from wr, both on the bus."""
+    _, first, first_strip, _, _ = group_frame(channel)
+    _, pad, _ = inverter(row, first, *ADDRESS_INVERTER, PREDECODE_NAND[1], first_strip + 0.1)
+    row.via2(bus_x("wr"), G1)
+    row.track(bus_x("wr"), pad, G1)
+    row.stack(pad, G1)
+    row.strip(first_strip, G3, low=S1 - 0.1)
+    row.via2(bus_x("wr_b"), G3)
+    row.track(bus_x("wr_b"), first_strip, G3)
+
+
+def replica_loads(upper, lower, strip, fstrip):
+    """Gate loads of the F replica in two rows that share a VSS rail below the replica.
+
+    The upper row shares the replica's VDD rail, so its pmos load sits in the W driver's nwell column
+    and its nmos loads stay short. The long loads go in the lower row, which has no rail of its own.
+    """
+    upper_track = LOAD_GATE + 0.065
+    pads = [nmos_load(upper, 6.0, 8.0, 0.13), nmos_load(upper, 23.2, 3.2, 0.13)]
+    well = (16.52, 22.29)
+    x, y = pmos_load(upper, 16.29, 3.2, 0.13, well)
+    upper.jog(x, y, upper_track)
+    for x, y in pads:
+        upper.stack(x, y)
+    upper.track(pads[0][0], fstrip, upper_track)
+    upper.via2(fstrip, upper_track)
+    for x in (15.5, 22.8):
+        upper.ptap(x)
+
+    lower_track = LOAD_GATE + 0.5
+    x, y = nmos_load(lower, 6.0, 2.4, 0.25)
+    lower.jog(x, y, lower_track)
+    start = x
+    x, y = nmos_load(lower, 9.6, 3.1, 1.0)
+    lower.stack(x, y)
+    lower.track(start, strip, lower_track)
+    lower.via2(strip, lower_track)
+    x, y = nmos_load(lower, 23.2, 4.0, 1.0)
+    lower.stack(x, y)
+    lower.track(x, fstrip, lower_track)
+    lower.via2(fstrip, lower_track)
+    return lower.y(lower_track)
+
+
 def draw(layout, column):
     rails, labels = column_frame(column)
     top = layout.create_cell("decoder")
     edge = slice_width()
     ports = {}
+    frames = []
 
     # row slices and the read replica beside the reference row
-    frames = []
     for index in range(ROWS):
         origin, flip = row_frame(rails, labels[f"w{index}"])
         row = Row(top, origin, flip)
-        strip, fstrip = driver_slice(row, (f"high{index // 4}", f"low{index % 4}", "row_en", "wr"), DRIVER,
-                                     labels[f"w{index}"], labels[f"f{index}"], edge)
-        frames.append((origin, flip))
+        driver_slice(row, (f"high{index // 4}", f"low{index % 4}", "row_en", "wr"), DRIVER,
+                     labels[f"w{index}"], labels[f"f{index}"], edge)
+        frames.append((origin, flip, edge))
     origin, flip = row_frame(rails, labels["rwl"])
+    if flip:
+        raise ValueError("the reference row has its VSS rail on top, so nothing fits below the read replica")
     row = Row(top, origin, flip)
     driver_slice(row, ("wr_b", "vdd", "row_en", "wr"), READ_REPLICA, labels["rwl"], None, edge)
-    frames.append((origin, flip))
+    frames.append((origin, flip, edge))
     for name in [f"w{index}" for index in range(ROWS)] + [f"f{index}" for index in range(ROWS)] + ["rwl"]:
         y = labels[name]
         ports[name] = (floorplan.METAL3, edge - 0.2, y - 0.1, edge, y + 0.1)
 
-    # rails at every row boundary, and the supply lines of the bus tied to them
-    heights = sorted({round(origin, 4) for origin, _ in frames} | {round(origin + (-1 if flip else 1) * PITCH, 4)
-                                                                    for origin, flip in frames})
-    bottom, top_y = heights[0], heights[-1]
-    for y in heights:
-        box(top, floorplan.METAL1, 0, y - RAIL / 2, edge, y + RAIL / 2)
-    for index, y in enumerate(heights):
-        supply = "vdd" if any(abs(rail[0] - y) < 0.01 and rail[2] == "vdd" for rail in rails) else None
-        if supply is None:
-            supply = "vss" if any(abs(rail[0] - y) < 0.01 for rail in rails) else None
-        if supply is None:
-            # the replica's own VSS rail below the reference row
-            supply = "vss"
+    # F replica mirrored below the read replica, then its loads; these rails stop short of the
+    # column's periphery
+    inner = edge - 0.6
+    replica = Row(top, origin, True)
+    strip, fstrip = driver_slice(replica, ("wr", "vdd", "row_en", "wr"), DRIVER)
+    frames.append((origin, True, inner))
+    upper = Row(top, origin - 2 * PITCH, False)
+    lower = Row(top, origin - 2 * PITCH, True)
+    frames.append((upper.origin, False, inner))
+    load_bottom = replica_loads(upper, lower, strip, fstrip)
+    for x in (strip, fstrip):
+        box(top, floorplan.METAL2, x - 0.1, load_bottom - 0.145, x + 0.1, replica.y(STRIP[1]))
+    ports["frep"] = (floorplan.METAL2, fstrip - 0.1, replica.y(S1) - 0.1, fstrip + 0.1, replica.y(S1) + 0.1)
+
+    # predecode rows, mirrored in pairs below the loads
+    start = lower.origin - LOAD_GAP
+    predecode = []
+    for index in range(6):
+        pair_origin = start - 2 * PITCH * ((index + 1) // 2)
+        predecode.append(Row(top, pair_origin, index % 2 == 0))
+        frames.append((pair_origin, index % 2 == 0, inner))
+    for row in predecode:
+        predecode_slots(row, GROUPS)
+    for code in range(4):
+        for group, low, high, channel in GROUPS:
+            predecode_line(predecode[code], channel, low, high, code, f"{group}{code}")
+    for _, low, high, channel in GROUPS:
+        address_inverters(predecode[4], channel, low, high)
+    write_inverter(predecode[5], GROUPS[0][3])
+
+    # rails at every row boundary, each tied to its supply line of the bus
+    heights = {}
+    for origin, flip, end in frames:
+        for y, supply in ((origin, "vss"), (origin + (-1 if flip else 1) * PITCH, "vdd")):
+            key = round(y, 4)
+            heights[key] = (supply, max(end, heights.get(key, (supply, 0))[1]))
+    heights[round(lower.origin, 4)] = ("vss", inner)
+    for y, (supply, end) in heights.items():
+        box(top, floorplan.METAL1, 0, y - RAIL / 2, end, y + RAIL / 2)
         x = bus_x(supply)
         box(top, floorplan.VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # bus and address channels reach the bottom edge, where their pins are
+    shapes = top.dbbox()
+    bottom, top_y = shapes.bottom, shapes.top
     for net in BUS:
         x = bus_x(net)
-        box(top, floorplan.METAL2, x - 0.1, bottom - 0.15, x + 0.1, top_y + 0.15)
-        ports.setdefault(net, (floorplan.METAL2, x - 0.1, bottom - 0.15, x + 0.1, bottom + 0.15))
+        box(top, floorplan.METAL2, x - 0.1, bottom, x + 0.1, max(heights) + 0.15)
+        ports.setdefault(net, (floorplan.METAL2, x - 0.1, bottom, x + 0.1, bottom + 0.3))
+    channel_top = max(predecode[0].y(y + side) for y in (G1, G2) for side in (-0.145, 0.145))
+    for _, low, high, channel in GROUPS:
+        lines = group_frame(channel)[0]
+        for net, x in zip(channel_nets(low, high), lines):
+            box(top, floorplan.METAL2, x - 0.1, bottom, x + 0.1, channel_top)
+            if not net.endswith("_b"):
+                ports[net] = (floorplan.METAL2, x - 0.1, bottom, x + 0.1, bottom + 0.3)
 
-    outline = (0, bottom - 0.3, edge, top_y + 0.3)
+    if shapes.left < 0 or shapes.right > edge:
+        raise ValueError(f"shapes reach from x = {shapes.left:.3f} to {shapes.right:.3f}, outside 0 to {edge}")
+    outline = (0, bottom, edge, top_y)
     box(top, PR_BOUNDARY, *outline)
     return top, ports, outline
 
 
-PORTS = ([f"w{row}" for row in range(ROWS)] + [f"f{row}" for row in range(ROWS)]
-         + ["rwl", "row_en", "wr", "vdd", "vss"])
+PORTS = (["a0", "a1", "a2", "a3", "row_en", "wr"] + [f"w{row}" for row in range(ROWS)]
+         + [f"f{row}" for row in range(ROWS)] + ["rwl", "frep", "vdd", "vss"])
 
 
 def main(column, path):
@@ -418,8 +618,7 @@ def main(column, path):
     layout.dbu = 0.001
     top, ports, outline = draw(layout, column)
     for name in PORTS:
-        if name in ports:
-            floorplan.label(top, *ports[name], name)
+        floorplan.label(top, *ports[name], name)
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
     width, height = outline[2] - outline[0], outline[3] - outline[1]
