@@ -6,9 +6,9 @@ CONFIG := signoff/retbit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists stimuli layout decoder layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings model-record bist flow plots clean
+.PHONY: all netlists stimuli layout row-loads decoder layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent crossings model-record bist flow plots clean
 
-all: netlists stimuli layout
+all: netlists stimuli layout row-loads
 
 netlists:
 	$(PYTHON) cells/generate.py
@@ -22,8 +22,13 @@ layout:
 	$(PYTHON) layout/column.py build/layout/column.gds
 	$(PYTHON) layout/decoder.py build/layout/column.gds build/layout/decoder.gds
 
+# the row-line loads of 16 columns for the decoder's bench, from the column as extracted
+row-loads: layout
+	$(SIGNOFF) extract signoff/column.toml column
+	$(PYTHON) benches/row_loads.py build/extracted/column.spice build/decoder/row_loads.sp
+
 # the decoder alone through its address sweep at typical
-decoder: netlists layout
+decoder: netlists row-loads
 	$(SIGNOFF) sim signoff/decoder.toml decoder --corner tt
 
 # the project's own measure of LU.b and the wide-metal spacing rules on the drawn column
@@ -39,7 +44,7 @@ test: pytest layout-rules signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists stimuli layout
+signoff: netlists stimuli layout row-loads
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

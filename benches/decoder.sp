@@ -24,53 +24,16 @@ ren row_ens row_en 200
 xdec a0 a1 a2 a3 row_en wr w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 rwl frep vdd 0 decoder
 
-* row-line loads of 16 columns
-* Gates: a1 of 16 cells on each W, a3 and a2 of 16 cells on each F, and 24 reference cells (16 in
-* the columns, 8 on the control block's replica) with two 0.15/0.25 gates each on RWL. Wires: the
-* extracted column carries 2.25 fF on each W, 2.90 fF on each F and 1.36 fF on RWL, times 16.
-.subckt wload w vss
-xa1 vss w vss vss sg13_lv_nmos w=2.40u l=0.25u
-cwire w vss 36f
-.ends
-.subckt fload f vdd vss
-xa3 vss f vss vss sg13_lv_nmos w=11.20u l=0.13u
-xa2 vdd f vdd vdd sg13_lv_pmos w=3.20u l=0.13u
-cwire f vss 46.4f
-.ends
-xlw0 w0 0 wload
-xlw1 w1 0 wload
-xlw2 w2 0 wload
-xlw3 w3 0 wload
-xlw4 w4 0 wload
-xlw5 w5 0 wload
-xlw6 w6 0 wload
-xlw7 w7 0 wload
-xlw8 w8 0 wload
-xlw9 w9 0 wload
-xlw10 w10 0 wload
-xlw11 w11 0 wload
-xlw12 w12 0 wload
-xlw13 w13 0 wload
-xlw14 w14 0 wload
-xlw15 w15 0 wload
-xlf0 f0 vdd 0 fload
-xlf1 f1 vdd 0 fload
-xlf2 f2 vdd 0 fload
-xlf3 f3 vdd 0 fload
-xlf4 f4 vdd 0 fload
-xlf5 f5 vdd 0 fload
-xlf6 f6 vdd 0 fload
-xlf7 f7 vdd 0 fload
-xlf8 f8 vdd 0 fload
-xlf9 f9 vdd 0 fload
-xlf10 f10 vdd 0 fload
-xlf11 f11 vdd 0 fload
-xlf12 f12 vdd 0 fload
-xlf13 f13 vdd 0 fload
-xlf14 f14 vdd 0 fload
-xlf15 f15 vdd 0 fload
-xlrwl 0 rwl 0 0 sg13_lv_nmos w=7.20u l=0.25u
-crwl rwl 0 21.8f
+* row-line loads of 16 columns, written by benches/row_loads.py from the extracted column
+.include build/decoder/row_loads.sp
+xloads w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 rwl vdd 0 row_loads
+
+* the control block's own load on rwl: 8 reference cells of its replica bitline, two gates each,
+* and the inverter that waits for rwl to fall
+xrref 0 rwl 0 0 sg13_lv_nmos w=2.40u l=0.25u
+xrlowp vdd rwl vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xrlown 0 rwl 0 0 sg13_lv_nmos w=0.40u l=0.13u
 
 .control
 set num_threads=1

@@ -89,3 +89,15 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
     assert decoder.main() == 1
     (tmp_path / "lines.txt").write_text("0 0 0 1\n1e-9 0 1e-9 1\n")
     assert decoder.main() == 1
+
+
+def test_f_beyond_the_rails():
+    time, row_en, rwl, w, f = sweep()
+    cycle = decoder.CYCLE
+    f[3] += 0.15 * (abs(time - (6 * cycle + 1.2e-9)) < 50e-12)    # row 3 read, kicked up
+    f[1] -= 0.08 * (abs(time - (3 * cycle + 1.6e-9)) < 50e-12)    # row 1 written, below vss
+    f[9] += 0.20 * (abs(time - (5 * cycle + 1.6e-9)) < 50e-12)    # row 9 idle, above vdd
+    above, below, anywhere = decoder.excursion(time, f, VDD)
+    assert above == pytest.approx(0.15, abs=1e-3)
+    assert below == pytest.approx(0.08, abs=1e-3)
+    assert anywhere == pytest.approx(0.20, abs=1e-3)

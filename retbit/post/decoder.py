@@ -1,4 +1,4 @@
-"""Wrong row lines and decode timing from the address sweep of benches/decoder.sp."""
+"""Wrong row lines, decode timing and F beyond the rails from the address sweep of benches/decoder.sp."""
 
 import sys
 
@@ -66,6 +66,19 @@ def check(time, row_en, rwl, w, f, vdd, cycle=CYCLE, cycles=CYCLES):
     return wrong, max(decodes), min(widths)
 
 
+def excursion(time, f, vdd, cycle=CYCLE, cycles=CYCLES):
+    """F of the addressed row above VDD in reads and below VSS in writes, and any F line beyond either rail."""
+    above, below = [], []
+    for k, (address, write) in enumerate(schedule(cycles)):
+        window = (time >= k * cycle) & (time < (k + 1) * cycle)
+        if write:
+            below.append(-f[address][window].min())
+        else:
+            above.append(f[address][window].max() - vdd)
+    anywhere = max(max(line.max() - vdd, -line.min()) for line in f)
+    return max(above), max(below), anywhere
+
+
 def main():
     folder = run_folder()
     vdd = supply()
@@ -75,12 +88,16 @@ def main():
         w = columns[4:4 + ROWS]
         f = columns[4 + ROWS:]
         wrong, decode, width = check(time, row_en, rwl, w, f, vdd)
+        above, below, anywhere = excursion(time, f, vdd)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"wrong_lines = {wrong}")
     print(f"decode_ns = {decode * 1e9:.3f}")
     print(f"w_width_ns = {width * 1e9:.3f}")
+    print(f"f_read_above_mv = {above * 1e3:.1f}")
+    print(f"f_write_below_mv = {below * 1e3:.1f}")
+    print(f"f_beyond_rails_mv = {anywhere * 1e3:.1f}")
     return 0
 
 
