@@ -282,7 +282,7 @@ BUS = ["vss", "vdd", "row_en", "wr", "wr_b", "low0", "low1", "low2", "low3",
 # device zones of a row slice: the replica rows share them, so wells line up across every rail
 NAND3_ZONE = (2.0, 1.35)
 INVERTER_ZONE = (2.25, 4.5)
-NAND2_ZONE = (1.6, 1.6)
+NAND2_ZONE = (3.2, 3.2)
 
 
 def bus_x(net):
@@ -388,8 +388,16 @@ def driver_slice(row, inputs, sizes, wordline_y=None, fline_y=None, edge=None):
     return strip, fstrip
 
 
-DRIVER = ((0.9, 0.6), (1.0, 2.0), (1.6, 1.6))
+DRIVER = ((0.9, 0.6), (1.0, 2.0), (3.2, 3.2))
 READ_REPLICA = ((2.0, 1.35), (2.25, 4.5), None)
+
+
+def driver_well():
+    """The nwell column of a slice's W driver."""
+    x = bus_x(BUS[-1]) + 0.6 + 0.5
+    x += 1.02 + NAND3_ZONE[0] + 0.65 + NAND3_ZONE[1] + 0.95 + 1.0
+    start = x + 0.55 + INVERTER_ZONE[0] + 0.65
+    return start - 0.32, start + INVERTER_ZONE[1] + 0.95
 
 
 def slice_width():
@@ -495,15 +503,16 @@ def replica_loads(upper, lower, strip, fstrip):
     and its nmos loads stay short. The long loads go in the lower row, which has no rail of its own.
     """
     upper_track = LOAD_GATE + 0.065
-    pads = [nmos_load(upper, 6.0, 8.0, 0.13), nmos_load(upper, 23.2, 3.2, 0.13)]
-    well = (16.52, 22.29)
-    x, y = pmos_load(upper, 16.29, 3.2, 0.13, well)
+    well = driver_well()
+    right = strip + 0.56
+    pads = [nmos_load(upper, 6.0, 8.0, 0.13), nmos_load(upper, right, 3.2, 0.13)]
+    x, y = pmos_load(upper, well[0] - 0.23, 3.2, 0.13, well)
     upper.jog(x, y, upper_track)
     for x, y in pads:
         upper.stack(x, y)
     upper.track(pads[0][0], fstrip, upper_track)
     upper.via2(fstrip, upper_track)
-    for x in (15.5, 22.8):
+    for x in (well[0] - 1.02, well[1] + 0.51):
         upper.ptap(x)
 
     lower_track = LOAD_GATE + 0.5
@@ -514,7 +523,7 @@ def replica_loads(upper, lower, strip, fstrip):
     lower.stack(x, y)
     lower.track(start, strip, lower_track)
     lower.via2(strip, lower_track)
-    x, y = nmos_load(lower, 23.2, 4.0, 1.0)
+    x, y = nmos_load(lower, right, 4.0, 1.0)
     lower.stack(x, y)
     lower.track(x, fstrip, lower_track)
     lower.via2(fstrip, lower_track)
