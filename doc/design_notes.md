@@ -263,3 +263,49 @@ With the decoder abutted to one column, the deck finds one M1.a error at the col
 The predecode, the F replica and its loads are not drawn yet, so LVS of the decoder fails on the missing a0 to a3 and frep ports. The wire estimates of the predecode lines are removed from `cells/predecode.sp`. The replica's two wire loads (36 fF on the W replica, 46 fF on F) are drawn as nmos gate area at about 11.5 fF/um2, which is the charge per volt of a 4 by 1 um sg13_lv_nmos gate swung from 0 to 1.2 V at tt.
 
 The decoder bench (`benches/decoder.sp`) reads and writes every address with the row-line loads of 16 columns. On the schematic it finds no wrong line at any of the five corners. Row enable to W at 50 % is 0.13 ns (ff_hot) to 0.25 ns (ss_cold), and the read W pulse is 1.51 to 1.54 ns wide for a 1.5 ns row enable. A run costs 21 to 25 s of CPU a corner.
+
+## Row decoder drawn in full
+
+The F replica, its gate loads and the predecode are drawn below the read replica, so the decoder now matches `cells/decoder.sp` in LVS (275 devices and 42 ports) and passes the kit's DRC alone. It measures 31.94 x 57.58 um (1839.1 um2). The F replica is a row slice mirrored about the read replica's VSS rail, so its wells line up with the slices above. Its loads take two rows that share a VSS rail. The upper one shares the replica's VDD rail, so its pmos load sits in the W driver's nwell column and its nmos loads are short. The two loads of 1 um channel length sit in the lower row, which has no rail of its own. Their lower diffusion is contacted under the shared rail, so a 1 um gate fits the pitch with its schematic length. The predecode is six rows below, mirrored in pairs. Each row holds an address channel (the bit and its complement on Metal2) and two gate slots for each group, and every row uses the same slots, so the wells run as columns. The bus, the channels and the pins of A, row_en and wr reach the bottom edge on Metal2.
+
+Every height is still taken from the column's GDS. A throw-away copy of the column with everything above the reference row moved up by 0.42 um, as the reference row at the full row pitch will place it, gives a decoder that passes LVS and, abutted to two such columns, the kit's DRC with no error. With the W, F and RWL labels of that copy moved by 0.3 um either way inside their rows, the decoder still passes DRC. Against the column as it is today the one M1.a error at the boundary rail remains.
+
+The first DRC runs failed on M1.b between the strap of one W replica load and the pad of the next (moved apart by 0.2 um), on Metal2 off the 5 nm grid where a jog was centred between two landings (the jog now starts at its lower landing), and on pSD.b between the pmos load's implant and the W driver's across the shared rail (the load's implant now runs on to meet it).
+
+## Decoder bench loads from the extracted column
+
+`benches/row_loads.py` reads `build/extracted/column.spice` and writes the loads of 16 columns to `build/decoder/row_loads.sp`: the gates on each row line as one device for each size, the wire to every other net as a capacitor to VSS, and the wire between row lines as coupling capacitors. `make row-loads` extracts the column and runs it, and the deck fails when the file is missing. The control block's own load on RWL (8 reference cells and one inverter) stays in the deck.
+
+| Load of 16 columns | Gates | Wire to VSS | Coupling |
+|---|---|---|---|
+| W | a1, 2.4/0.25 um | 11.1 fF | 21.5 fF to its F, 3.3 fF to the W across its VSS rail |
+| F | a3, 11.2/0.13 um, and a2, 3.2/0.13 um | 21.9 fF | 21.5 fF to its W, 3.0 fF to the F across its VDD rail |
+| RWL | reference cells, 4.8/0.25 um | 19.0 fF | 2.8 fF to F0 |
+
+## F still low after a write
+
+With the W to F coupling in the bench, the extracted decoder read 15 wrong lines at ss_cold, one in every read that followed a write. F of the row just written rose from 5.7 to 6.4 ns of its 3 ns cycle and was as low as 0.34 V in the next one, since the W-gated pmos of the F gate (1.6 um) recharges the whole F line once W has fallen. The first fix doubled the whole F gate. That passed the decoder bench at every corner and held F of the read row to 63 to 77 mV above VDD, but it doubled the load on wr, whose driver sits in the control block. In the access bench at ss_cold wr_b then settled too late, RWL rose in the first write and SAE fired in it. A buffer for the F gates' wr inside the decoder cured that, but wr_b then settled earlier than before in reads after a write, RWL rose earlier and the least BL minus RBL at SAE at ss_cold fell from 162.9 mV to 152.2 mV with the old F gate and to 146.1 mV with the doubled one. Only the W-gated pmos is now doubled (3.2 um, drawn as a second finger on W's gate beside the pair), and its copy in the F replica with it, so wr carries its old load. The lowest F that must stay high is then 0.683 V (63 % of VDD) at ss_cold.
+
+The access bench on the whole macro was run with this F gate at tt, ss_cold and sf_cold only.
+
+| Corner | Access time (ns) | Least BL - RBL at SAE (mV) | In the verification record (mV) |
+|---|---|---|---|
+| tt | 1.741 | 160.6 | 165.0 |
+| ss_cold | 2.747 | 159.6 | 162.9 |
+| sf_cold | 2.183 | 147.5 | 149.7 |
+
+## F beyond the rails from the decoder side
+
+The decoder bench prints how far F of the read row rises above VDD when its W rises, how far F of the written row falls below VSS when its W falls, and the largest excursion of any F line beyond either rail. The figures below are from `signoff run signoff/decoder.toml` on the extracted decoder with the coupling of the column as drawn today (W and F 0.28 um apart on Metal3).
+
+| Corner | F above VDD in a read (mV) | F below VSS in a write (mV) | Any F beyond a rail (mV) |
+|---|---|---|---|
+| tt | 111.0 | 121.1 | 121.1 |
+| ss_cold | 100.5 | 151.1 | 154.1 |
+| ff_hot | 111.8 | 104.8 | 111.8 |
+| sf_cold | 98.3 | 122.9 | 141.4 |
+| fs_hot | 97.8 | 115.3 | 115.3 |
+
+The largest excursion at ss_cold and sf_cold is F of a written row pushed above VDD as its W rises, before F falls. With the 1.6 um F gate F rose 107.7 mV above VDD in a read and fell 175.1 mV below VSS in a write at ss_cold. In a read F is held only by the wr-gated pmos, which stays at 1.6 um for the reason above, so the read excursion is the column's to reduce by spacing or shielding W from F. The whole F gate at 3.2 um held it to 63.7 mV at ss_cold and 76.6 mV at ff_hot.
+
+The decoder bench takes 25.1 to 28.5 s of CPU a corner. DRC takes 13.3 s, LVS 1.1 s and extraction 1.0 s.
