@@ -33,7 +33,7 @@ def read_column(path):
     ground = collections.defaultdict(float)
     coupling = collections.defaultdict(float)
     inside = False
-    for number_, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -59,9 +59,9 @@ def read_column(path):
                 elif first in LINES or second in LINES:
                     ground[first if first in LINES else second] += value
             else:
-                raise ExtractionError(f"{path}:{number_}: cannot read '{line.strip()}'")
+                raise ExtractionError(f"{path}:{line_number}: cannot read '{line.strip()}'")
         except (ValueError, KeyError, IndexError) as error:
-            raise ExtractionError(f"{path}:{number_}: cannot read '{line.strip()}' ({error})") from error
+            raise ExtractionError(f"{path}:{line_number}: cannot read '{line.strip()}' ({error})") from error
     missing = [line for line in LINES if not any(key[0] == line for key in gates)]
     if missing:
         raise ExtractionError(f"{path}: no gate on {', '.join(missing)}, so this is not the drawn column")

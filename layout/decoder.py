@@ -417,7 +417,7 @@ def slice_width():
     return round(x + 0.85, 2)
 
 
-# predecode rows: an address channel and two gate slots for each of the two groups
+# predecode rows, each with an address channel and two gate slots for either group
 PREDECODE_NAND = ((0.6, 0.45), (0.6, 0.6))
 PREDECODE_DRIVER = ((0.6, 1.2), (0.6, 1.2))
 ADDRESS_INVERTER = (0.3, 0.6)
@@ -511,6 +511,7 @@ def replica_loads(upper, lower, strip, fstrip):
     The upper row shares the replica's VDD rail, so its pmos load sits in the W driver's nwell column
     and its nmos loads stay short. The long loads go in the lower row, which has no rail of its own.
     """
+    # frep: the a3 gates in two fingers either side of the a2 gates
     upper_track = LOAD_GATE + 0.065
     well = driver_well()
     right = strip + 0.56
@@ -524,6 +525,7 @@ def replica_loads(upper, lower, strip, fstrip):
     for x in (well[0] - 1.02, well[1] + 0.51):
         upper.ptap(x)
 
+    # w_replica: the a1 gates and the W wire, then the F wire on frep
     lower_track = LOAD_GATE + 0.5
     x, y = nmos_load(lower, 6.0, 2.4, 0.25)
     lower.jog(x, y, lower_track)
