@@ -113,7 +113,7 @@ plots: netlists stimuli layout
 	$(PYTHON) -m retbit.plots --runs build/plots --out doc/img
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/img/column.png
 	$(PYTHON) layout/plot.py build/layout/decoder.gds doc/img/decoder.png --right build/layout/column.gds \
-	  --window 0 -29.2 39.2 37
+	  --window 0 -29.2 37.2 37
 
 clean:
 	rm -rf build

@@ -58,10 +58,7 @@ def row_driver():
     lines = [BANNER, ".subckt row_driver row_en low high wr w f vdd vss", ""]
     lines += nand("g", "select_b", ["row_en", "low", "high"], "0.90u", "0.60u", "row_en on top, it arrives last")
     lines += inverter("w", "w", "select_b", "1.00u", "2.00u", "16 a1 gates, the f gate and the row's wire")
-    note = "16 a3 and a2 gates and the row's wire, half of it coupled to w"
-    lines += nand("f", "f", ["w", "wr"], "1.60u", ["2.80u", "1.60u"], note,
-                  ["restores f after a write; at 1.6u f was still low in the next cycle at ss_cold, and at "
-                   "3.2u the whole-macro checkerboard stopped on a time step at ss_cold", note])
+    lines += nand("f", "f", ["w", "wr"], "1.60u", "1.60u", "16 a3 and a2 gates and the row's wire")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -77,7 +74,7 @@ def row_replicas():
     lines += ["", "* f replica, a row that only writes"]
     lines += nand("frg", "write_select_b", ["row_en", "vdd", "wr"], "0.90u", "0.60u", "copy of the row gate")
     lines += inverter("frw", "w_replica", "write_select_b", "1.00u", "2.00u", "copy of the w driver")
-    lines += nand("frf", "frep", ["w_replica", "wr"], "1.60u", ["2.80u", "1.60u"], "copy of the f driver")
+    lines += nand("frf", "frep", ["w_replica", "wr"], "1.60u", "1.60u", "copy of the f driver")
 
     lines += ["", "* replica loads, the gates of one cell per column as one device each"]
     lines.append(device("lw", "vss", "w_replica", "vss", NMOS, "2.40u", "16 copies of the a1 gate", "0.25u"))

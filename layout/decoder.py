@@ -291,7 +291,7 @@ BUS = ["vss", "vdd", "row_en", "wr", "wr_b", "low0", "low1", "low2", "low3",
 # device zones of a row slice: the replica rows share them, so wells line up across every rail
 NAND3_ZONE = (2.0, 1.35)
 INVERTER_ZONE = (2.25, 4.5)
-NAND2_ZONE = (1.6, 3.2)
+NAND2_ZONE = (1.6, 1.6)
 
 
 def bus_x(net):
@@ -397,7 +397,7 @@ def driver_slice(row, inputs, sizes, wordline_y=None, fline_y=None, edge=None):
     return strip, fstrip
 
 
-DRIVER = ((0.9, 0.6), (1.0, 2.0), (1.6, 1.6, 1.2))
+DRIVER = ((0.9, 0.6), (1.0, 2.0), (1.6, 1.6, 0))
 READ_REPLICA = ((2.0, 1.35), (2.25, 4.5), None)
 
 

@@ -266,7 +266,7 @@ The decoder bench (`benches/decoder.sp`) reads and writes every address with the
 
 ## Row decoder drawn in full
 
-The F replica, its gate loads and the predecode are drawn below the read replica, so the decoder now matches `cells/decoder.sp` in LVS (275 devices and 42 ports) and passes the kit's DRC alone. It measures 31.94 x 57.58 um (1839.1 um2). The F replica is a row slice mirrored about the read replica's VSS rail, so its wells line up with the slices above. Its loads take two rows that share a VSS rail. The upper one shares the replica's VDD rail, so its pmos load sits in the W driver's nwell column and its nmos loads are short. The two loads of 1 um channel length sit in the lower row, which has no rail of its own. Their lower diffusion is contacted under the shared rail, so a 1 um gate fits the pitch with its schematic length. The predecode is six rows below, mirrored in pairs. Each row holds an address channel (the bit and its complement on Metal2) and two gate slots for each group, and every row uses the same slots, so the wells run as columns. The bus, the channels and the pins of A, row_en and wr reach the bottom edge on Metal2.
+The F replica, its gate loads and the predecode are drawn below the read replica, so the decoder now matches `cells/decoder.sp` in LVS (275 devices and 42 ports) and passes the kit's DRC alone. It measures 29.94 x 57.58 um (1723.9 um2). The F replica is a row slice mirrored about the read replica's VSS rail, so its wells line up with the slices above. Its loads take two rows that share a VSS rail. The upper one shares the replica's VDD rail, so its pmos load sits in the W driver's nwell column and its nmos loads are short. The two loads of 1 um channel length sit in the lower row, which has no rail of its own. Their lower diffusion is contacted under the shared rail, so a 1 um gate fits the pitch with its schematic length. The predecode is six rows below, mirrored in pairs. Each row holds an address channel (the bit and its complement on Metal2) and two gate slots for each group, and every row uses the same slots, so the wells run as columns. The bus, the channels and the pins of A, row_en and wr reach the bottom edge on Metal2.
 
 Every height is still taken from the column's GDS. A throw-away copy of the column with everything above the reference row moved up by 0.42 um, as the reference row at the full row pitch will place it, gives a decoder that passes LVS and, abutted to two such columns, the kit's DRC with no error. With the W, F and RWL labels of that copy moved by 0.3 um either way inside their rows, the decoder still passes DRC. Against the column as it is today the one M1.a error at the boundary rail remains.
 
@@ -284,28 +284,31 @@ The first DRC runs failed on M1.b between the strap of one W replica load and th
 
 ## F still low after a write
 
-With the W to F coupling in the bench, the extracted decoder read 15 wrong lines at ss_cold, one in every read that followed a write. F of the row just written rose from 5.7 to 6.4 ns of its 3 ns cycle and was as low as 0.34 V in the next one, since the W-gated pmos of the F gate (1.6 um) recharges the whole F line once W has fallen. The first fix doubled the whole F gate. That passed the decoder bench at every corner and held F of the read row to 63 to 77 mV above VDD, but it doubled the load on wr, whose driver sits in the control block. In the access bench at ss_cold wr_b then settled too late, RWL rose in the first write and SAE fired in it. A buffer for the F gates' wr inside the decoder cured that, but wr_b then settled earlier than before in reads after a write, RWL rose earlier and the least BL minus RBL at SAE at ss_cold fell from 162.9 mV to 152.2 mV with the old F gate and to 146.1 mV with the doubled one. Only the W-gated pmos is now doubled (3.2 um, drawn as a second finger on W's gate beside the pair), and its copy in the F replica with it, so wr carries its old load. The lowest F that must stay high is then 0.683 V (63 % of VDD) at ss_cold.
+With the W to F coupling in the bench, the extracted decoder reads 15 wrong lines at ss_cold, one in every read that follows a write, so the decoder_lines row is not met. F of the row just written rises from 5.7 to 6.4 ns of its 3 ns cycle and is as low as 0.34 V in the next one, since the W-gated pmos of the F gate (1.6 um) recharges the whole F line, half of whose capacitance is coupled to W, once W has fallen. No size of the F gate was found that meets both this row and the whole macro, so the F gate keeps its 1.6 um and the row stays failed at ss_cold. The sizes tried are below. The checkerboard and access benches run the whole macro with the schematic decoder.
 
-The access bench on the whole macro was run with this F gate at tt, ss_cold and sf_cold only.
+| F gate | Decoder bench at ss_cold | Whole macro |
+|---|---|---|
+| all four devices 3.2 um | met, F of the read row 63.7 mV above VDD | RWL and SAE in the first write of the access bench at ss_cold, because wr (driven from the control block) settles too late under twice the load |
+| all 3.2 um, wr buffered inside the decoder | met | access met, least BL minus RBL at SAE at ss_cold 146.1 mV against 162.9 mV, because wr_b now settles before RWL rises in reads after a write |
+| W-gated pmos 3.2 um | met, lowest F that must stay high 0.683 V | checkerboard stops at ss_cold on 'timestep too small' at 617 ns (node xdut.xlen.clkb) |
+| W-gated pmos 2.8 um | met, lowest F that must stay high 0.615 V | checkerboard met at tt, ss_cold, ff_hot and sf_cold, 56 bit errors at fs_hot (the written 1s of rows 0, 1, 3, 5, 7, 9 and 11) |
+| W-gated pmos 2.4 um | 15 wrong lines | checkerboard met at ss_cold and fs_hot, other corners not run |
+| 1.6 um (kept) | 15 wrong lines | as in the verification record, checkerboard met at ss_cold and fs_hot in this check |
 
-| Corner | Access time (ns) | Least BL - RBL at SAE (mV) | In the verification record (mV) |
-|---|---|---|---|
-| tt | 1.741 | 160.6 | 165.0 |
-| ss_cold | 2.747 | 159.6 | 162.9 |
-| sf_cold | 2.183 | 147.5 | 149.7 |
+The next access in the macro starts at least 5 ns after the row closes, against 0.7 ns in the decoder bench, and the checkerboard reads every word back at every corner with the 1.6 um gate. The 56 errors at 2.8 um, with none at 2.4 um or 1.6 um, were not explained in the time available.
 
 ## F beyond the rails from the decoder side
 
-The decoder bench prints how far F of the read row rises above VDD when its W rises, how far F of the written row falls below VSS when its W falls, and the largest excursion of any F line beyond either rail. The figures below are from `signoff run signoff/decoder.toml` on the extracted decoder with the coupling of the column as drawn today (W and F 0.28 um apart on Metal3).
+The decoder bench prints how far F of the read row rises above VDD when its W rises, how far F of the written row falls below VSS when its W falls, and the largest excursion of any F line beyond either rail. The figures below are from `signoff run signoff/decoder.toml` on the extracted decoder with the 1.6 um F gate and the coupling of the column as drawn today (W and F 0.28 um apart on Metal3).
 
 | Corner | F above VDD in a read (mV) | F below VSS in a write (mV) | Any F beyond a rail (mV) |
 |---|---|---|---|
-| tt | 111.0 | 121.1 | 121.1 |
-| ss_cold | 100.5 | 151.1 | 154.1 |
-| ff_hot | 111.8 | 104.8 | 111.8 |
-| sf_cold | 98.3 | 122.9 | 141.4 |
-| fs_hot | 97.8 | 115.3 | 115.3 |
+| tt | 124.1 | 147.1 | 148.5 |
+| ss_cold | 107.7 | 175.1 | 175.1 |
+| ff_hot | 131.4 | 126.3 | 131.4 |
+| sf_cold | 107.5 | 147.6 | 166.5 |
+| fs_hot | 109.2 | 139.2 | 139.2 |
 
-The largest excursion at ss_cold and sf_cold is F of a written row pushed above VDD as its W rises, before F falls. With the 1.6 um F gate F rose 107.7 mV above VDD in a read and fell 175.1 mV below VSS in a write at ss_cold. In a read F is held only by the wr-gated pmos, which stays at 1.6 um for the reason above, so the read excursion is the column's to reduce by spacing or shielding W from F. The whole F gate at 3.2 um held it to 63.7 mV at ss_cold and 76.6 mV at ff_hot.
+In a read F is held only by the wr-gated pmos. The whole F gate at 3.2 um held F of the read row to 63.7 mV above VDD at ss_cold and 76.6 mV at ff_hot, but for the reasons above that gate is not used, so the excursion is left to the column's spacing or shielding of W from F.
 
-The decoder bench takes 25.1 to 28.5 s of CPU a corner. DRC takes 13.3 s, LVS 1.1 s and extraction 1.0 s.
+The decoder bench takes 25 to 29 s of CPU a corner. DRC takes 13.3 s, LVS 1.1 s and extraction 1.0 s.
