@@ -20,11 +20,9 @@ def inverter(name, output, gate, nwidth, pwidth, note):
             device(f"{name}n", output, gate, "vss", NMOS, nwidth, note)]
 
 
-def nand(name, output, inputs, nwidth, pwidth, note, pnotes=None):
-    """First input on top of the nmos stack, next to the output; pwidth may give each pmos its own width."""
-    pwidths = pwidth if isinstance(pwidth, list) else [pwidth] * len(inputs)
-    pnotes = pnotes or [note] * len(inputs)
-    lines = [device(f"{name}p{index}", output, gate, "vdd", PMOS, pwidths[index], pnotes[index])
+def nand(name, output, inputs, nwidth, pwidth, note):
+    """First input on top of the nmos stack, next to the output."""
+    lines = [device(f"{name}p{index}", output, gate, "vdd", PMOS, pwidth, note)
              for index, gate in enumerate(inputs)]
     nodes = [output] + [f"{name}s{index}" for index in range(1, len(inputs))] + ["vss"]
     for index, gate in enumerate(inputs):

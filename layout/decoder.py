@@ -200,11 +200,8 @@ def inverter_end(x, zone):
     return x + 0.55 + zone[0] + 0.65 + zone[1] + 0.95
 
 
-def nand2(row, x, wn, wp, zone, extra=0):
-    """First input on G2 next to the output, second on G1; returns (gap metal x, right end, pad x).
-
-    extra adds a pmos finger of that width on G2 alone, beside the pair, where G1 has ended.
-    """
+def nand2(row, x, wn, wp, zone):
+    """First input on G2 next to the output, second on G1; returns (gap metal x, right end, pad x)."""
     pad = x + 0.15
     row.pad(pad, G1)
     row.pad(pad, G2)
@@ -212,8 +209,8 @@ def nand2(row, x, wn, wp, zone, extra=0):
     n1 = n0 + zone[0]
     p0 = n1 + 0.65
     p1 = p0 + zone[1]
-    row.hline(floorplan.GATPOLY, x, (p0 + wp if extra else p1) + 0.18, G1, 0.13)
-    row.hline(floorplan.GATPOLY, x, p1 + 0.18, G2, 0.13)
+    for y in (G1, G2):
+        row.hline(floorplan.GATPOLY, x, p1 + 0.18, y, 0.13)
 
     row.rect(floorplan.ACTIV, n0, 0.26, n0 + wn, S2 + 0.15)
     left, right = row.contacts(n0, n0 + wn, S0)
@@ -224,16 +221,10 @@ def nand2(row, x, wn, wp, zone, extra=0):
     row.vline(floorplan.METAL1, gap, S0 - 0.08, S2 + 0.08, 0.16)
 
     row.rect(floorplan.ACTIV, p0, 0.26, p0 + wp, S2 + 0.15)
-    _, right = row.contacts(p0, p0 + wp, S0)
-    row.hline(floorplan.METAL1, gap - 0.08, right, S0, 0.16)
-    _, right = row.contacts(p0, p0 + wp, S2)
+    for y in (S0, S2):
+        _, right = row.contacts(p0, p0 + wp, y)
+        row.hline(floorplan.METAL1, gap - 0.08, right, y, 0.16)
     left, _ = row.contacts(p0, p0 + wp, S1)
-    if extra:
-        e0 = p0 + wp + 0.4
-        row.rect(floorplan.ACTIV, e0, S1 - 0.15, e0 + extra, S2 + 0.15)
-        row.contacts(e0, e0 + extra, S1)
-        _, right = row.contacts(e0, e0 + extra, S2)
-    row.hline(floorplan.METAL1, gap - 0.08, right, S2, 0.16)
     supply = p1 + 0.3
     row.hline(floorplan.METAL1, left, supply + 0.08, S1, 0.16)
     row.vline(floorplan.METAL1, supply, S1 - 0.08, PITCH, 0.16)
@@ -380,7 +371,7 @@ def driver_slice(row, inputs, sizes, wordline_y=None, fline_y=None, edge=None):
     row.stack(drop, S0 + 0.08)
     block = strip + 0.75
     row.ptap(block - 0.5)
-    nand_gap, nand_end, nand_pad = nand2(row, block, nand[0], nand[1], NAND2_ZONE, nand[2])
+    nand_gap, nand_end, nand_pad = nand2(row, block, nand[0], nand[1], NAND2_ZONE)
     row.hline(floorplan.METAL1, drop, nand_pad + 0.08, S0, 0.16)
     row.rect(floorplan.METAL1, nand_pad - 0.155, S0 - 0.08, nand_pad + 0.155, G1)
     row.rect(floorplan.METAL1, strip - 0.155, S1, strip + 0.155, G2 + 0.08)
@@ -397,7 +388,7 @@ def driver_slice(row, inputs, sizes, wordline_y=None, fline_y=None, edge=None):
     return strip, fstrip
 
 
-DRIVER = ((0.9, 0.6), (1.0, 2.0), (1.6, 1.6, 0))
+DRIVER = ((0.9, 0.6), (1.0, 2.0), (1.6, 1.6))
 READ_REPLICA = ((2.0, 1.35), (2.25, 4.5), None)
 
 
