@@ -6,9 +6,9 @@ CONFIG := signoff/retbit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists stimuli layout layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent energy-split hold-snm crossings model-record bist flow plots clean
+.PHONY: all netlists stimuli layout row-loads decoder layout-rules checkerboard test pytest signoff pending margins offset-corners sense-corners refcell cell-leakage offcurrent energy-split hold-snm crossings model-record bist flow plots clean
 
-BUILT := netlists stimuli layout
+BUILT := netlists stimuli layout row-loads
 
 all: $(BUILT)
 
@@ -23,6 +23,16 @@ stimuli:
 layout:
 	$(PYTHON) layout/column.py build/layout/column.gds
 	$(PYTHON) layout/array.py build/layout/array.gds
+	$(PYTHON) layout/decoder.py build/layout/column.gds build/layout/decoder.gds
+
+# the row-line loads of 16 columns for the decoder's bench, from the column as extracted
+row-loads: layout
+	$(SIGNOFF) extract signoff/column.toml column
+	$(PYTHON) benches/row_loads.py build/extracted/column.spice build/decoder/row_loads.sp
+
+# the decoder alone through its address sweep at typical
+decoder: $(BUILT)
+	$(SIGNOFF) sim signoff/decoder.toml decoder --corner tt
 
 # the project's own measure of LU.b and the wide-metal spacing rules on the column and the array
 layout-rules: layout
@@ -116,6 +126,8 @@ plots: $(BUILT)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model_tt
 	$(PYTHON) -m retbit.plots --runs build/plots --out doc/img
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/img/column.png
+	$(PYTHON) layout/plot.py build/layout/decoder.gds doc/img/decoder.png --right build/layout/column.gds \
+	  --window 0 -29.2 37.2 37
 
 clean:
 	rm -rf build

@@ -523,3 +523,64 @@ its 1 ns step limit, and the undamped rule rang the cell through its trip point.
 under gear, or under the trapezoidal rule with a 20 ps step limit, kept the written value. The
 checkerboard and sense decks now damp the trapezoidal rule slightly (xmu = 0.4), which kept the
 value and took no more CPU time over those 20 ns.
+
+## Row decoder drawing, first cut
+
+The decoder is drawn by `layout/decoder.py` with its gates running along the row, so a device's width lies along x and only its fingers stack up the 2.17 um pitch. Every device of a row slice then keeps its schematic width in one finger, and no series stack is folded. The NAND3's nmos stack has no contacts between its gates and runs at 0.31 um, while its parallel pmos needs 0.51 um, so two of its gates step in poly on either side of the nmos. Every slice takes the heights of its rails and of the W, F and RWL labels from the column's GDS and anchors on its VDD rail. W and F reach any height through a Metal2 strip over the row.
+
+The first kit DRC run of the decoder alone failed on minimum areas (ptap Activ and pSD, via landings on Metal1 to Metal3), on overlapping contacts under the VDD rail shared by the read replica and row 0, and on Metal1 notches at the wr drop and the F NAND2's pad. Larger landings, one contact at a fixed place under the shared rail and wider pad straps fixed all of them, and the decoder alone now passes the kit's deck.
+
+With the decoder abutted to one column, the deck finds one M1.a error at the column's boundary rail. The read replica is anchored on the reference row's VDD rail, so its own VSS rail lies 0.42 um below the column's boundary rail while the reference row is 1.75 um tall, and the two rails overlap in a 0.03 um step at the edge. The step goes away once the reference row is drawn at the row pitch.
+
+The predecode, the F replica and its loads are not drawn yet, so LVS of the decoder fails on the missing a0 to a3 and frep ports. The wire estimates of the predecode lines are removed from `cells/predecode.sp`. The replica's two wire loads (36 fF on the W replica, 46 fF on F) are drawn as nmos gate area at about 11.5 fF/um2, which is the charge per volt of a 4 by 1 um sg13_lv_nmos gate swung from 0 to 1.2 V at tt.
+
+The decoder bench (`benches/decoder.sp`) reads and writes every address with the row-line loads of 16 columns. On the schematic it finds no wrong line at any of the five corners. Row enable to W at 50 % is 0.13 ns (ff_hot) to 0.25 ns (ss_cold), and the read W pulse is 1.51 to 1.54 ns wide for a 1.5 ns row enable. A run costs 21 to 25 s of CPU a corner.
+
+## Row decoder drawn in full
+
+The F replica, its gate loads and the predecode are drawn below the read replica, so the decoder now matches `cells/decoder.sp` in LVS (275 devices and 42 ports) and passes the kit's DRC alone. It measures 29.94 x 57.58 um (1723.9 um2). The F replica is a row slice mirrored about the read replica's VSS rail, so its wells line up with the slices above. Its loads take two rows that share a VSS rail. The upper one shares the replica's VDD rail, so its pmos load sits in the W driver's nwell column and its nmos loads are short. The two loads of 1 um channel length sit in the lower row, which has no rail of its own. Their lower diffusion is contacted under the shared rail, so a 1 um gate fits the pitch with its schematic length. The predecode is six rows below, mirrored in pairs. Each row holds an address channel (the bit and its complement on Metal2) and two gate slots for each group, and every row uses the same slots, so the wells run as columns. The bus, the channels and the pins of A, row_en and wr reach the bottom edge on Metal2.
+
+Every height is still taken from the column's GDS. A throw-away copy of the column with everything above the reference row moved up by 0.42 um, as the reference row at the full row pitch will place it, gives a decoder that passes LVS and, abutted to two such columns, the kit's DRC with no error. With the W, F and RWL labels of that copy moved by 0.3 um either way inside their rows, the decoder still passes DRC. Against the column as it is today the one M1.a error at the boundary rail remains.
+
+The first DRC runs failed on M1.b between the strap of one W replica load and the pad of the next (moved apart by 0.2 um), on Metal2 off the 5 nm grid where a jog was centred between two landings (the jog now starts at its lower landing), and on pSD.b between the pmos load's implant and the W driver's across the shared rail (the load's implant now runs on to meet it).
+
+## Decoder bench loads from the extracted column
+
+`benches/row_loads.py` reads `build/extracted/column.spice` and writes the loads of 16 columns to `build/decoder/row_loads.sp`: the gates on each row line as one device for each size, the wire to every other net as a capacitor to VSS, and the wire between row lines as coupling capacitors. `make row-loads` extracts the column and runs it, and the deck fails when the file is missing. The control block's own load on RWL (8 reference cells and one inverter) stays in the deck.
+
+| Load of 16 columns | Gates | Wire to VSS | Coupling |
+|---|---|---|---|
+| W | a1, 2.4/0.25 um | 11.1 fF | 21.5 fF to its F, 3.3 fF to the W across its VSS rail |
+| F | a3, 11.2/0.13 um, and a2, 3.2/0.13 um | 21.9 fF | 21.5 fF to its W, 3.0 fF to the F across its VDD rail |
+| RWL | reference cells, 4.8/0.25 um | 19.0 fF | 2.8 fF to F0 |
+
+## F still low after a write
+
+With the W to F coupling in the bench, the extracted decoder reads 15 wrong lines at ss_cold, one in every read that follows a write, so the decoder_lines row is not met. F of the row just written rises from 5.7 to 6.4 ns of its 3 ns cycle and is as low as 0.34 V in the next one, since the W-gated pmos of the F gate (1.6 um) recharges the whole F line, half of whose capacitance is coupled to W, once W has fallen. No size of the F gate was found that meets both this row and the whole macro, so the F gate keeps its 1.6 um and the row stays failed at ss_cold. The sizes tried are below. The checkerboard and access benches run the whole macro with the schematic decoder.
+
+| F gate | Decoder bench at ss_cold | Whole macro |
+|---|---|---|
+| all four devices 3.2 um | met, F of the read row 63.7 mV above VDD | RWL and SAE in the first write of the access bench at ss_cold, because wr (driven from the control block) settles too late under twice the load |
+| all 3.2 um, wr buffered inside the decoder | met | access met, least BL minus RBL at SAE at ss_cold 146.1 mV against 162.9 mV, because wr_b now settles before RWL rises in reads after a write |
+| W-gated pmos 3.2 um | met, lowest F that must stay high 0.683 V | checkerboard stops at ss_cold on 'timestep too small' at 617 ns (node xdut.xlen.clkb) |
+| W-gated pmos 2.8 um | met, lowest F that must stay high 0.615 V | checkerboard met at tt, ss_cold, ff_hot and sf_cold, 56 bit errors at fs_hot (the written 1s of rows 0, 1, 3, 5, 7, 9 and 11) |
+| W-gated pmos 2.4 um | 15 wrong lines | checkerboard met at ss_cold and fs_hot, other corners not run |
+| 1.6 um (kept) | 15 wrong lines | as in the verification record, checkerboard met at ss_cold and fs_hot in this check |
+
+The next access in the macro starts at least 5 ns after the row closes, against 0.7 ns in the decoder bench, and the checkerboard reads every word back at every corner with the 1.6 um gate. The 56 errors at 2.8 um, with none at 2.4 um or 1.6 um, were not explained in the time available.
+
+## F beyond the rails from the decoder side
+
+The decoder bench prints how far F of the read row rises above VDD when its W rises, how far F of the written row falls below VSS when its W falls, and the largest excursion of any F line beyond either rail. The figures below are from `signoff run signoff/decoder.toml` on the extracted decoder with the 1.6 um F gate and the coupling of the column as drawn today (W and F 0.28 um apart on Metal3).
+
+| Corner | F above VDD in a read (mV) | F below VSS in a write (mV) | Any F beyond a rail (mV) |
+|---|---|---|---|
+| tt | 124.1 | 147.1 | 148.5 |
+| ss_cold | 107.7 | 175.1 | 175.1 |
+| ff_hot | 131.4 | 126.3 | 131.4 |
+| sf_cold | 107.5 | 147.6 | 166.5 |
+| fs_hot | 109.2 | 139.2 | 139.2 |
+
+In a read F is held only by the wr-gated pmos. The whole F gate at 3.2 um held F of the read row to 63.7 mV above VDD at ss_cold and 76.6 mV at ff_hot, but for the reasons above that gate is not used, so the excursion is left to the column's spacing or shielding of W from F.
+
+The decoder bench takes 25 to 29 s of CPU a corner. DRC takes 13.3 s, LVS 1.1 s and extraction 1.0 s.
