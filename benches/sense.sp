@@ -6,9 +6,7 @@ retbit two columns with their row drivers and control timing, write at speed and
 
 * the trapezoidal rule: 15 % less cpu time than the project's gear, within about 3 % of a 2 ps reference
 * on the differential, lower on BL at ff_hot (design notes)
-* xmu=0.4 damps it slightly: undamped, a 0.25 ns step over the falling W of the first write at ff_hot
-* rang the written cell back to its old state, which gear and a 20 ps step limit do not (design notes)
-.option method=trap xmu=0.4
+.option method=trap
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}

@@ -520,9 +520,12 @@ On the 4.8 um column the checkerboard at ff_hot read 8 wrong bits, all the 1s of
 written. The cells had been written, and returned to their old state as W fell and F rose at the end
 of the write. The integrator had stepped 0.25 ns across that edge under the trapezoidal rule with
 its 1 ns step limit, and the undamped rule rang the cell through its trip point. The same 20 ns
-under gear, or under the trapezoidal rule with a 20 ps step limit, kept the written value. The
-checkerboard and sense decks now damp the trapezoidal rule slightly (xmu = 0.4), which kept the
-value and took no more CPU time over those 20 ns.
+under gear, or under the trapezoidal rule with a 20 ps step limit, kept the written value. Damping
+the rule slightly (xmu = 0.4) kept that first word, but the whole run then lost 32 bits in four
+other writes of 1. The checkerboard runs under gear again, the project's method, which read every
+bit right at ff_hot in 807 s of CPU against 740 s under the damped trapezoidal rule. The sense deck
+keeps the trapezoidal rule, under which 100 samples at ss_cold wrote and read both values on the
+4.8 um column.
 
 ## Row decoder drawing, first cut
 
