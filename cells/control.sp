@@ -65,15 +65,14 @@ xegn0 row_en_b clk egs1 vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk 
 xegn1 egs1 replica egs2 vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk on top
 xegn2 egs2 write_open egs3 vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk on top
 xegn3 egs3 enl vss vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk on top
-xedp row_en row_en_b vdd vdd sg13_lv_pmos w=4.00u l=0.13u  $ 18 row gates and 10 fF of wire
-xedn row_en row_en_b vss vss sg13_lv_nmos w=2.00u l=0.13u  $ 18 row gates and 10 fF of wire
-crow_en row_en vss 10f  $ estimated wire load, 50 um
+xedp row_en row_en_b vdd vdd sg13_lv_pmos w=4.00u l=0.13u  $ 18 row gates and the decoder's bus line
+xedn row_en row_en_b vss vss sg13_lv_nmos w=2.00u l=0.13u  $ 18 row gates and the decoder's bus line
 
 * write select
-xw1p wenl_b wenl vdd vdd sg13_lv_pmos w=0.60u l=0.13u  $ drives one inverter
-xw1n wenl_b wenl vss vss sg13_lv_nmos w=0.30u l=0.13u  $ drives one inverter
-xw2p wr wenl_b vdd vdd sg13_lv_pmos w=2.00u l=0.13u  $ every f gate and both replica rows, settles while clk is low
-xw2n wr wenl_b vss vss sg13_lv_nmos w=1.00u l=0.13u  $ every f gate and both replica rows, settles while clk is low
+xw1p wenl_b wenl vdd vdd sg13_lv_pmos w=1.20u l=0.13u  $ taper to the wr driver
+xw1n wenl_b wenl vss vss sg13_lv_nmos w=0.60u l=0.13u  $ taper to the wr driver
+xw2p wr wenl_b vdd vdd sg13_lv_pmos w=4.00u l=0.13u  $ every f gate, both replica rows and the decoder's bus line, settles within the setup
+xw2n wr wenl_b vss vss sg13_lv_nmos w=2.00u l=0.13u  $ every f gate, both replica rows and the decoder's bus line, settles within the setup
 
 * sense enable, reads only, once rwl has fallen
 * The amplifier's kickback reaches the read cell through a1 while w is high, so sae waits for the

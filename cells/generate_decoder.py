@@ -37,7 +37,7 @@ def predecode():
              "* address and write complements"]
     for bit in range(4):
         lines += inverter(f"ai{bit}", f"a{bit}_b", f"a{bit}", "0.30u", "0.60u", "drives two predecode gates")
-    lines += inverter("wi", "wr_b", "wr", "0.30u", "0.60u", "drives the read replica gate only")
+    lines += inverter("wi", "wr_b", "wr", "0.60u", "0.60u", "the read replica gate and the bus line, which must fall before row_en rises in a write")
 
     for group, (low, high) in (("low", (0, 1)), ("high", (2, 3))):
         lines += ["", f"* predecode of a{low} and a{high}"]

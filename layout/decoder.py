@@ -276,7 +276,7 @@ def pmos_load(row, x, width, length, well):
 
 
 # bus lines over the rows, left to right
-BUS = ["vss", "vdd", "row_en", "wr", "wr_b", "low0", "low1", "low2", "low3",
+BUS = ["row_en", "vss", "wr_b", "vdd", "wr", "low0", "low1", "low2", "low3",
        "high0", "high1", "high2", "high3"]
 
 # device zones of a row slice: the replica rows share them, so wells line up across every rail
@@ -412,6 +412,7 @@ def slice_width():
 PREDECODE_NAND = ((0.6, 0.45), (0.6, 0.6))
 PREDECODE_DRIVER = ((0.6, 1.2), (0.6, 1.2))
 ADDRESS_INVERTER = (0.3, 0.6)
+WRITE_INVERTER = (0.6, 0.6)
 CHANNEL_PITCH = 0.41
 GROUPS = (("low", 0, 1, 6.0), ("high", 2, 3, 17.3))
 LOAD_GAP = 2.6
@@ -487,7 +488,7 @@ def address_inverters(row, channel, low, high):
 def write_inverter(row, channel):
     """wr_b from wr, both on the bus."""
     _, first, first_strip, _, _ = group_frame(channel)
-    _, pad, _ = inverter(row, first, *ADDRESS_INVERTER, PREDECODE_NAND[1], first_strip + 0.1)
+    _, pad, _ = inverter(row, first, *WRITE_INVERTER, PREDECODE_NAND[1], first_strip + 0.1)
     row.via2(bus_x("wr"), G1)
     row.track(bus_x("wr"), pad, G1)
     row.stack(pad, G1)
@@ -551,6 +552,7 @@ def draw(layout, column):
         raise ValueError("the reference row has its VSS rail on top, so nothing fits below the read replica")
     row = Row(top, origin, flip)
     driver_slice(row, ("wr_b", "vdd", "row_en", "wr"), READ_REPLICA, labels["rwl"], None, edge)
+    read_replica_top = origin + PITCH
     frames.append((origin, flip, edge))
     for name in [f"w{index}" for index in range(ROWS)] + [f"f{index}" for index in range(ROWS)] + ["rwl"]:
         y = labels[name]
@@ -601,9 +603,11 @@ def draw(layout, column):
     # bus and address channels reach the bottom edge, where their pins are
     shapes = top.dbbox()
     bottom, top_y = shapes.bottom, shapes.top
+    # wr_b stops at the read replica, its only load, so its weak inverter settles within the setup
     for net in BUS:
         x = bus_x(net)
-        box(top, floorplan.METAL2, x - 0.1, bottom, x + 0.1, max(heights) + 0.15)
+        reach = read_replica_top if net == "wr_b" else max(heights) + 0.15
+        box(top, floorplan.METAL2, x - 0.1, bottom, x + 0.1, reach)
         ports.setdefault(net, (floorplan.METAL2, x - 0.1, bottom, x + 0.1, bottom + 0.3))
     channel_top = max(predecode[0].y(y + side) for y in (G1, G2) for side in (-0.145, 0.145))
     for _, low, high, channel in GROUPS:

@@ -587,3 +587,17 @@ The decoder bench prints how far F of the read row rises above VDD when its W ri
 In a read F is held only by the wr-gated pmos. The whole F gate at 3.2 um held F of the read row to 63.7 mV above VDD at ss_cold and 76.6 mV at ff_hot, but for the reasons above that gate is not used, so the excursion is left to the column's spacing or shielding of W from F.
 
 The decoder bench takes 25 to 29 s of CPU a corner. DRC takes 13.3 s, LVS 1.1 s and extraction 1.0 s.
+
+## SAE in a write with the extracted decoder
+
+With the drawn decoder in the whole macro, the access bench fired SAE in its first write at tt. The
+decoder's inverter of wr (0.3/0.6 um), meant for the read replica's gate alone, drove a Metal2 bus
+line the full height of the decoder, 31 fF with 14 fF of it to wr and 13 fF to low0. As wr rose
+within the setup window, its edge pushed wr_b to 1.44 V, and wr_b fell too late to hold RWL low
+when the row enable rose. In reads after a write, wr_b rose as late and held RWL back, which put the
+access time at ss_cold at 3.41 ns. The wr_b line now stops at the read replica, the bus runs wr_b
+between the VSS and VDD lines, its inverter's NMOS is 0.6 um, and the control block's wr driver is
+twice as wide (4.0/2.0 um). The row enable's 10 fF wire estimate left the control block, because the
+extracted decoder holds that wire, and stays in the sense and model row benches, which hold the
+decoder's blocks as schematics. The access bench then gave 1.821 ns at tt and 2.994 ns at ss_cold,
+against 1.764 and 2.804 ns with the schematic decoder, and the lowest BL at SAE 0.697 V at ss_cold.
