@@ -127,7 +127,7 @@ plots: $(BUILT)
 	$(PYTHON) -m retbit.plots --runs build/plots --out doc/img
 	$(PYTHON) layout/plot.py build/layout/column.gds doc/img/column.png
 	$(PYTHON) layout/plot.py build/layout/decoder.gds doc/img/decoder.png --right build/layout/column.gds \
-	  --window 0 -29.2 37.2 37
+	  --window 0 -21 34.8 37.4
 
 clean:
 	rm -rf build

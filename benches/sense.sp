@@ -25,7 +25,6 @@ xn vss in vss vss sg13_lv_nmos w={wn} l=0.13u
 xp vdd in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 xlrow_en row_en vdd 0 gate_load wn={15*0.90u} wp={15*0.60u}
-crow_en row_en 0 10f  $ the decoder's row_en bus, estimated, since these blocks are schematics here
 xlwr wr vdd 0 gate_load wn={15*1.60u} wp={15*1.60u}
 xllow0 low0 vdd 0 gate_load wn={4*0.90u} wp={4*0.60u}
 xllow1 low1 vdd 0 gate_load wn={4*0.90u} wp={4*0.60u}

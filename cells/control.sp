@@ -65,8 +65,9 @@ xegn0 row_en_b clk egs1 vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk 
 xegn1 egs1 replica egs2 vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk on top
 xegn2 egs2 write_open egs3 vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk on top
 xegn3 egs3 enl vss vss sg13_lv_nmos w=1.20u l=0.13u  $ four in series, clk on top
-xedp row_en row_en_b vdd vdd sg13_lv_pmos w=4.00u l=0.13u  $ 18 row gates and the decoder's bus line
-xedn row_en row_en_b vss vss sg13_lv_nmos w=2.00u l=0.13u  $ 18 row gates and the decoder's bus line
+xedp row_en row_en_b vdd vdd sg13_lv_pmos w=4.00u l=0.13u  $ 18 row gates and 10 fF of wire
+xedn row_en row_en_b vss vss sg13_lv_nmos w=2.00u l=0.13u  $ 18 row gates and 10 fF of wire
+crow_en row_en vss 10f  $ estimated wire load, 50 um
 
 * write select
 xw1p wenl_b wenl vdd vdd sg13_lv_pmos w=1.20u l=0.13u  $ taper to the wr driver

@@ -211,58 +211,64 @@ reliability, risks every landing, area, minor.
        at the box's width give 78 DRC errors and cut every row line, and a mirrored neighbour
        gives 14 V1.b errors.
      - blocks tiling
-     - An outline at the pitch, shapes that abut cleanly by translation, and the placement rule
-       written down. Drawn in the column, not in the design yet.
-     - DRC and LVS of the tiled array in ``signoff/column.toml`` (not run yet)
+     - An outline (prBoundary) at the 4.8 um pitch holds every shape, copies abut by translation
+       only, and the placement rule is written in ``layout/column.py`` and the datasheet.
+     - DRC and LVS of the tiled array (``array``, 3168 devices) in ``signoff/column.toml``
    * - DR25
      - VSS stops at Metal2 while VDD has Metal4 straps, and the kit's macros give both supplies as
        Metal4 stripes.
      - blocks tiling
-     - Metal4 VSS and VDD straps, with via stacks to every rail. Not in the design yet.
-     - LVS of the column and of the array (not run yet)
+     - One Metal4 VDD strap and one Metal4 VSS strap over the column's height, with a via stack to
+       every rail of its net.
+     - LVS of the column and of the array in ``signoff/column.toml``
    * - DR26
      - The N-wells of the amplifier's bleed devices flank some input fingers and not others. The
        kit's model has no well-proximity term, so no bench can see the offset this adds.
      - risks yield
-     - Wells symmetric about the pair's axis, or kept 2 to 3 um from it, and an ABBA order with two
-       dummy fingers at each end. Not in the design yet.
-     - a review of the drawn amplifier for the ABBA order with two dummies at each end (not done
-       yet)
+     - The pair is drawn AA BB BB AA (ABBA by finger pairs, since adjacent fingers share a drain)
+       with two dummy fingers at each end. The bleed devices share one well on the pair's axis,
+       3.0 um above its first active finger, and the latch well lies 5.5 um below the last.
+     - the drawing script and the rendered column, read against this finding; no bench can show
+       the offset
    * - DR27
      - The reference row is 1.75 um tall against the 2.17 um row pitch, so its RWL driver cannot
        be a decoder row slice.
      - blocks tiling
-     - The reference row drawn at the row pitch. Not in the design yet.
-     - DRC and LVS of the decoder against the array (not run yet)
+     - The reference row is drawn at the 2.17 um row pitch, and the decoder's RWL slice is an
+       ordinary row slice beside it.
+     - DRC and LVS of the decoder in ``signoff/decoder.toml``; the kit's DRC on the decoder abutted
+       to columns was run by hand, not in CI
    * - DR28
      - W and F of a row run 0.28 um apart on Metal3, and each W edge drives F beyond the rails,
        onto the gates of A2 and A3 in every cell of the row.
      - risks reliability
-     - W and F spaced in the drawn column, being drawn. The access bench measures the largest
-       excursion of any F line beyond the rails at every corner.
-     - row f_excursion (access.f_excursion_mv, at most 120 mV at every corner), today 142.0 to
-       191.1 mV (ss_cold) over the five corners and in the pending list until the spacing lands
+     - A VSS shield on Metal3 between W and F of each row cut their coupling from 1.34 to 0.21 fF
+       a column. The access bench measures the largest excursion of any F line beyond the rails.
+     - row f_excursion (access.f_excursion_mv, at most 120 mV at every corner), 142.0 to 191.1 mV
+       before the shield; the decoder bench's f_beyond_rails_mv
    * - DR29
      - At the crossing of ss, 1.32 V and -40 C the reference ratio is 0.555, outside the project's
        0.45 to 0.55 window, and the record did not flag it.
      - minor
-     - Open, see the pending list.
-     - the crossing record and the pending list
+     - M3 and A3 of the reference narrowed from 0.30 to 0.27 um, which puts the ratio within
+       0.467 to 0.541 over the five corners and sixteen crossings.
+     - row reference_ratio at tt, the refratio bench at every crossing (verification record)
    * - DR30
      - The documents claimed more than was run: schematic periphery called extracted, the count of
        crossings left out, line_match at ff_hot, and standby retention from cells set by .ic.
      - minor
-     - Each figure says what it comes from (extracted column, schematic periphery), the sentences
-       are corrected, and retention is shown by the hold SNM at 0.8 V over the corners. Not in
-       the documents yet.
-     - the datasheet and the verification record (not corrected yet)
+     - Each figure says what it comes from (extracted columns and decoder, schematic control),
+       the crossings run and not run are named, line_match is given at every corner, retention is
+       shown by the hold SNM at 0.8 V over the corners, and the absence of feedback amplifiers
+       and self-biased blocks is stated.
+     - the datasheet, the verification record and ``make hold-snm``
    * - DR31
      - The array takes 15.6 um2 a bit, and the RBL dummy slice copies the cell's whole Metal1 and
        Metal2 to carry 0.71 um2 of diffusion and takes 46% of the column's width.
      - area
-     - An RBL strip about 1 um wide, with its diffusion and wire matched to BL by the discharge
-       figure. Not in the design yet.
-     - line_match and every column row on the narrower column (not run yet)
+     - An RBL strip 0.92 um wide carries the diffusion of A1 and A2, and the column is 4.8 um wide
+       (10.4 um2 a bit in the array) after four recorded attempts.
+     - line_match (0.998 to 1.006) and every row of the macro on the 4.8 um column
    * - DR32
      - The 16-column block lies far below the kit's density windows and has no fill, so a chip's
        fill would enter the macro and upset the BL to RBL match.

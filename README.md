@@ -4,8 +4,10 @@ retbit is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2, built from s
 1.2 V supply (1.08 to 1.32 V, -40 to 105 C). Each bit is a single-ended 7T cell on one bitline,
 read by a current-latch sense amplifier against a reference bitline that a half-strength copy of
 the cell's read stack discharges. The macro is written as hand-written ngspice subcircuits, one
-block a file under `cells/`, and is judged by its own benches under `benches/`. One column is drawn
-by the klayout.db scripts under `layout/` and abutted 16 times. A real-number SystemVerilog model
+block a file under `cells/`, and is judged by its own benches under `benches/`. The column (4.8 um
+wide, abutted 16 times into the array) and the row decoder are drawn by the klayout.db scripts under
+`layout/`, and the whole-macro benches simulate both as extracted. The control block, the replica
+bitline and the input latches are still schematics. A real-number SystemVerilog model
 (`model/retbit_model.sv`) takes its parameters from block simulations, and a March C- self-test
 engine (`rtl/march.sv`) runs over it and goes through the kit's OpenROAD flow (`flow/run.sh`).
 
@@ -17,7 +19,7 @@ engine (`rtl/march.sv`) runs over it and goes through the kit's OpenROAD flow (`
           +------+------+          +------+-------+
                  |                        |
   +--------------v----------+   +---------v-------------------------------+
-  | row decoder             |   | column x16 (drawn)                       |
+  | row decoder (drawn)     |   | column x16 (drawn)                       |
   | NAND predecode + row    |-->|  16 bitcells on BL, reference cell on RBL |
   | NAND, W and F drivers,  |   |  precharge, write driver,                |
   | RWL driver              |   |  current-latch SA (BL vs RBL), Q latch   |
@@ -84,14 +86,15 @@ OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default) for the e
 OPEN means that every failing check stands in `signoff/pending`, which lists what is not met yet.
 
 On a fresh machine, the main job writes and reads the checkerboard on the whole macro at typical,
-with the column extracted from its drawing. It first writes the netlists, the stimuli
-(`build/stimuli/`) and the layout (`build/layout/`), which take a few seconds, and then runs one
-ngspice simulation of about 13 CPU minutes on one core:
+with the columns and the decoder extracted from their drawings. It first writes the netlists, the
+stimuli (`build/stimuli/`), the layouts (`build/layout/`) and the decoder bench's row loads, which
+take under a minute, and then runs one ngspice simulation of about 14 CPU minutes on one core:
 
     make checkerboard
 
-The tests (the Python tests, the drawn column and the project's own LU.b and wide-metal spacing
-measure on it, `signoff run` on each configuration in `signoff/`, then the pending list) run with:
+The tests (the Python tests, the drawn blocks and the project's own LU.b and wide-metal spacing
+measure on the column and the array, `signoff run` on each configuration in `signoff/`, then the
+pending list) run with:
 
     make test
 
@@ -99,13 +102,16 @@ measure on it, `signoff run` on each configuration in `signoff/`, then the pendi
 Icarus Verilog, ngspice and Yosys), installs the Python packages, and stops with a message where
 ngspice is older than 45 or where a tool that no Debian package serves is missing (Magic, Netgen,
 OpenROAD, signoff, the kit and the flow scripts). Then it calls `make test`. `make layout`
-writes every drawn block to `build/layout/` (the column as `column.gds`), and every target that
-simulates builds the layout, the netlists and the stimuli before its first bench. Longer sweeps that CI does not run are
+writes every drawn block to `build/layout/` (`column.gds`, `array.gds`, `decoder.gds`), and every
+target that simulates builds the layouts, the netlists and the stimuli before its first bench.
+`make decoder` runs the decoder's own bench at typical. Longer sweeps that CI does not run are
 `make margins` (snm and wm at five corners without mismatch), `make offset-corners`,
-`make sense-corners`, `make refcell`, `make crossings` (each block at the six crossings of supply
-and temperature), `make cell-leakage`, `make offcurrent` and `make model-record` (the model over
-100,000 reads with mismatch drawn at tt and ss_cold). Their results are recorded in the
-verification record. `make bist` and `make flow` run the engine's testbench and flow alone. `make plots` redraws the datasheet's curves.
+`make sense-corners`, `make refcell`, `make crossings` (each block at the sixteen crossings of
+supply and temperature that the corners leave out), `make cell-leakage`, `make offcurrent`,
+`make energy-split` (read energy by block), `make hold-snm` (the hold SNM in 0.8 V standby) and
+`make model-record` (the model over 100,000 reads with mismatch drawn at tt and ss_cold). Their
+results are recorded in the verification record. `make bist` and `make flow` run the engine's
+testbench and flow alone. `make plots` redraws the datasheet's curves and layout pictures.
 
 ## Documents
 

@@ -7,10 +7,19 @@ loads only the cell's QB node through one NMOS, so the pull-down stack is sized 
 alone. A write drops F, which opens the cell's left inverter and turns on a PMOS access device
 beside the NMOS one, so both values are written rail to rail through the one bitline.
 
-One column is drawn under the kit's logic rules and abutted 16 times. Figures of benches that hold
-a column come from the column extracted from that drawing (capacitance only) with the decoder and
-control as schematics, and figures of one cell or one amplifier come from the schematic, all
-simulated in ngspice through `signoff sim` or `signoff run`. Each table names its source and run.
+The column and the row decoder are drawn under the kit's logic rules, and the column is abutted 16
+times into the array. Figures of the whole-macro benches (checkerboard, access, addressing, energy,
+retention and the model bench's macro run) come from the extracted columns and the extracted decoder
+(capacitance only), with the control block, the replica bitline, the input latches and the output
+loads as schematics. The sense bench holds two extracted columns with the decoder's blocks and the
+control as schematics. Figures of one cell or one amplifier come from the schematic. Everything is
+simulated in ngspice through `signoff sim` or `signoff run`, and signoff reports the whole-macro
+rows as met on the schematic, because the control block is not drawn. Each table names its source
+and run.
+
+The macro holds no feedback amplifier and no self-biased block. The sense amplifier is a clocked
+latch, the reference is a copy of the cell's read stack, and nothing is biased, so no stability or
+start-up figure applies.
 
 ## Ports
 
@@ -86,11 +95,13 @@ never half-selects a cell.
 ## Reference and sense amplifier
 
 Each column's RBL carries a reference cell, a copy of the cell's read stack (A1, M3, A3) with a
-second device of A1's geometry (0.15/0.25 um) in series and M3 and A3 at 0.30 um. Its current is
-0.484 to 0.510 of the cell's over the five corners. RBL also carries one dummy slice in every row,
-the cell's A1 and A2 with their gates off, so it matches BL in capacitance, and a VSS line on
-Metal2 runs between the two lines and at both column edges. A MOS capacitor of 1.6/1.0 um on each
-line sets the swing that the read pulse leaves. The control block holds a replica of half a
+second device of A1's geometry (0.15/0.25 um) in series and M3 and A3 at 0.27 um. Its current is
+0.471 to 0.497 of the cell's over the five corners, and 0.467 to 0.541 over the sixteen crossings
+of supply and temperature (the refratio bench, run once at each). RBL also carries one dummy in every
+row, the cell's A1 and A2 with their gates off and their far sides open, so it matches BL in
+capacitance without their leakage, and a VSS line on Metal2 runs between the two lines and at both
+column edges. A MOS capacitor of 1.3/1.0 um on each line sets the swing that the read pulse
+leaves. The control block holds a replica of half a
 bitline (8 cell diffusions, half the wire and half the line capacitor) with 8 reference cells on
 RWL, which falls at the rate of a bitline with 16, so the pulse follows the cell current over
 corners. The replica drives the row-enable gate directly.
@@ -107,25 +118,47 @@ depend on the bit it holds.
 
 ## Layout
 
+The column, the array of 16 columns and the row decoder are drawn by the klayout.db scripts under
+`layout/` and written to `build/layout/` by `make layout`. The control block, the replica bitline and
+the input latches of A, EN and WEN are not drawn yet. They are schematics with estimated wire loads.
+
 ![Drawn column](img/column.png)
 
-The drawn column from `build/layout/column.gds` (`make layout`), rendered by `layout/plot.py`
-(`make plots`). The bitcell array is above, the reference row at its foot, and below it the line
-capacitors, precharge and write driver, the amplifier with its pair in common centroid about the
-column axis, and the Q latch.
+The column from `build/layout/column.gds`, rendered by `layout/plot.py` (`make plots`). The bitcell
+array is above, with the reference row at its foot, and below it the line capacitors, the precharge
+and write logic, the amplifier and the Q latch. Each row holds one cell on BL and a strip of 0.92 um
+on RBL that carries the diffusion of the cell's A1 and A2 with their gates off. The amplifier's
+input pair is drawn in AA BB BB AA order with two dummy fingers at each end, and the wells of the
+bleed devices lie symmetric about the pair, 3.0 um above its first active finger.
 
 | Item | Size | Area |
 |---|---|---|
-| Bitcell | 2.91 x 2.17 um | 6.3 um2 |
-| Row (bitcell, dummy slice, rails) | 7.2 x 2.17 um | 15.6 um2 |
-| Array of 16 rows and the reference row | 7.2 x 36.9 um | 266 um2 |
-| Periphery | 7.2 x 29.2 um | 210 um2 |
-| Column | 7.2 x 66.1 um | 476 um2 |
+| Row (cell, RBL strip, rails) | 4.8 x 2.17 um | 10.4 um2 a bit |
+| Column | 4.8 x 82.75 um | 397.2 um2, 24.8 um2 a bit |
+| Array of 16 columns | 76.8 x 82.75 um | 6355 um2 |
+| Row decoder with predecode and replica rows | 29.94 x 57.58 um | 1724 um2 |
 
-W and F of each row, RWL, PRE_b, WDEN and SAE run across the column on Metal3 and connect on
-abutment. BL, RBL and the VSS lines run vertically on Metal2, and VDD on two Metal4 straps. The
-extracted BL and RBL each carry 23 fF of wiring, and a simulated discharge puts BL at 0.997 of RBL
-(column bench, tt, CI run).
+The column has an outline (prBoundary) at its 4.8 um pitch that holds every shape, and the array
+places 16 copies by translation only, each one pitch right of the last, so the edge VSS lines on
+Metal2 and the rails are shared. W and F of each row, RWL, PRE_b, WDEN and SAE run across the column
+on Metal3 and connect on abutment. A VSS line on Metal3 runs between W and F of each row, which cut
+their coupling from 1.34 fF to 0.21 fF a column. BL, RBL and the VSS lines run vertically on Metal2,
+so each bitline faces only VSS or its own column's other line. VDD and VSS each have one Metal4 strap
+over the full height, with a via stack to every rail. The extracted BL carries 27.8 fF of wiring in
+the array, of which 0.54 fF couples to the left neighbour's RBL and 0.12 fF to other lines of the
+neighbouring columns (`signoff extract signoff/column.toml array`).
+
+![Row decoder beside the array's lower left corner](img/decoder.png)
+
+The row decoder from `build/layout/decoder.gds`, beside the lower left corner of the array. It has
+one row slice per row at the 2.17 um pitch, mirrored in pairs with its rails on the array's, the
+RWL slice beside the reference row, the F replica and its gate loads below it, and the predecode
+below them. W, F and RWL leave on Metal3 at its right edge. The script reads the height of every
+row line and rail from the column's GDS. Address, row enable and wr enter on Metal2 at the bottom
+edge.
+
+The macro is not assembled yet. The array and the decoder take 8079 um2 before the control corner,
+against 18,151 um2 of cells for a register file of the kit's latches.
 
 ## Electrical characteristics
 
@@ -160,6 +193,21 @@ record, "Integration accuracy").
 | Standby retention | every bit held | 0.8 V, ss_cold, 0 C | | extracted |
 | Read access time, model against transistors | 3.8% | tt | 15% | model and extracted, model bench |
 
+### Standby retention
+
+In standby the clock is stopped, every row is closed and VDD falls to 0.8 V. The stretch row
+standby_retention writes the checkerboard, holds it for 80 ns at 0.8 V at ss_cold and 0 C and reads
+it back on the whole macro. Because that run is short and starts from a written state, retention is
+also shown by the hold SNM of one cell (W = 0, F = BL = VDD = 0.8 V), from the schematic with
+`make hold-snm` (`signoff sim signoff/retbit.toml hold_snm`):
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss, 0 C |
+|---|---|---|---|---|---|---|
+| Hold SNM at 0.8 V, nominal (mV) | 323.6 | 353.8 | 260.1 | 332.9 | 275.2 | 345.4 |
+
+With 200 mismatch samples the hold SNM at 0.8 V is 259.8 mV mean, 8.2 mV sigma and 235.2 mV at mean
+minus 3 sigma at ff_hot, the least corner, and 275.1, 8.2 and 250.5 mV at fs_hot.
+
 ## Real-number model
 
 `model/retbit_model.sv` is a SystemVerilog module with the macro's ports (in lower case) and a
@@ -171,7 +219,10 @@ sign of BL - RBL - `offset_mv`. A read whose differential the offset overturns g
 of Q, never a guess, and so does a read whose SAE would come after CLK has fallen. A write stores
 its word `t_write_ns` after the edge. An input that changes within the setup (0.5 ns) or hold
 (0.3 ns) window of a rising edge makes that access unknown, which writes X into the addressed word
-(every word when the address is unknown) and into Q.
+(every word when the address is unknown) and into Q. Only EN = 1 starts an access, and an unknown
+EN makes the addressed word (every word when A is unknown) and Q unknown, whatever WEN holds. The
+model bench times a read at the change of Q to the word that the read must return, and fails when
+the model reads any bit wrong.
 
 The model bench (`python3 -m retbit.modelbench`, a command bench) takes every parameter from a
 block simulation at the corner, through the corner's models and the signoff netlist, and then
@@ -265,9 +316,14 @@ the right verdict and the right first failing address and bits in the CI run.
 | transition_up | word 14, bit 7 cannot rise | fail at 14, bits 0080 |
 | coupling_words | bit 9 of word 6 rising forces bit 9 of word 7 to 0 | fail at 7, bits 0200 |
 | coupling_bits | bit 1 of word 10 rising forces bit 0 to 1 | fail at 10, bits 0001 |
+| final_read | bit 15 of word 4 falling forces bit 15 of word 11 to 1, seen only by the final up(r0) | fail at 11, bits 8000 |
+| down_read_word_0 | bit 15 of word 1 falling forces bit 15 of word 0 to 0, seen only by down(r1,w0) | fail at 0, bits 8000 |
+| several_addresses | bits held at 1 in words 12, 3 and 7 | fail at 3, bits 0200 |
 
-The testbench also counts every change of the macro's inputs inside the setup and hold window of a
-rising edge as a failure, and the model turns such an access into X. The reset test holds rst_n low
+The testbench also compares EN, WEN, A and D (D in writes) at every rising edge with a March C-
+list of 800 operations that it builds itself, requires 801 cycles a run, and counts every change of
+the macro's inputs inside the setup and hold window of a rising edge as a failure, and the model
+turns such an access into X. The reset test holds rst_n low
 with Q unknown and found no output bit X or Z.
 
 ## Curves

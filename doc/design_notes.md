@@ -597,7 +597,28 @@ within the setup window, its edge pushed wr_b to 1.44 V, and wr_b fell too late 
 when the row enable rose. In reads after a write, wr_b rose as late and held RWL back, which put the
 access time at ss_cold at 3.41 ns. The wr_b line now stops at the read replica, the bus runs wr_b
 between the VSS and VDD lines, its inverter's NMOS is 0.6 um, and the control block's wr driver is
-twice as wide (4.0/2.0 um). The row enable's 10 fF wire estimate left the control block, because the
-extracted decoder holds that wire, and stays in the sense and model row benches, which hold the
-decoder's blocks as schematics. The access bench then gave 1.821 ns at tt and 2.994 ns at ss_cold,
-against 1.764 and 2.804 ns with the schematic decoder, and the lowest BL at SAE 0.697 V at ss_cold.
+twice as wide (4.0/2.0 um). With the row enable's 10 fF wire estimate taken out of the control
+block, since the extracted decoder holds that wire, the access bench gave 1.821 ns at tt and
+2.994 ns at ss_cold, against 1.764 and 2.804 ns with the schematic decoder, and the lowest BL at
+SAE 0.697 V at ss_cold.
+
+## Read energy with the extracted decoder
+
+The read energy by block at tt (energy_split bench, all-1 word) rose from 2.350 to 2.690 pJ when the
+drawn decoder replaced its schematic in the whole macro, over the 2.5 pJ of the read_energy row:
+
+| Block | Schematic decoder (pJ) | Extracted decoder (pJ) |
+|---|---|---|
+| input latches | 0.075 | 0.141 |
+| decoder | 0.242 | 0.475 |
+| control | 0.455 | 0.491 |
+| columns | 1.578 | 1.584 |
+| total | 2.350 | 2.690 |
+
+The decoder's bus carries the eight predecode lines over its full height at a 0.41 um pitch, each
+about 39 fF with its neighbours' coupling, against the 8 fF that the schematic estimated, and the
+address lines about 10 fF each, which the latches now drive. Every read of the energy bench changes
+all four address bits, so four predecode lines and four address lines swing in each. The high lines
+need to reach only their own four rows and every line could be spaced wider. Until that redraw is
+made and the energy is back under its limit, the whole-macro benches keep the decoder's schematic,
+and the drawn decoder is signed off alone in `signoff/decoder.toml`.

@@ -1,17 +1,20 @@
 # retbit verification record
 
-The figures here come from ngspice 45 through `signoff sim` or `signoff run`. Every bench that
-holds a column (sense, access, checkerboard, addressing, energy, retention and the column bench)
-simulates the column as extracted from its drawing by Magic (capacitance only, coupling included),
-through `build/layout/column.gds`. The decoder, control, input latches and output loads are
-schematics with estimated wire loads where their wire is not part of the column. The one-cell
-benches (snm, wm), the amplifier offset bench and the array leakage bench use the schematic. signoff
-reports every row as "met on the schematic" because the decoder and control are not drawn. The run
-that made a figure is named beside it.
+The figures here come from ngspice 45 through `signoff sim` or `signoff run`. The whole-macro
+benches (checkerboard, access, addressing, energy, retention and the model bench's macro run)
+simulate the 16 columns and the row decoder as extracted from their drawings by Magic (capacitance
+only, coupling included), through `build/layout/column.gds` and `build/layout/decoder.gds`. The
+control block, the replica bitline, the input latches and the output loads are schematics with
+estimated wire loads where their wire is not part of a drawn block. The sense bench holds two
+extracted columns with the decoder's blocks (predecode, one row driver, the replica rows) and the
+control as schematics. The one-cell benches (snm, wm, hold_snm), the amplifier offset bench and the
+array leakage bench use the schematic. signoff reports every row of `signoff/retbit.toml` as "met on
+the schematic" because the control block is not drawn. The run that made a figure is named beside
+it.
 
 ## Stimulus and loads
 
-The whole-macro benches are driven from `benches/stimuli/`, written by `python3 -m retbit.stimulus`.
+The whole-macro benches are driven from `build/stimuli/`, written at build time by `python3 -m retbit.stimulus`.
 Every input comes from a source with 100 ps edges through 500 ohm. An input holds its value from
 0.5 ns before to 0.3 ns after its rising clock edge (the stated setup and hold) and the complement
 outside that window. Each Q drives one sg13g2_inv_1 input and 10 fF. Supplies and levels use the
@@ -40,20 +43,41 @@ one simulation a case, with a 10 ns clock and two runs of the engine in each cas
 (`flow/run.sh`) runs the stock OpenROAD flow scripts for ihp-sg13g2 up to the final report and
 then times the routed block with each library corner and the flow's extraction.
 
-## Drawn column
+## Drawn blocks
 
-`layout/column.py` draws the column (7.2 x 66.1 um, 476 um2) from `layout/bitarray.py` and
-`layout/periphery.py`. `signoff run signoff/column.toml` in the CI run passed DRC (the kit's deck,
-no violation), LVS (196 devices and 40 ports match `cells/column.sp`), extraction (172 fF of wiring)
-and both rows of the column bench at the five corners:
+`layout/column.py` draws the column (4.8 x 82.75 um, 397.2 um2) from `layout/bitarray.py` and
+`layout/periphery.py`, `layout/array.py` places 16 copies as the array (76.8 x 82.75 um), and
+`layout/decoder.py` draws the row decoder (29.94 x 57.58 um) from the row heights of the column's
+GDS. In the CI run `signoff run signoff/column.toml` and `signoff run signoff/decoder.toml` passed:
 
-| Row | Limit | Result |
-|---|---|---|
-| column_write_read | 0 bits | 0 at every corner |
-| line_match, BL to RBL capacitance by a 10 uA discharge | 0.98 to 1.02 | 0.996 to 0.997 over the corners (56.1 fF and 56.3 fF at tt) |
+| Check | Column | Array | Decoder |
+|---|---|---|---|
+| DRC, the kit's deck | no violation | no violation | no violation |
+| LVS against `cells/column.sp`, `cells/array.sp`, `cells/decoder.sp` | 198 devices, 40 ports | 3168 devices, 70 ports | 275 devices, 42 ports |
+| Extraction, wiring | 174.1 fF | 2764 fF | 473.7 fF |
+
+| Row | Configuration | Limit | Result |
+|---|---|---|---|
+| column_write_read | column | 0 bits | 0 at every corner |
+| line_match, BL to RBL capacitance by a 10 uA discharge | column | 0.98 to 1.02 | 0.9975 (ff_hot) to 1.0063 (tt, sf_cold); ss_cold 1.0062, fs_hot 1.0039 |
+| decoder_lines | decoder | 0 lines | 0 at every corner |
+
+The column bench also prints f_step_mv, the largest move of F while W of its row pulses with F fed
+through 200 ohm: 0.80 mV at tt, 0.72 at ss_cold, 0.89 at ff_hot, 0.73 at sf_cold and 0.74 at
+fs_hot. The decoder bench (`benches/decoder.sp`) reads and writes every address with each row
+line loaded by the gates of 16 cells and 16 times the extracted wire and coupling of one column
+(`benches/row_loads.py` reads them from `build/extracted/column.spice`), and counts any W but the
+addressed one high, the addressed W not high, F low in a read or on a row not written, F of the
+written row not low, and RWL missing in a read or high in a write.
+
+The extracted array gives the coupling between neighbouring columns, which no column bench sees
+(`signoff extract signoff/column.toml array`, before the CI run): the middle column's BL couples
+0.539 fF to the left neighbour's RBL and 0.122 fF in all to the other lines of both neighbours,
+against 27.75 fF of wire on BL. Scaled by the neighbour's RBL swing at SAE (0.21 V at tt) it moves
+BL by about 4 mV, an estimate that no bench was run to confirm.
 
 `layout/rules.py` measures LU.b and the wide-metal spacing of Metal1 to TopMetal2 on the column's
-GDS in CI (`make layout-rules`), and reported 0 and 0. Its tests (`tests/test_layout_rules.py`)
+and the array's GDS in CI (`make layout-rules`), and reported 0 and 0 on both. Its tests (`tests/test_layout_rules.py`)
 build a clean layout and one layout for each rule broken, and the kit's own deck was run on the same
 small layouts once: it flagged every case except two wide lines facing each other (Metal1 and
 Metal4, which its shielded spacing check skips), an N+ strip only partly out of reach and a tie
@@ -185,13 +209,31 @@ under it in the access bench (below). The budget stays in the pending list with 
 
 ## Crossings, `make crossings`
 
-Each block's shortest bench and the whole macro's access bench were run once without mismatch at
-the six crossings of supply and temperature that the locked corners leave out
-(`signoff sim ... --corner C --at vdd=V --at temp=T`). The IP has no resistor or capacitor of the
-kit, so the skew of passives against transistors does not apply. The sense and access runs below
-are those after the write timer was lengthened. The first run of the sense bench gave a write
-pulse of 0.90 ns at ff, 1.32 V and -40 C, under the 1 ns budget (see the design notes), and no
-other figure missed.
+The locked corners hold five of the twenty-one combinations of process (tt, ss, ff, sf, fs), supply
+(1.08 and 1.32 V, and 1.2 V at tt) and temperature (-40 and 105 C, and 25 C at tt) at the ends of
+the ranges. `benches/crossings.txt` lists the other sixteen, and `make crossings` runs each block's
+shortest bench and the whole macro's access bench at each (`signoff sim ... --corner C --at vdd=V
+--at temp=T`). The IP has no resistor or capacitor of the kit, so the skew of passives against
+transistors does not apply.
+
+What was run:
+
+- Every bench of the table below at the first six crossings, once without mismatch, on the drawn
+  7.2 um column with the schematic decoder, before the column was narrowed, the reference cell
+  changed and the decoder drawn. These runs were not repeated on the present design.
+- The reference ratio (refratio bench) at all sixteen crossings and the five corners on the present
+  design: 0.467 (ff, 1.08 V, 105 C) to 0.541 (ss, 1.32 V, -40 C), inside the 0.45 to 0.55 of the
+  reference_ratio row. Before M3 and A3 of the reference were narrowed to 0.27 um the ratio was
+  0.555 at ss, 1.32 V and -40 C.
+
+Not run: the other benches at the ten crossings added to the list (ss at 1.32 V and 105 C, ff at
+1.08 V and -40 C, fs at 1.32 V and either temperature, sf at 1.08 V and 105 C and at 1.32 V and
+-40 C, and tt at the four ends), and every bench but the refratio bench at any crossing on the
+present design.
+
+The sense and access runs below are those after the write timer was lengthened. The first run of
+the sense bench gave a write pulse of 0.90 ns at ff, 1.32 V and -40 C, under the 1 ns budget (see
+the design notes), and no other figure missed.
 
 | Crossing | SNM (mV) | WM (mV) | Offset (mV) | Ref. ratio | Leakage (nA/bit) | Sense BL - RBL (mV) | Write pulse (ns) | Read pulse (ns) | Access (ns) | Access least BL - RBL (mV) | Lowest BL (V) | SAE after W (ps) | Column |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
