@@ -37,15 +37,5 @@ def draw(layout):
     return top
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = draw(layout)
-    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"column: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/column.gds")
+    floorplan.write_block(draw, sys.argv[1] if len(sys.argv) > 1 else "build/layout/column.gds")

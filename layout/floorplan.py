@@ -1,5 +1,7 @@
 """Column floorplan shared by the drawing scripts, in um (database unit 1 nm)."""
 
+import pathlib
+
 # gds layer and datatype
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -59,6 +61,17 @@ def label(cell, layer, x1, y1, x2, y2, name):
     box(cell, PIN[layer], x1, y1, x2, y2)
     text = db.Text(name, db.Trans(db.Point(round((x1 + x2) / 2 / dbu), round((y1 + y2) / 2 / dbu))))
     cell.shapes(cell.layout().layer(*TEXT[layer])).insert(text)
+
+
+def write_block(draw, path):
+    """Draw a block into a new layout, write it to path and print its size."""
+    layout = _db().Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(path)
+    box = top.dbbox()
+    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
 
 
 def _db():
