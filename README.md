@@ -6,8 +6,10 @@ read by a current-latch sense amplifier against a reference bitline that a half-
 the cell's read stack discharges. The macro is written as hand-written ngspice subcircuits, one
 block a file under `cells/`, and is judged by its own benches under `benches/`. The column (4.8 um
 wide, abutted 16 times into the array) and the row decoder are drawn by the klayout.db scripts under
-`layout/`, and the whole-macro benches simulate both as extracted. The control block, the replica
-bitline and the input latches are still schematics. A real-number SystemVerilog model
+`layout/`. The whole-macro benches simulate the extracted columns. The drawn decoder is signed off
+alone, and its schematic stays in the whole-macro benches until its predecode bus is redrawn (see
+the pending list). The control block, the replica bitline and the input latches are still
+schematics. A real-number SystemVerilog model
 (`model/retbit_model.sv`) takes its parameters from block simulations, and a March C- self-test
 engine (`rtl/march.sv`) runs over it and goes through the kit's OpenROAD flow (`flow/run.sh`).
 
@@ -86,7 +88,7 @@ OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default) for the e
 OPEN means that every failing check stands in `signoff/pending`, which lists what is not met yet.
 
 On a fresh machine, the main job writes and reads the checkerboard on the whole macro at typical,
-with the columns and the decoder extracted from their drawings. It first writes the netlists, the
+with the columns extracted from their drawing. It first writes the netlists, the
 stimuli (`build/stimuli/`), the layouts (`build/layout/`) and the decoder bench's row loads, which
 take under a minute, and then runs one ngspice simulation of about 14 CPU minutes on one core:
 

@@ -9,9 +9,10 @@ beside the NMOS one, so both values are written rail to rail through the one bit
 
 The column and the row decoder are drawn under the kit's logic rules, and the column is abutted 16
 times into the array. Figures of the whole-macro benches (checkerboard, access, addressing, energy,
-retention and the model bench's macro run) come from the extracted columns and the extracted decoder
-(capacitance only), with the control block, the replica bitline, the input latches and the output
-loads as schematics. The sense bench holds two extracted columns with the decoder's blocks and the
+retention and the model bench's macro run) come from the extracted columns (capacitance only), with
+the decoder, the control block, the replica bitline, the input latches and the output loads as
+schematics. The drawn decoder is checked and simulated alone, and is not yet in the whole-macro
+benches (see Layout). The sense bench holds two extracted columns with the decoder's blocks and the
 control as schematics. Figures of one cell or one amplifier come from the schematic. Everything is
 simulated in ngspice through `signoff sim` or `signoff run`, and signoff reports the whole-macro
 rows as met on the schematic, because the control block is not drawn. Each table names its source
@@ -156,6 +157,11 @@ RWL slice beside the reference row, the F replica and its gate loads below it, a
 below them. W, F and RWL leave on Metal3 at its right edge. The script reads the height of every
 row line and rail from the column's GDS. Address, row enable and wr enter on Metal2 at the bottom
 edge.
+
+With the extracted decoder in the whole macro the read energy at tt rose from 2.35 to 2.69 pJ, over
+the 2.5 pJ limit, because its predecode lines run the decoder's full height on a dense Metal2 bus
+(about 39 fF each), and the access time at ss_cold rose from 2.80 to 2.99 ns. Until the bus is
+redrawn the whole-macro benches keep the decoder's schematic, and the pending list says so.
 
 The macro is not assembled yet. The array and the decoder take 8079 um2 before the control corner,
 against 18,151 um2 of cells for a register file of the kit's latches.

@@ -2,10 +2,12 @@
 
 The figures here come from ngspice 45 through `signoff sim` or `signoff run`. The whole-macro
 benches (checkerboard, access, addressing, energy, retention and the model bench's macro run)
-simulate the 16 columns and the row decoder as extracted from their drawings by Magic (capacitance
-only, coupling included), through `build/layout/column.gds` and `build/layout/decoder.gds`. The
-control block, the replica bitline, the input latches and the output loads are schematics with
-estimated wire loads where their wire is not part of a drawn block. The sense bench holds two
+simulate the 16 columns as extracted from their drawing by Magic (capacitance only, coupling
+included), through `build/layout/column.gds`. The decoder, the control block, the replica bitline,
+the input latches and the output loads are schematics with estimated wire loads where their wire is
+not part of the column. The drawn decoder is checked and simulated alone in
+`signoff/decoder.toml` (its extracted netlist in the whole macro is described under "Read energy
+by block"). The sense bench holds two
 extracted columns with the decoder's blocks (predecode, one row driver, the replica rows) and the
 control as schematics. The one-cell benches (snm, wm, hold_snm), the amplifier offset bench and the
 array leakage bench use the schematic. signoff reports every row of `signoff/retbit.toml` as "met on
@@ -207,6 +209,33 @@ other columns are lumped loads; the reference run above puts the sense bench 0.8
 the same bench under gear 5.3 mV under it. The crossing of fs at 1.08 V and -40 C puts BL 11 mV
 under it in the access bench (below). The budget stays in the pending list with these figures.
 
+## Read energy by block, `make energy-split`
+
+The energy_split bench runs the energy bench's cycles on a copy of the macro's top level in which
+each kind of block has its own supply (`python3 -m retbit.stimulus` writes it from
+`cells/retbit.sp`), and integrates each supply's current over the read of the all-1 word (cycle 4)
+and of the all-0 word (cycle 5) at tt. The Q loads have their own supply and are left out, as in
+the energy bench. Each column was run once, by hand, on the design named:
+
+| Block, all-1 word (pJ) | 7.2 um column, schematic decoder | 4.8 um column, schematic decoder | 4.8 um column, extracted decoder |
+|---|---|---|---|
+| input latches | 0.075 | 0.075 | 0.141 |
+| decoder | 0.255 | 0.242 | 0.475 |
+| control | 0.469 | 0.455 | 0.491 |
+| 16 columns | 1.632 | 1.578 | 1.584 |
+| total | 2.431 | 2.350 | 2.690 |
+| total, all-0 word | 2.330 | 2.332 | 2.512 |
+
+The first column is the design before the column was made tile-ready and narrowed, and its total
+repeats the energy row of the earlier CI run (2.43 pJ). The narrower column saves 0.08 pJ, mostly in
+the columns' row and control wires. The drawn decoder adds 0.34 pJ, because its predecode lines
+(about 39 fF each) and address lines (about 10 fF each) run the decoder's full height on a dense
+bus and four of each swing in every read of this bench. That puts the read energy over its 2.5 pJ
+limit, so the whole-macro benches keep the decoder's schematic until its bus is redrawn (pending
+list). The columns' 1.58 pJ holds the amplifiers' kickback, which pulls BL and RBL down by about
+0.16 V each after every decision for the precharge to restore, about 0.34 pJ over the 16 columns
+at 56 fF a line, and is the largest single term left.
+
 ## Crossings, `make crossings`
 
 The locked corners hold five of the twenty-one combinations of process (tt, ss, ff, sf, fs), supply
@@ -353,18 +382,25 @@ the leakage row alone at ff_hot, and the row must fail. It was caught in the CI 
 `tests/faults/f_line_pitch.patch` draws the F line of row 7 one row pitch too high in the layout
 script, where it meets the W line of row 8 and leaves the F gates of row 7 unconnected, as a
 designer might when editing the row offsets. signoff rebuilds the GDS in a copy with the patch and
-runs the column's LVS, which must fail. It was caught in the CI run.
+runs the column's LVS, which must fail (the ports w8 and f7 are shorted). It was caught in the CI
+run.
 
 `tests/faults/short_reference.patch` draws the reference cell's series device at the minimum
 length of 0.13 um, as the other stack devices, instead of with A1's 0.25 um. The reference then
-sinks 0.58 of a cell's read current at tt instead of 0.51, and the model's read-0 differential
-falls by a fifth. signoff runs the model bench alone at tt on the patched copy, and its row
+sinks 0.565 of a cell's read current at tt instead of 0.501 (the model bench's ratio). signoff runs the model bench alone at tt on the patched copy, and its row
 reference_ratio (0.45 to 0.55) must fail. It was caught in the CI run.
 
 `tests/faults/march_down_counts_up.patch` makes the engine run its two down-going elements upward.
 A coupling fault whose aggressor lies below its victim in one column then goes unseen in every
 background, so the engine's testbench reports the case coupling_words as a wrong verdict and the
 row bist_failures must fail. It was caught in the CI run.
+
+Four more engine copies are planted the same way, each a slip of the March C- sequence or of its
+report that the testbench's comparison with its own list of 800 operations, or one of its cases,
+must catch: `march_down_stops_at_1.patch` (the down elements stop at address 1, 781 cycles),
+`march_two_backgrounds.patch` (the run ends after two backgrounds), `march_final_read_unchecked.patch`
+(the reads of the final up(r0) are not compared) and `march_keeps_last_failure.patch` (the report
+keeps the last failing read instead of the first). Each was caught in the CI run.
 
 ## Not run
 
@@ -373,9 +409,15 @@ row bist_failures must fail. It was caught in the CI run.
 - The engine is timed by the flow's own timing with the flow's single extraction at both library
   corners. The engine is not simulated at gate level, and its GDS is not written or checked by
   DRC or LVS, because the flow stops after its reports.
-- Only the column is drawn. The decoder, control, input latches and the replica bitline are
-  schematics, and their wire loads are estimates, except the row lines, the column controls and the
-  replica's wire, which follow the extracted column.
+- The column, the array and the decoder are drawn. The control block, the input latches and the
+  replica bitline are schematics, and their wire loads are estimates, except the row lines, the
+  column controls and the replica's wire, which follow the extracted column. The drawn decoder is
+  simulated alone by its own bench, and the whole-macro benches keep its schematic (pending list).
+  The macro is not assembled, so no top-level wire between blocks is simulated.
+- The array is checked by DRC and LVS and extracted, but no bench simulates it as one block. Its
+  coupling between neighbouring columns was read from the extraction and not simulated.
+- The crossings were run on the 7.2 um column with the schematic decoder, and only the reference
+  ratio was run on the present design (see Crossings).
 - The extraction holds capacitance only, no wire resistance. Antenna and density rules are not
   run.
 - The whole-macro benches (checkerboard, access, addressing, energy, retention) run without
