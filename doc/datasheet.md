@@ -50,7 +50,7 @@ after 0s at row 15, whole macro with the extracted column (access bench, CI run)
 
 | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|
-| 1.74 ns | 2.76 ns | 1.34 ns | 2.18 ns | 2.27 ns | 5 ns (stretch 3 ns) |
+| 1.764 ns | 2.742 ns | 1.356 ns | 2.222 ns | 2.298 ns | 5 ns (stretch 3 ns) |
 
 The input latches are transparent while CLK is low, so the predecode settles during the low phase
 and the row enable, set by the rising edge, never meets a changing predecode when the setup is
@@ -170,34 +170,40 @@ against 18,151 um2 of cells for a register file of the kit's latches.
 
 Figures from the CI run (`signoff run signoff/retbit.toml` through `.ci/run`), without mismatch
 unless a statistic is named. The source column says whether a figure comes from the extracted
-column (with the decoder and control as schematics), the schematic or the model. ngspice runs at its
-default tolerances; against a reference at a 2 ps step the sense bench reads BL - RBL about 2 to
-3 % high and the write pulse up to 4 % long, and at ff_hot BL at SAE up to 17 mV low (verification
-record, "Integration accuracy").
+column (the 16 columns extracted, with the decoder, control and input latches as schematics), the
+schematic or the model. ngspice runs at its default tolerances. Against a reference at a 2 ps step
+the sense bench read BL - RBL about 2 to 3 % high and the write pulse up to 4 % long, and at ff_hot
+BL at SAE up to 17 mV low (verification record, "Integration accuracy", run on the 7.2 um column).
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Read access time, CLK to last Q (ns) | 1.74 | 2.76 | 1.34 | 2.18 | 2.27 | 5 | extracted, access bench |
-| Least BL - RBL at SAE, access and checkerboard (mV) | 162.3 | 162.9 | 187.5 | 149.7 | 176.1 | | extracted |
-| Lowest BL at SAE, access and checkerboard (V) | 0.827 | 0.710 | 0.913 | 0.741 | 0.692 | | extracted |
-| SAE after the selected W falls (ps) | 204 | 315 | 148 | 234 | 281 | at least 0 | extracted, access bench |
-| Read pulse, selected W (ns) | 0.59 | 0.92 | 0.47 | 0.76 | 0.76 | at least 0.25 | extracted, sense bench |
-| Write pulse, selected F low (ns) | 1.68 | 1.98 | 1.63 | 1.69 | 2.30 | at least 1 | extracted, sense bench |
+| Read access time, CLK to last Q (ns) | 1.764 | 2.742 | 1.356 | 2.222 | 2.298 | 5 | extracted column, access bench |
+| Least BL - RBL at SAE, access and checkerboard (mV) | 175.8 | 164.2 | 196.0 | 160.3 | 189.2 | | extracted column |
+| Lowest BL at SAE, access and checkerboard (V) | 0.815 | 0.725 | 0.917 | 0.746 | 0.689 | | extracted column |
+| SAE after the selected W falls (ps) | 206 | 320 | 149 | 238 | 282 | at least 0 | extracted column, access bench |
+| Largest F excursion beyond the rails (mV) | 48.7 | 41.1 | 49.3 | 43.6 | 43.1 | at most 120 | extracted column, access bench |
+| Read pulse, selected W (ns) | 0.60 | 0.94 | 0.46 | 0.77 | 0.77 | at least 0.25 | extracted column, sense bench |
+| Write pulse, selected F low (ns) | 1.68 | 2.00 | 1.60 | 1.70 | 2.29 | at least 1 | extracted column, sense bench |
+| BL to RBL capacitance ratio | 1.006 | 1.006 | 0.998 | 1.006 | 1.004 | 0.98 to 1.02 | extracted column, column bench |
 | Read SNM, nominal (mV) | 327.2 | 299.9 | 336.3 | 303.0 | 259.7 | | schematic, `make margins` |
 | Write margin, nominal (mV) | 448.1 | 260.6 | 531.9 | 274.6 | 425.7 | | schematic, `make margins` |
 | Amplifier offset sigma, 30 samples (mV) | 6.70 | 5.55 | 8.33 | 5.69 | 7.29 | | schematic, `make offset-corners` |
 
 | Parameter | Value | Condition | Limit | Source |
 |---|---|---|---|---|
-| Read energy, worse of an all-0 and an all-1 word | 2.43 pJ | tt | 2.5 pJ | extracted |
-| Array leakage per bit, larger of all-0 and all-1 | 13.82 nA | ff_hot, BL at VDD | 15 nA | schematic |
+| Read energy, worse of an all-0 and an all-1 word | 2.334 pJ | tt | 2.5 pJ | extracted column |
+| Array leakage per bit, larger of all-0 and all-1 | 8.99 nA | ff_hot, BL at VDD | 15 nA | schematic |
 | Read SNM, mean - 3 sigma of 200 samples | 219.7 mV | fs_hot | 90 mV | schematic |
 | Write margin, mean - 3 sigma of 200 samples | 196.8 mV | ss_cold | 80 mV | schematic |
-| Amplifier offset sigma, 100 samples | 7.55 mV, 9.20 mV | tt, ff_hot | 10 mV | schematic |
-| BL - RBL at SAE, mean - 3 sigma of 200 samples | 89.5 mV | ss_cold | 60 mV | extracted, sense bench |
-| Write pulse | 1.16 ns | ff, 1.32 V, -40 C | 1 ns | extracted, sense bench |
-| Standby retention | every bit held | 0.8 V, ss_cold, 0 C | | extracted |
-| Read access time, model against transistors | 3.8% | tt | 15% | model and extracted, model bench |
+| Amplifier offset sigma, 100 samples | 7.55 mV, 8.98 mV | tt, ff_hot | 10 mV | schematic |
+| BL - RBL at SAE, mean - 3 sigma of 200 samples | 103.3 mV | ss_cold | 60 mV | extracted column, sense bench |
+| Write pulse | 1.16 ns | ff, 1.32 V, -40 C | 1 ns | extracted column, sense bench |
+| Standby retention | every bit held | 0.8 V, ss_cold, 0 C | | extracted column |
+| Read access time, model against transistors | 4.7% | tt | 15% | model and extracted column, model bench |
+
+The array leakage fell from 13.8 to 9.0 nA a bit when the RBL dummies lost their far-side
+diffusions, which had leaked onto RBL. The leakage row simulates the bit column's schematic, whose
+dummy devices follow the drawing.
 
 ### Standby retention
 
@@ -236,32 +242,34 @@ simulates the whole macro with the extracted column in the same run.
 
 | Parameter | Block simulation | tt | ss_cold |
 |---|---|---|---|
-| `t_decode_ns` | input latches, predecode, row 15's driver, replica rows and control with the gate and extracted wire loads of 16 columns: CLK to W at 50% | 0.362 | 0.567 |
-| `t_trip_ns` | same: W rising to the row enable falling (the replica's trip) | 0.393 | 0.606 |
-| `t_wl_off_ns` | same: the trip to the later of W and RWL falling | 0.205 | 0.327 |
-| `t_sae_ns` | same: W and RWL fallen to SAE rising | 0.192 | 0.297 |
-| `t_write_ns` | same, write cycle: CLK to F back high | 2.28 | 2.93 |
-| `c_bl_ff` | extracted column, 10 uA discharge of BL | 56.1 | 55.4 |
-| `i_cell_ua`, `i_ref_ua` | one cell and one reference cell on lines of `c_bl_ff`, a W pulse of the row path's width and edges, mean current | 36.9, 18.9 | 20.9, 10.6 |
+| `t_decode_ns` | input latches, predecode, row 15's driver, replica rows and control with the gate and extracted wire loads of 16 columns: CLK to W at 50% | 0.351 | 0.567 |
+| `t_trip_ns` | same: W rising to the row enable falling (the replica's trip) | 0.409 | 0.606 |
+| `t_wl_off_ns` | same: the trip to the later of W and RWL falling | 0.192 | 0.327 |
+| `t_sae_ns` | same: W and RWL fallen to SAE rising | 0.200 | 0.297 |
+| `t_write_ns` | same, write cycle: CLK to F back high | 2.25 | 2.93 |
+| `c_bl_ff` | extracted column, 10 uA discharge of BL | 56.6 | 55.4 |
+| `i_cell_ua`, `i_ref_ua` | one cell and one reference cell on lines of `c_bl_ff`, a W pulse of the row path's width and edges, mean current | 37.8, 19.0 | 20.9, 10.6 |
 | `offset_mv` | the offset bench's bisection, without mismatch | 0.16 | 0.16 |
-| `t_resolve_ns`, `t_q_ns` | amplifier and Q latch with their line and Q loads, at the model's line levels: SAE to the latch output split by VDD/2, then to Q | 0.296, 0.217 | 0.387, 0.383 |
+| `t_resolve_ns`, `t_q_ns` | amplifier and Q latch with their line and Q loads, at the model's line levels: SAE to the latch output split by VDD/2, then to Q | 0.298, 0.217 | 0.387, 0.383 |
 
-The tt column is from the CI run and the ss_cold column from `make model-record`. Without a
-parameter file the model uses the tt set, which the engine's testbench runs on.
+The tt column is from the CI run on the 4.8 um column. The ss_cold column is from `make
+model-record` on the earlier 7.2 um column and was not rerun. Without a parameter file the model
+uses the tt set, which the engine's testbench runs on.
 
 | Figure | Model | Extracted column | Corner |
 |---|---|---|---|
-| Read access time (ns) | 1.665 | 1.731 | tt |
-| Read access time (ns) | 2.567 | 2.734 | ss_cold |
-| Least BL - RBL at SAE (mV) | 191 | 167 | tt |
-| Least BL - RBL at SAE (mV) | 175 | 165 | ss_cold |
+| Read access time (ns) | 1.668 | 1.750 | tt, CI run |
+| Read access time (ns) | 2.567 | 2.734 | ss_cold, 7.2 um column |
+| Least BL - RBL at SAE (mV) | 200 | 178 | tt, CI run |
+| Least BL - RBL at SAE (mV) | 175 | 165 | ss_cold, 7.2 um column |
 
-The model reads 4 to 6% fast. Its differential is 6 to 15% larger than the transistors'. Its
+The model reads 5 to 6% fast. Its differential is 6 to 12% larger than the transistors'. Its
 currents come from one cell on a lumped line and stay constant over the pulse, and the difference
 has not been traced further. `make model-record` runs the model over 100,000 reads at tt and at
 ss_cold, with the offset, cell current and reference current drawn for every read from normal
 distributions whose sigmas come from 100-sample mismatch runs (7.55 mV, 4.5% and 3.5% at tt,
-6.39 mV, 6.1% and 5.0% at ss_cold). No read failed at either corner.
+6.39 mV, 6.1% and 5.0% at ss_cold). No read failed at either corner. That record was run on the
+7.2 um column and was not rerun.
 
 ![Model against transistors at tt](img/model.png)
 

@@ -88,49 +88,47 @@ without a contact, which the project's script flags. Antenna and density rules a
 ## Benches and rows
 
 `signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
-whole `.ci/run` on a clean clone with an empty HOME, at the commit that set the trapezoidal rule in
-the checkerboard and sense decks, took 161.4 CPU minutes (user and system time of all its
-processes, from `/usr/bin/time`) and 27.9 minutes on the wall with eight cores, 18.6 minutes under
-the CI budget of 180. This is the CI run that every figure below names. A second run, on the
-commit that recorded it, gave the same figures in 166.8 CPU minutes and 28.3 minutes on the wall,
-and a third, after the model bench stopped writing its own ngspice start-up file and read
-signoff's, gave them again in 158.4 CPU minutes and 27.1 minutes on the wall. With gear in every deck,
-the same benches took 181.9, 183.4 and 184.8 CPU minutes in three runs (eight cores) and 195.6
-(signoff limited to four parallel runs, 53.9 minutes on the wall), over the budget; the same work
-varies by several percent from run to run on this machine, and the short sample runs vary most.
+whole `.ci/run` on a clean clone with an empty HOME, at the commit that kept the whole-macro benches
+on the decoder's schematic (the last change to a circuit, bench or configuration), took 177.0 CPU
+minutes (user and system time of all its processes, from `/usr/bin/time`) and 30.1 minutes on the
+wall with eight cores, 3.0 minutes under the CI budget of 180. Every figure below names this run.
 The CPU minutes of a bench below are the times of its single-threaded runs, from the start of each
-run's deck (or command) to the end of its log, summed over its runs in the 161.4-minute CI run.
-The flow runs with two threads.
+run's deck (or command) to the end of its log, summed over its runs in that CI run. The flow runs
+with two threads.
 
-| Bench | Circuit | Rows | Runs | CPU min |
-|---|---|---|---|---|
-| checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 63.9 |
-| sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 49.4 |
-| access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold | 5 corners | 9.7 |
-| addressing | whole macro | addressing | tt | 8.3 |
-| offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 7.8 |
-| wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 7.5 |
-| retention | whole macro | standby_retention | ss_cold at 0 C | 4.8 |
-| snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.8 |
-| energy | whole macro | read_energy | tt | 1.5 |
-| flow | the engine through the OpenROAD flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 1.1 (wall) |
-| model | row path, column, cells, amplifier and whole macro | model_access, reference_ratio | tt | 1.0 |
-| leakage | array | leakage | ff_hot | 0.4 |
-| column | one extracted column | column_write_read, line_match | 5 corners | 0.2 |
-| bist | the engine over the model in Icarus | bist_failures, bist_reset | none | 0.02 |
+| Configuration | Bench | Circuit | Rows | Runs | CPU min |
+|---|---|---|---|---|---|
+| retbit | checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 78.4 |
+| retbit | sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 50.1 |
+| retbit | access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold, f_excursion | 5 corners | 10.0 |
+| retbit | addressing | whole macro | addressing | tt | 7.9 |
+| retbit | offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 7.6 |
+| retbit | wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 6.7 |
+| retbit | retention | whole macro | standby_retention | ss_cold at 0 C | 5.0 |
+| retbit | snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.5 |
+| decoder | decoder | the extracted decoder with the row-line loads of 16 columns | decoder_lines | 5 corners | 2.2 |
+| retbit | energy | whole macro | read_energy | tt | 1.4 |
+| retbit | flow | the engine through the OpenROAD flow | flow_violations, flow_setup_slack, flow_hold_slack | none | about 1 (wall) |
+| retbit | model | row path, column, cells, amplifier and whole macro | model_access, reference_ratio | tt | about 1 |
+| retbit | leakage | array | leakage | ff_hot | 0.5 |
+| column | column | one extracted column | column_write_read, line_match | 5 corners | 0.3 |
+| retbit | bist | the engine over the model in Icarus | bist_failures, bist_reset | none | 0.02 |
 
-The planted faults add the leakage bench at ff_hot and the model bench at tt (67 s on the wall for
-the three) and the column's fault 2 s. The checkerboard takes 13 CPU minutes a corner on the
-extracted column and is given 30. The CPU time was cut by a sense bench that covers read-0, read-1
-and both writes in two cycles of two columns, with 15 of the 16 row drivers standing as their
-loads, by a 1 ns step limit on the whole-macro benches (the checkerboard's least differential at tt
-moved by 0.1 mV), by a 0.5 mV end of the offset search, by a model bench whose whole-macro run
-starts from cells set by .ic and reads twice, and by the trapezoidal rule in the checkerboard and
-sense decks. A profile of one sense sample at ss_cold (ngspice's rusage) gave 1.8 s of netlist
-expansion, 0.9 s of operating point and 2.8 s of transient, nearly all of it in the PSP devices'
-loads at about 4 Newton iterations a time point, and a whole-macro run spends 12 s on expansion and
-13 s on its operating point before the transient. Neither a longer step limit nor skipping the
-first Newton iterations of the operating point changed the time of a sense sample.
+DRC, LVS and extraction of the column, the array and the decoder took 34 s on the wall in the CI
+run (the array's DRC 19 s and LVS 7 s of CPU when run alone), and the planted faults 70 s on the
+wall, seven in `signoff/retbit.toml` and one in `signoff/column.toml`. The checkerboard runs under gear
+since the column was narrowed (design notes), which made it 14.5 CPU minutes higher than under the
+trapezoidal rule in the previous CI run (63.9); it takes about 15.7 CPU minutes a corner and is
+given 30. The runs of a CI share the eight cores, and the previous record found the same work to
+vary by several percent from run to run, so the margin of 3 minutes under the budget is small. The
+CPU time was cut earlier by a sense bench that covers read-0, read-1 and both writes in two cycles
+of two columns, with 15 of the 16 row drivers standing as their loads, by a 1 ns step limit on the
+whole-macro benches, by a 0.5 mV end of the offset search, by a model bench whose whole-macro run
+starts from cells set by .ic and reads twice, and by the trapezoidal rule in the sense deck. A
+profile of one sense sample at ss_cold (ngspice's rusage) gave 1.8 s of netlist expansion, 0.9 s of
+operating point and 2.8 s of transient, nearly all of it in the PSP devices' loads at about 4 Newton
+iterations a time point, and a whole-macro run spends 12 s on expansion and 13 s on its operating
+point before the transient.
 
 ### Integration accuracy
 
@@ -161,27 +159,28 @@ below. Mismatch samples and the whole macro were not run at the reference tolera
 |---|---|---|---|
 | checkerboard_tt | 0 bits | 0 | tt |
 | checkerboard | 0 bits | 0 | every corner |
-| t_access | 5 ns | 2.76 | ss_cold (tt 1.74, ff_hot 1.34, sf_cold 2.18, fs_hot 2.27) |
-| t_access_stretch | 3 ns | 2.76 | ss_cold |
+| t_access | 5 ns | 2.742 | ss_cold (tt 1.764, ff_hot 1.356, sf_cold 2.222, fs_hot 2.298) |
+| t_access_stretch | 3 ns | 2.742 | ss_cold |
 | snm_read | 90 mV | 219.7 | fs_hot, mean - 3 sigma of 200 |
 | write_margin | 80 mV | 210.8 | sf_cold, mean - 3 sigma of 200 |
 | write_margin_ss_cold | 80 mV | 196.8 | ss_cold, mean - 3 sigma of 200 |
 | sa_offset | 10 mV | 7.55 | tt, sigma of 100 |
-| sa_offset_worst | 10 mV | 9.20 | ff_hot, sigma of 100 |
-| leakage | 15 nA | 13.82 | ff_hot |
-| read_energy | 2.5 pJ | 2.43 | tt |
+| sa_offset_worst | 10 mV | 8.98 | ff_hot, sigma of 100 |
+| leakage | 15 nA | 8.99 | ff_hot |
+| read_energy | 2.5 pJ | 2.334 | tt |
 | standby_retention (stretch) | 0 bits | 0 | ss_cold, 0 C |
-| read_differential | 60 mV | 89.5 | ss_cold, mean - 3 sigma of 200 (sf_cold 100.6, fs_hot 127.8) |
+| read_differential | 60 mV | 103.3 | ss_cold, mean - 3 sigma of 200 (sf_cold 114.7, fs_hot 138.0) |
 | write_at_speed | 0 errors | 0 | fs_hot, every one of 200 samples |
-| write_pulse | 1 ns | 1.63 | ff_hot |
+| write_pulse | 1 ns | 1.60 | ff_hot |
 | write_pulse_ff_cold | 1 ns | 1.16 | ff_hot at -40 C |
-| read_pulse | 0.25 ns | 0.470 | ff_hot |
-| sae_after_w | 0 ps | 147.6 | ff_hot (ss_cold 315.4) |
+| read_pulse | 0.25 ns | 0.463 | ff_hot |
+| sae_after_w | 0 ps | 148.8 | ff_hot (ss_cold 320.4) |
 | addressing | 0 bits | 0 | tt |
 | q_hold | 0 bits | 0 | every corner |
-| model_access | 15% | 3.83% | tt (model 1.665 ns, extracted 1.731 ns) |
-| reference_ratio | 0.45 to 0.55 | 0.514 | tt |
-| bist_failures | 0 failures | 0 | Icarus, 7 cases |
+| f_excursion | 120 mV | 49.3 | ff_hot (tt 48.7, ss_cold 41.1, sf_cold 43.6, fs_hot 43.1) |
+| model_access | 15% | 4.69% | tt (model 1.668 ns, extracted column 1.750 ns) |
+| reference_ratio | 0.45 to 0.55 | 0.502 | tt |
+| bist_failures | 0 failures | 0 | Icarus, 10 cases |
 | bist_reset | 0 outputs | 0 | Icarus |
 | flow_violations | 0 | 0 | routed engine |
 | flow_setup_slack | 0 ns | 1.435 | slow library |
@@ -196,18 +195,18 @@ sense bench prints BL at SAE in its read-0.
 
 | Corner | Access, least BL - RBL (mV) | Checkerboard, least BL - RBL (mV) | Access, lowest BL at SAE (V) | Checkerboard, lowest BL at SAE (V) | BL at SAE, sense bench (V) | VDD - 0.4 V |
 |---|---|---|---|---|---|---|
-| tt | 165.0 | 162.3 | 0.827 | 0.828 | 0.814 | 0.80 |
-| ss_cold | 162.9 | 166.7 | 0.731 | 0.710 | 0.730 | 0.68 |
-| ff_hot | 187.5 | 190.6 | 0.925 | 0.913 | 0.903 | 0.92 |
-| sf_cold | 149.7 | 152.0 | 0.759 | 0.741 | 0.741 | 0.68 |
-| fs_hot | 179.0 | 176.1 | 0.701 | 0.692 | 0.691 | 0.68 |
+| tt | 175.8 | 177.7 | 0.819 | 0.815 | 0.812 | 0.80 |
+| ss_cold | 164.2 | 164.5 | 0.731 | 0.725 | 0.729 | 0.68 |
+| ff_hot | 196.0 | 197.0 | 0.919 | 0.917 | 0.913 | 0.92 |
+| sf_cold | 160.3 | 161.4 | 0.750 | 0.746 | 0.738 | 0.68 |
+| fs_hot | 189.2 | 190.7 | 0.691 | 0.689 | 0.689 | 0.68 |
 
-The access bench runs under gear, the checkerboard and sense benches under the trapezoidal rule.
-BL minus RBL meets the budget at every corner. BL at SAE lies at its floor at ff_hot: 5 mV over it
-in the access bench, 7 mV under it in the checkerboard and 17 mV under it in the sense bench, whose
-other columns are lumped loads; the reference run above puts the sense bench 0.8 mV under it, and
-the same bench under gear 5.3 mV under it. The crossing of fs at 1.08 V and -40 C puts BL 11 mV
-under it in the access bench (below). The budget stays in the pending list with these figures.
+The access and checkerboard benches run under gear, the sense bench under the trapezoidal rule.
+BL minus RBL meets the budget at every corner. BL at SAE lies at its floor at ff_hot: 1 mV under
+it in the access bench, 3 mV under it in the checkerboard and 7 mV under it in the sense bench,
+whose other columns are lumped loads. On the 7.2 um column the reference run above put the sense
+bench 0.8 mV under it, and the crossing of fs at 1.08 V and -40 C put BL 11 mV under it in the
+access bench (not rerun). The budget stays in the pending list with these figures.
 
 ## Read energy by block, `make energy-split`
 
