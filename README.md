@@ -74,9 +74,11 @@ Icarus and the routed block.
 | decoder_lines | decoder.wrong_lines | 0 | 0 | all five | extracted decoder | CI run, `signoff/decoder.toml` |
 
 Every row is met, and every configuration ends in SIGNOFF PASS. The CI run took 30.1 minutes on
-the wall and 177.0 CPU minutes, under the 180-minute budget (see the verification record). The
+the wall and 177.0 CPU minutes, under the 180-minute budget, and a second run on the later
+documentation commits took 183.2 CPU minutes with other simulations beside it, over the budget (see
+the verification record and the pending list). The
 column is 4.8 by 82.75 um, so the array takes 10.4 um2 a bit, and the decoder is 29.94 by
-57.58 um. Two items stand in the pending list. The timing budget at SAE (at least 140 mV, both
+57.58 um. Three items stand in the pending list. The timing budget at SAE (at least 140 mV, both
 lines above VDD - 0.4 V) is not met everywhere: BL minus RBL is at least 160 mV in every run without
 mismatch, but BL at SAE lies 1 to 3 mV under its floor at ff_hot in the access and checkerboard
 benches. The drawn decoder is not yet simulated in the whole-macro benches, because its predecode

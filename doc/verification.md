@@ -92,6 +92,10 @@ whole `.ci/run` on a clean clone with an empty HOME, at the commit that kept the
 on the decoder's schematic (the last change to a circuit, bench or configuration), took 177.0 CPU
 minutes (user and system time of all its processes, from `/usr/bin/time`) and 30.1 minutes on the
 wall with eight cores, 3.0 minutes under the CI budget of 180. Every figure below names this run.
+A second run on the commits after it, which change only documents, plots and one layout routine
+whose GDS compares equal, gave the same verdicts in 183.2 CPU minutes and 31.4 minutes on the wall,
+over the budget, while `make plots` ran beside it on the same machine for about 4 CPU minutes. The
+budget is not held with margin, and it stands in the pending list.
 The CPU minutes of a bench below are the times of its single-threaded runs, from the start of each
 run's deck (or command) to the end of its log, summed over its runs in that CI run. The flow runs
 with two threads.
