@@ -118,6 +118,26 @@ class Row:
         self.hline(floorplan.METAL3, min(x1, x2) - 0.145, max(x1, x2) + 0.145, y, 0.2)
 
 
+def nmos_stack(row, n0, wn, n1, top):
+    """Series nmos from vss at S0 to the output at top, which a metal1 line at the gap carries down; returns the gap x."""
+    row.rect(floorplan.ACTIV, n0, 0.26, n0 + wn, top + 0.15)
+    left, right = row.contacts(n0, n0 + wn, S0)
+    row.rect(floorplan.METAL1, left, 0, right, S0 + 0.08)
+    gap = n1 + 0.32
+    left, _ = row.contacts(n0, n0 + wn, top)
+    row.hline(floorplan.METAL1, left, gap + 0.08, top, 0.16)
+    row.vline(floorplan.METAL1, gap, S0 - 0.08, top + 0.08, 0.16)
+    return gap
+
+
+def pmos_supply(row, p0, wp, p1):
+    """The shared source of parallel pmos at S1, taken to the vdd rail right of the zone."""
+    left, _ = row.contacts(p0, p0 + wp, S1)
+    supply = p1 + 0.3
+    row.hline(floorplan.METAL1, left, supply + 0.08, S1, 0.16)
+    row.vline(floorplan.METAL1, supply, S1 - 0.08, PITCH, 0.16)
+
+
 def nand3(row, x, wn, wp, zone):
     """Inputs c, b, a bottom to top at the pads; returns (gap metal x, right end, pad x)."""
     pad = x + 0.15
@@ -147,13 +167,7 @@ def nand3(row, x, wn, wp, zone):
     row.hline(poly, xa2, end, G3, width)
 
     # nmos: vss below c, output above a
-    row.rect(floorplan.ACTIV, n0, 0.26, n0 + wn, NAND3_TOP + 0.15)
-    left, right = row.contacts(n0, n0 + wn, S0)
-    row.rect(floorplan.METAL1, left, 0, right, S0 + 0.08)
-    gap = n1 + 0.32
-    left, _ = row.contacts(n0, n0 + wn, NAND3_TOP)
-    row.hline(floorplan.METAL1, left, gap + 0.08, NAND3_TOP, 0.16)
-    row.vline(floorplan.METAL1, gap, S0 - 0.08, NAND3_TOP + 0.08, 0.16)
+    gap = nmos_stack(row, n0, wn, n1, NAND3_TOP)
 
     # pmos: output, c, vdd, b, output, a, vdd under the rail
     row.rect(floorplan.ACTIV, p0, 0.26, p0 + wp, PITCH + 0.15)
@@ -161,10 +175,7 @@ def nand3(row, x, wn, wp, zone):
     row.hline(floorplan.METAL1, gap - 0.08, right, S0, 0.16)
     _, right = row.contacts(p0, p0 + wp, S2)
     row.hline(floorplan.METAL1, gap - 0.08, right, S2, 0.16)
-    left, _ = row.contacts(p0, p0 + wp, S1)
-    supply = p1 + 0.3
-    row.hline(floorplan.METAL1, left, supply + 0.08, S1, 0.16)
-    row.vline(floorplan.METAL1, supply, S1 - 0.08, PITCH, 0.16)
+    pmos_supply(row, p0, wp, p1)
     # one contact at a fixed place under the rail, since the row across it shares this diffusion
     row.cut(floorplan.CONT, p0 + 0.15, PITCH, 0.16)
     return gap, row.pmos_zone(p0, p1, 0.26, PITCH + 0.15), pad
@@ -212,22 +223,13 @@ def nand2(row, x, wn, wp, zone):
     for y in (G1, G2):
         row.hline(floorplan.GATPOLY, x, p1 + 0.18, y, 0.13)
 
-    row.rect(floorplan.ACTIV, n0, 0.26, n0 + wn, S2 + 0.15)
-    left, right = row.contacts(n0, n0 + wn, S0)
-    row.rect(floorplan.METAL1, left, 0, right, S0 + 0.08)
-    gap = n1 + 0.32
-    left, _ = row.contacts(n0, n0 + wn, S2)
-    row.hline(floorplan.METAL1, left, gap + 0.08, S2, 0.16)
-    row.vline(floorplan.METAL1, gap, S0 - 0.08, S2 + 0.08, 0.16)
+    gap = nmos_stack(row, n0, wn, n1, S2)
 
     row.rect(floorplan.ACTIV, p0, 0.26, p0 + wp, S2 + 0.15)
     for y in (S0, S2):
         _, right = row.contacts(p0, p0 + wp, y)
         row.hline(floorplan.METAL1, gap - 0.08, right, y, 0.16)
-    left, _ = row.contacts(p0, p0 + wp, S1)
-    supply = p1 + 0.3
-    row.hline(floorplan.METAL1, left, supply + 0.08, S1, 0.16)
-    row.vline(floorplan.METAL1, supply, S1 - 0.08, PITCH, 0.16)
+    pmos_supply(row, p0, wp, p1)
     return gap, row.pmos_zone(p0, p1, 0.26, S2 + 0.15), pad
 
 
