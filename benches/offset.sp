@@ -10,18 +10,26 @@ vrbl srbl 0 {vcm - dbl/2}
 rbl sbl bl 10k
 rrbl srbl rbl 10k
 
-* sense enable
-vsae ssae 0 pulse(0 {vdd} 0.1n 100p 100p 3n 6n)
+* pre_b and sense enable as in a read of the macro
+* PRE_b is low at the operating point, so the bleed has settled the pair drains as in a long
+* precharge, and rises pre_lead before SAE. The offset bench sets pre_lead to the access bench's
+* time from PRE_b rising to SAE rising at the corner.
+.param pre_lead = 0.93n
+.csparam lead={pre_lead}
+vpre spre 0 pulse(0 {vdd} 0.1n 100p 100p 10n 20n)
+rpre spre prein 1k
+xprebuf pre_b prein vdd 0 sg13g2_buf_4
+vsae ssae 0 pulse(0 {vdd} {0.1n + pre_lead} 100p 100p 3n 6n)
 rsae ssae saein 1k
 xsaebuf sae saein vdd 0 sg13g2_buf_4
 
 * amplifier and latch with their loads
-xsa bl rbl sae vdd out outb vdd 0 sense_amp
+xsa bl rbl sae pre_b out outb vdd 0 sense_amp
 xq out outb q vdd 0 q_latch
 xqload qload q vdd 0 sg13g2_inv_1
 cq q 0 10f
 
-* bl load, precharge and write driver off
+* bl load; the lines are held by their sources, so the precharge and write driver stay off
 * the 16 cells stand off with w low, so one merged dummy carries their a1 and a2 diffusions
 xpre bl rbl vdd 0 0 vdd 0 precharge
 xwd bl rbl 0 0 vdd 0 write_driver
@@ -39,10 +47,11 @@ set num_threads=1
 save v(out) v(outb) v(bl) v(rbl)
 
 * search state lives in variables, because each tran opens a new plot
-* each step runs 1.5 ns, since near the flip the slow corners decide about 1 ns after sae
+* each step runs 1.4 ns past sae, since near the flip the slow corners decide about 1 ns after it
 set failed = 0
 set searching = 1
-set stop = 1.5n
+let stop_time = lead + 1.5n
+set stop = $&stop_time
 
 * sign at zero input
 alterparam dbl = 0

@@ -27,6 +27,18 @@ class BenchError(RuntimeError):
     pass
 
 
+# time from PRE_b rising to SAE rising in the whole macro's reads at each corner, least over the
+# reads of the access bench (sae_after_pre_ps); the bleed stops at PRE_b and the pair drains then
+# recover for this long before the decision
+PRE_LEAD_NS = {"tt": 0.86, "ss_cold": 1.36, "ff_hot": 0.65, "sf_cold": 1.08, "fs_hot": 1.14}
+
+
+def pre_lead_ns(corner):
+    if corner not in PRE_LEAD_NS:
+        raise BenchError(f"no PRE_b to SAE time for the corner {corner}")
+    return PRE_LEAD_NS[corner]
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -200,7 +212,8 @@ def main():
     cell = deck("cell", "benches/model/cell.sp", {
         "pulse": f"{open_ns:.4f}n", "edge": f"{t_w_edge:.4f}n", "line": f"{c_bl:.3f}f"})
     i_cell, i_ref = need(cell, "cell", "i_cell_ua", "i_ref_ua")
-    (offset,) = need(deck("offset", "benches/offset.sp"), "offset", "offset_mv")
+    lead = pre_lead_ns(environment("SIGNOFF_CORNER"))
+    (offset,) = need(deck("offset", "benches/offset.sp", {"pre_lead": f"{lead}n"}), "offset", "offset_mv")
 
     # amplifier and latch at the line levels that the model's equations give
     drop_cell = i_cell * 1e-6 * open_ns * 1e-9 / (c_bl * 1e-15)

@@ -38,9 +38,9 @@ def read_sae(path):
 
 
 def read_wfall(path):
-    """Per read: SAE time and the time the selected W fell."""
-    table = read_columns(path, 3)
-    return table[:, 1], table[:, 2]
+    """Per read: SAE time, the time the selected W fell and the time PRE_b rose."""
+    table = read_columns(path, 4)
+    return table[:, 1], table[:, 2], table[:, 3]
 
 
 def read_rails(path):

@@ -18,7 +18,8 @@ class RecordError(RuntimeError):
 
 
 def samples(folder, name):
-    logs = sorted(folder.glob("spec/*/*_sample_*/run.log"))
+    # a deck bench leaves run.log in each sample's folder, a command bench command.log
+    logs = sorted(folder.glob("spec/*/*_sample_*/run.log")) + sorted(folder.glob("spec/*/*_sample_*/command.log"))
     values = [printed_figures(log.read_text(), log).get(name) for log in logs]
     if not values or any(value is None or not np.isfinite(value) for value in values):
         raise RecordError(f"{folder}: {name} is missing from some of {len(logs)} sample logs")

@@ -276,7 +276,7 @@ def column_node(bit, net):
 
 
 def saves():
-    nodes = ["clk", "xdut.sae"] + [f"q{b}" for b in range(BITS)]
+    nodes = ["clk", "xdut.sae", "xdut.pre_b"] + [f"q{b}" for b in range(BITS)]
     nodes += [f"xdut.w{r}" for r in range(ROWS)]
     nodes += [column_node(b, net) for b in range(BITS) for net in ("bl", "rbl")]
     return [f".save v({node})" for node in nodes]
@@ -311,7 +311,9 @@ def measure_file(reads):
     lines += ["  unlet twfall",
               "  let wfrom = tsae - 3n",
               "  meas tran twfall when wsum=$&half fall=1 td=$&wfrom",
-              "  echo $&read $&tsae $&twfall >> wfall.txt",
+              "  unlet tprerise",
+              "  meas tran tprerise when v(xdut.pre_b)=$&half rise=1 td=$&wfrom",
+              "  echo $&read $&tsae $&twfall $&tprerise >> wfall.txt",
               "  let read = read + 1", "end",
               f"linearize {qs}", f"wrdata q.txt {qs}", ".endc"]
     return "\n".join(lines) + "\n"

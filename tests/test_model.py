@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from retbit import modelbench
+from retbit import modelbench, record
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases/model"
@@ -109,3 +109,21 @@ def test_kit_folder_comes_from_the_corner_header(tmp_path):
     header.write_text("* tt\n.temp 25\n")
     with pytest.raises(modelbench.BenchError):
         modelbench.kit_root(header)
+
+
+def test_pre_lead_is_the_corner_own_and_unknown_corners_stop():
+    assert modelbench.pre_lead_ns("ff_hot") < modelbench.pre_lead_ns("tt") < modelbench.pre_lead_ns("ss_cold")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.pre_lead_ns("ff_cold")
+
+
+def test_record_reads_deck_and_command_sample_logs(tmp_path):
+    for index, (name, value) in enumerate((("run.log", "1.5"), ("command.log", "-2.5")), start=1):
+        folder = tmp_path / "spec/offset" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / name).write_text(f"offset_mv = {value}\n")
+    assert sorted(record.samples(tmp_path, "offset_mv").tolist()) == [-2.5, 1.5]
+    (tmp_path / "spec/offset/tt_sample_3").mkdir()
+    (tmp_path / "spec/offset/tt_sample_3/command.log").write_text("pre_lead_ns = 0.86\n")
+    with pytest.raises(record.RecordError):
+        record.samples(tmp_path, "offset_mv")

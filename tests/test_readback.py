@@ -161,11 +161,12 @@ def test_wrdata_layout_is_read_as_time_then_values(tmp_path):
 
 def test_w_fall_file_is_read_per_read(tmp_path):
     path = tmp_path / "wfall.txt"
-    path.write_text("1 2.61e-08 2.59e-08\n2 3.61e-08 3.59e-08\n")
-    sae, fell = readback.read_wfall(path)
+    path.write_text("1 2.61e-08 2.59e-08 2.52e-08\n2 3.61e-08 3.59e-08 3.50e-08\n")
+    sae, fell, pre_rose = readback.read_wfall(path)
     assert (sae - fell).tolist() == pytest.approx([0.2e-9, 0.2e-9])
+    assert (sae - pre_rose).tolist() == pytest.approx([0.9e-9, 1.1e-9])
     missing_time = tmp_path / "missing_time.txt"
-    missing_time.write_text("1 2.61e-08\n")
+    missing_time.write_text("1 2.61e-08 2.59e-08\n")
     with pytest.raises(readback.WaveError):
         readback.read_wfall(missing_time)
 

@@ -14,7 +14,7 @@ def main():
         time, waves = readback.read_q(folder / "q.txt")
         sae_time, bl, rbl = readback.read_sae(folder / "sae.txt")
         margins = readback.sense_margins(sae_time, bl, rbl, cycles)
-        sae_at, w_fell = readback.read_wfall(folder / "wfall.txt")
+        sae_at, w_fell, pre_rose = readback.read_wfall(folder / "wfall.txt")
         if len(sae_at) != len(sae_time):
             raise readback.WaveError(f"{len(w_fell)} W falls for {len(sae_time)} SAE pulses")
         access = max(readback.access_time(time, waves, index, vdd)
@@ -29,6 +29,7 @@ def main():
     print(f"t_access_ns = {access * 1e9:.3f}")
     print(f"diff_min_mv = {margins.min() * 1e3:.1f}")
     print(f"sae_after_w_ps = {(sae_at - w_fell).min() * 1e12:.1f}")
+    print(f"sae_after_pre_ps = {(sae_at - pre_rose).min() * 1e12:.1f}")
     print(f"bl_min_v = {bl.min():.3f}")
     print(f"rbl_min_v = {rbl.min():.3f}")
     print(f"q_moved = {moved}")
