@@ -65,7 +65,7 @@ xpre vdd pre_b vdd vdd sg13_lv_pmos w={14*1.80u} l=0.13u
 xwdp vdd wden vdd vdd sg13_lv_pmos w={14*0.45u} l=0.13u
 xwdn vss wden vss vss sg13_lv_nmos w={14*0.55u} l=0.13u
 xsap vdd sae vdd vdd sg13_lv_pmos w={14*0.40u} l=0.13u
-xsan vss sae vss vss sg13_lv_nmos w={14*0.40u} l=0.30u
+xsan vss sae vss vss sg13_lv_nmos w={14*0.30u} l=0.50u
 .ends
 xother3 w3 f3 vdd 0 other_cells
 xotherref rwl vdd 0 other_references

@@ -1,7 +1,7 @@
 .subckt sense_amp bl rbl sae pre_b out outb vdd vss
 
 * tail
-xtail tail sae vss vss sg13_lv_nmos w=0.40u l=0.30u   $ weak, so the pair integrates near weak inversion, and still decides in 0.7 ns at ss_cold
+xtail tail sae vss vss sg13_lv_nmos w=0.30u l=0.50u   $ weak, so the pair integrates longer before the bled drains reach the latch threshold
 
 * input pair, drawn mirrored
 xinb db bl tail vss sg13_lv_nmos w=3.20u l=0.50u      $ 1.6 um2, its channel charge sets most of the read energy and its area the offset

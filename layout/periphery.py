@@ -135,6 +135,11 @@ Y_BLEED_SOURCE = Y_BLEED_TOP - BLEED_LENGTH - 0.14 - CUT / 2
 Y_BLEED_GATE = -11.3
 WELL_BLEED = (2.795, Y_BLEED_SOURCE - 0.15 - 0.385)
 
+# tail, two fingers about the axis with the tail contact between them
+TAIL_X = 3.13
+TAIL_LENGTH = 0.5
+TAIL_FINGER = 0.15
+
 PAIR_LENGTH = 0.5
 PAIR_FINGER = 0.8
 PAIR_DIFFUSION = 0.38
@@ -568,14 +573,16 @@ def draw_sense_amplifier(pen):
         pen.vline(floorplan.METAL2, x, Y_S3 - 0.145, diffusions[PAIR_NETS.index("db")] + 0.145, 0.2)
 
     # tail, two fingers about the axis
-    tail = pen.mos(Y_S2, [(3.23, 0.3, 0.2), (3.97, 0.3, 0.2)], ["c", centre, "c"])
+    tail = pen.mos(Y_S2, [(TAIL_X, TAIL_LENGTH, TAIL_FINGER), (mirror(TAIL_X), TAIL_LENGTH, TAIL_FINGER)],
+                   ["c", centre, "c"])
     pen.rect(floorplan.METAL1, centre - 0.18, Y_S2 - 0.15, centre + 0.18, Y_S2 + 0.15)
     pen.via1(centre, Y_S2, lower=None, upper=None)
     for x in (tail[0], tail[2]):
         pen.rect(floorplan.METAL1, x - 0.08, Y_S2, x + 0.08, Y_RS1)
-    for x in (3.23, 3.97):
-        pen.rect(floorplan.GATPOLY, x - 0.15, Y_TAIL_BAR, x + 0.15, Y_S2)
-    pen.rect(floorplan.GATPOLY, 3.08, Y_TAIL_BAR - 0.07, 4.12, Y_TAIL_BAR + 0.15)
+    for x in (TAIL_X, mirror(TAIL_X)):
+        pen.rect(floorplan.GATPOLY, x - TAIL_LENGTH / 2, Y_TAIL_BAR, x + TAIL_LENGTH / 2, Y_S2)
+    pen.rect(floorplan.GATPOLY, TAIL_X - TAIL_LENGTH / 2, Y_TAIL_BAR - 0.07, mirror(TAIL_X - TAIL_LENGTH / 2),
+             Y_TAIL_BAR + 0.15)
     pen.centred(floorplan.GATPOLY, centre, Y_TAIL_BAR, 0.30, 0.30)
     pen.contact(centre, Y_TAIL_BAR)
     pen.rect(floorplan.METAL1, centre - 0.105, Y_TAIL_VIA - 0.145, centre + 0.105, Y_TAIL_BAR + 0.08)

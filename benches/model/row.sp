@@ -63,7 +63,7 @@ xpre vdd pre_b vdd vdd sg13_lv_pmos w={16*1.80u} l=0.13u
 xwdp vdd wden vdd vdd sg13_lv_pmos w={16*0.45u} l=0.13u
 xwdn vss wden vss vss sg13_lv_nmos w={16*0.55u} l=0.13u
 xsap vdd sae vdd vdd sg13_lv_pmos w={16*0.40u} l=0.13u
-xsan vss sae vss vss sg13_lv_nmos w={16*0.40u} l=0.30u
+xsan vss sae vss vss sg13_lv_nmos w={16*0.30u} l=0.50u
 .ends
 xcolumns w15 f15 rwl pre_b wden sae vdd 0 column_gates
 cw w15 0 {16*wire_w}
