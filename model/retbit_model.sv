@@ -11,17 +11,17 @@ module retbit_model (
 
   // typical parameters, from the model bench at tt; +params=FILE loads another set
   real vdd_v          = 1.2;
-  real t_decode_ns    = 0.362;
-  real i_cell_ua      = 36.9;
-  real i_ref_ua       = 18.95;
-  real c_bl_ff        = 56.1;
-  real t_trip_ns      = 0.393;
-  real t_wl_off_ns    = 0.205;
-  real t_sae_ns       = 0.192;
+  real t_decode_ns    = 0.351;
+  real i_cell_ua      = 37.8;
+  real i_ref_ua       = 19.0;
+  real c_bl_ff        = 56.6;
+  real t_trip_ns      = 0.409;
+  real t_wl_off_ns    = 0.192;
+  real t_sae_ns       = 0.203;
   real offset_mv      = 0.16;
-  real t_resolve_ns   = 0.296;
-  real t_q_ns         = 0.217;
-  real t_write_ns     = 2.28;
+  real t_resolve_ns   = 0.403;
+  real t_q_ns         = 0.208;
+  real t_write_ns     = 2.25;
   real t_setup_ns     = 0.5;
   real t_hold_ns      = 0.3;
 

@@ -13,7 +13,7 @@ module record_tb;
 
   // mismatch of one amplifier and its cells, drawn afresh for every read
   integer seed = 1, draws = 10000;
-  real sigma_offset_mv = 7.5, sigma_cell_pct = 4.0, sigma_ref_pct = 2.0;
+  real sigma_offset_mv = 7.82, sigma_cell_pct = 4.5, sigma_ref_pct = 3.5;
   real offset_mv, i_cell_ua, i_ref_ua;
   integer read0_failures = 0, read1_failures = 0;
 
