@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before and during design, by reading and hand calculation, and the
-built design once more after every row was met (DR21 to DR32). Each finding below states the
+built design once more after every row was met (DR21 to DR33). Each finding below states the
 failing case, its severity, the fix taken in the design, and the bench or run that covers it.
 Where the fix is not in the design yet, the last column names the check that will cover it.
 Severity is one of: blocks (the macro fails), blocks tiling, risks a row, risks yield, risks
@@ -276,3 +276,9 @@ reliability, risks every landing, area, minor.
      - The macro carries its own fill, symmetric about each BL and RBL pair. The fill comes with
        the assembled macro, which is not built yet.
      - the kit's density rules on the assembled macro (not built yet)
+   * - DR33
+     - The offset bench held PRE_b at VDD, so the bleed never lowered the pair drains. Driven
+       as in the column, ff_hot gives 10.0 mV.
+     - risks a row
+     - PRE_b driven as in the column, tail current halved.
+     - sa_offset, sa_offset_worst

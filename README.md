@@ -43,26 +43,26 @@ Icarus and the routed block.
 | Row | Figure | Limit | Result | Corner | Source | Run |
 |---|---|---|---|---|---|---|
 | checkerboard_tt, checkerboard | checkerboard.bit_errors | 0 | 0 | all five | extracted column | CI run, `signoff/retbit.toml` |
-| t_access | access.t_access_ns | at most 5 ns | 2.742 ns | ss_cold | extracted column | CI run, `signoff/retbit.toml` |
-| t_access_stretch (stretch) | access.t_access_ns | at most 3 ns | 2.742 ns | ss_cold | extracted column | CI run, `signoff/retbit.toml` |
+| t_access | access.t_access_ns | at most 5 ns | 2.922 ns | ss_cold | extracted column | CI run, `signoff/retbit.toml` |
+| t_access_stretch (stretch) | access.t_access_ns | at most 3 ns | 2.922 ns | ss_cold | extracted column | CI run, `signoff/retbit.toml` |
 | snm_read | snm.snm_mv, mean - 3 sigma of 200 | at least 90 mV | 219.7 mV | fs_hot | schematic | CI run, `signoff/retbit.toml` |
 | write_margin | wm.wm_mv, mean - 3 sigma of 200 | at least 80 mV | 210.8 mV | sf_cold | schematic | CI run, `signoff/retbit.toml` |
 | write_margin_ss_cold | wm.wm_mv, mean - 3 sigma of 200 | at least 80 mV | 196.8 mV | ss_cold | schematic | CI run, `signoff/retbit.toml` |
-| sa_offset | offset.offset_mv, sigma of 100 | at most 10 mV | 7.55 mV | tt | schematic | CI run, `signoff/retbit.toml` |
-| sa_offset_worst | offset.offset_mv, sigma of 100 | at most 10 mV | 8.98 mV | ff_hot | schematic | CI run, `signoff/retbit.toml` |
+| sa_offset | offset.offset_mv, sigma of 100 | at most 10 mV | 7.82 mV | tt | schematic | CI run, `signoff/retbit.toml` |
+| sa_offset_worst | offset.offset_mv, sigma of 100 | at most 10 mV | 8.69 mV | ff_hot | schematic | CI run, `signoff/retbit.toml` |
 | leakage | leakage.leak_na_per_bit | at most 15 nA | 8.99 nA | ff_hot | schematic | CI run, `signoff/retbit.toml` |
-| read_energy | energy.e_read_pj | at most 2.5 pJ | 2.334 pJ | tt | extracted column | CI run, `signoff/retbit.toml` |
+| read_energy | energy.e_read_pj | at most 2.5 pJ | 2.357 pJ | tt | extracted column | CI run, `signoff/retbit.toml` |
 | standby_retention (stretch) | retention.bit_errors | 0 | 0 | ss_cold, 0 C | extracted column | CI run, `signoff/retbit.toml` |
-| read_differential | sense.differential_mv, mean - 3 sigma of 200 | at least 60 mV | 103.3 mV | ss_cold | extracted column | CI run, `signoff/retbit.toml` |
+| read_differential | sense.differential_mv, mean - 3 sigma of 200 | at least 60 mV | 106.4 mV | ss_cold | extracted column | CI run, `signoff/retbit.toml` |
 | write_at_speed | sense.write_errors, 200 samples | 0 | 0 | fs_hot | extracted column | CI run, `signoff/retbit.toml` |
 | write_pulse | sense.t_wpulse_ns | at least 1 ns | 1.60 ns | ff_hot | extracted column | CI run, `signoff/retbit.toml` |
 | write_pulse_ff_cold | sense.t_wpulse_ns | at least 1 ns | 1.16 ns | ff_hot at -40 C | extracted column | CI run, `signoff/retbit.toml` |
 | read_pulse | sense.t_rpulse_ns | at least 0.25 ns | 0.463 ns | ff_hot | extracted column | CI run, `signoff/retbit.toml` |
-| sae_after_w | access.sae_after_w_ps | at least 0 ps | 148.8 ps | ff_hot | extracted column | CI run, `signoff/retbit.toml` |
+| sae_after_w | access.sae_after_w_ps | at least 0 ps | 152.3 ps | ff_hot | extracted column | CI run, `signoff/retbit.toml` |
 | addressing | addressing.bit_errors | 0 | 0 | tt | extracted column | CI run, `signoff/retbit.toml` |
 | q_hold | access.q_moved | 0 | 0 | all five | extracted column | CI run, `signoff/retbit.toml` |
 | f_excursion | access.f_excursion_mv | at most 120 mV | 49.3 mV | ff_hot | extracted column | CI run, `signoff/retbit.toml` |
-| model_access | model.access_error_pct | at most 15 % | 4.69 % | tt | model against extracted column | CI run, `signoff/retbit.toml` |
+| model_access | model.access_error_pct | at most 15 % | 4.78 % | tt | model against extracted column | CI run, `signoff/retbit.toml` |
 | reference_ratio | model.ref_ratio | 0.45 to 0.55 | 0.502 | tt | schematic, model bench | CI run, `signoff/retbit.toml` |
 | bist_failures | bist.failures | 0 | 0 | none (logic) | Icarus, engine over the model | CI run, `signoff/retbit.toml` |
 | bist_reset | bist.unknown_outputs | 0 | 0 | none (logic) | Icarus | CI run, `signoff/retbit.toml` |

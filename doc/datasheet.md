@@ -50,7 +50,7 @@ after 0s at row 15, whole macro with the extracted column (access bench, CI run)
 
 | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|
-| 1.764 ns | 2.742 ns | 1.356 ns | 2.222 ns | 2.298 ns | 5 ns (stretch 3 ns) |
+| 1.871 ns | 2.922 ns | 1.459 ns | 2.283 ns | 2.417 ns | 5 ns (stretch 3 ns) |
 
 The input latches are transparent while CLK is low, so the predecode settles during the low phase
 and the row enable, set by the rising edge, never meets a changing predecode when the setup is
@@ -108,11 +108,15 @@ RWL, which falls at the rate of a bitline with 16, so the pulse follows the cell
 corners. The replica drives the row-enable gate directly.
 
 The sense amplifier is a current latch with an NMOS pair (3.2/0.5 um) on BL and RBL above a tail
-(0.4/0.3 um) switched by SAE, and a cross-coupled latch (NMOS 1/0.3 um, PMOS 0.3/0.13 um) whose
-outputs are reset to VDD while SAE is low. The pair drains have no reset, so they settle one latch
-threshold below the outputs, which cancels most of the latch NMOS mismatch. A weak bleed from each
-drain to VSS during the precharge (a minimum switch on PRE_b in series with a 0.15/4.0 um device)
-lets them settle again after a write has pumped them. Off devices on RBL in the precharge and the
+(0.3/0.5 um) switched by SAE, and a cross-coupled latch (NMOS 1/0.3 um, PMOS 0.3/0.13 um) whose
+outputs are reset to VDD while SAE is low. The pair drains have no reset. The latch NMOS pull them
+up towards one threshold below the outputs, so each drain holds its own NMOS threshold and part of
+the latch NMOS mismatch cancels. A weak bleed from each drain to VSS during the precharge (a minimum
+switch on PRE_b in series with a 0.15/4.0 um device) holds them below that level, so that a write-0,
+which pumps db above it, does not carry over into the next read. At tt the drains sit at 0.82 V
+during the precharge and recover to 0.87 V by SAE, against 1.03 V without the bleed (nominal
+devices, offset bench). The tail is weak so that the pair amplifies the input for long enough
+before the drains reach the latch threshold. Off devices on RBL in the precharge and the
 write driver copy the BL devices, so the kickback of the pair moves both lines alike. The Q latch
 is a NOR set-reset latch behind equal input inverters, so its load on the amplifier does not
 depend on the bit it holds.
@@ -158,9 +162,9 @@ below them. W, F and RWL leave on Metal3 at its right edge. The script reads the
 row line and rail from the column's GDS. Address, row enable and wr enter on Metal2 at the bottom
 edge.
 
-With the extracted decoder in the whole macro the read energy at tt rose from 2.35 to 2.69 pJ, over
-the 2.5 pJ limit, because its predecode lines run the decoder's full height on a dense Metal2 bus
-(about 39 fF each), and the access time at ss_cold rose from 2.80 to 2.99 ns. Until the bus is
+With the extracted decoder in the whole macro the read energy at tt is 2.71 pJ against 2.36 pJ with
+its schematic, over the 2.5 pJ limit, because its predecode lines run the decoder's full height on a
+dense Metal2 bus (about 39 fF each), and the access time at ss_cold is 3.08 ns against 2.92 ns. Until the bus is
 redrawn the whole-macro benches keep the decoder's schematic, and the pending list says so.
 
 The macro is not assembled yet. The array and the decoder take 8079 um2 before the control corner,
@@ -177,33 +181,39 @@ BL at SAE up to 17 mV low (verification record, "Integration accuracy", run on t
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Read access time, CLK to last Q (ns) | 1.764 | 2.742 | 1.356 | 2.222 | 2.298 | 5 | extracted column, access bench |
-| Least BL - RBL at SAE, access and checkerboard (mV) | 175.8 | 164.2 | 196.0 | 160.3 | 189.2 | | extracted column |
-| Lowest BL at SAE, access and checkerboard (V) | 0.815 | 0.725 | 0.917 | 0.746 | 0.689 | | extracted column |
-| SAE after the selected W falls (ps) | 206 | 320 | 149 | 238 | 282 | at least 0 | extracted column, access bench |
+| Read access time, CLK to last Q (ns) | 1.871 | 2.922 | 1.459 | 2.283 | 2.417 | 5 | extracted column, access bench |
+| Least BL - RBL at SAE, access and checkerboard (mV) | 176.7 | 164.4 | 198.2 | 160.5 | 190.6 | | extracted column |
+| Lowest BL at SAE, access and checkerboard (V) | 0.816 | 0.725 | 0.919 | 0.746 | 0.690 | | extracted column |
+| SAE after the selected W falls (ps) | 209 | 324 | 152 | 242 | 287 | at least 0 | extracted column, access bench |
+| PRE_b rising to SAE rising (ns) | 0.86 | 1.36 | 0.65 | 1.08 | 1.14 | | extracted column, access bench |
 | Largest F excursion beyond the rails (mV) | 48.7 | 41.1 | 49.3 | 43.6 | 43.1 | at most 120 | extracted column, access bench |
 | Read pulse, selected W (ns) | 0.60 | 0.94 | 0.46 | 0.77 | 0.77 | at least 0.25 | extracted column, sense bench |
 | Write pulse, selected F low (ns) | 1.68 | 2.00 | 1.60 | 1.70 | 2.29 | at least 1 | extracted column, sense bench |
 | BL to RBL capacitance ratio | 1.006 | 1.006 | 0.998 | 1.006 | 1.004 | 0.98 to 1.02 | extracted column, column bench |
 | Read SNM, nominal (mV) | 327.2 | 299.9 | 336.3 | 303.0 | 259.7 | | schematic, `make margins` |
 | Write margin, nominal (mV) | 448.1 | 260.6 | 531.9 | 274.6 | 425.7 | | schematic, `make margins` |
-| Amplifier offset sigma, 30 samples (mV) | 6.70 | 5.55 | 8.33 | 5.69 | 7.29 | | schematic, `make offset-corners` |
+| Amplifier offset sigma, 30 samples (mV) | 9.47 | 8.13 | 10.4 | 8.16 | 9.78 | | schematic, `make offset-corners` |
 
 | Parameter | Value | Condition | Limit | Source |
 |---|---|---|---|---|
-| Read energy, worse of an all-0 and an all-1 word | 2.334 pJ | tt | 2.5 pJ | extracted column |
+| Read energy, worse of an all-0 and an all-1 word | 2.357 pJ | tt | 2.5 pJ | extracted column |
 | Array leakage per bit, larger of all-0 and all-1 | 8.99 nA | ff_hot, BL at VDD | 15 nA | schematic |
 | Read SNM, mean - 3 sigma of 200 samples | 219.7 mV | fs_hot | 90 mV | schematic |
 | Write margin, mean - 3 sigma of 200 samples | 196.8 mV | ss_cold | 80 mV | schematic |
-| Amplifier offset sigma, 100 samples | 7.55 mV, 8.98 mV | tt, ff_hot | 10 mV | schematic |
-| BL - RBL at SAE, mean - 3 sigma of 200 samples | 103.3 mV | ss_cold | 60 mV | extracted column, sense bench |
+| Amplifier offset sigma, 100 samples | 7.82 mV, 8.69 mV | tt, ff_hot | 10 mV | schematic |
+| BL - RBL at SAE, mean - 3 sigma of 200 samples | 106.4 mV | ss_cold | 60 mV | extracted column, sense bench |
 | Write pulse | 1.16 ns | ff, 1.32 V, -40 C | 1 ns | extracted column, sense bench |
 | Standby retention | every bit held | 0.8 V, ss_cold, 0 C | | extracted column |
-| Read access time, model against transistors | 4.7% | tt | 15% | model and extracted column, model bench |
+| Read access time, model against transistors | 4.8% | tt | 15% | model and extracted column, model bench |
 
 The array leakage fell from 13.8 to 9.0 nA a bit when the RBL dummies lost their far-side
 diffusions, which had leaked onto RBL. The leakage row simulates the bit column's schematic, whose
 dummy devices follow the drawing.
+
+The offset bench raises the amplifier's PRE_b before SAE by the macro's own time at each corner
+(0.65 ns at ff_hot to 1.36 ns at ss_cold), so the bleed acts as in a read. Its 30-sample sigmas come
+from the first 30 of the rows' 100 seeds, which spread wider than the whole set, and a sigma from 30
+samples has a standard error of about 13%. The rows are judged over 100 samples.
 
 ### Standby retention
 
@@ -242,34 +252,35 @@ simulates the whole macro with the extracted column in the same run.
 
 | Parameter | Block simulation | tt | ss_cold |
 |---|---|---|---|
-| `t_decode_ns` | input latches, predecode, row 15's driver, replica rows and control with the gate and extracted wire loads of 16 columns: CLK to W at 50% | 0.351 | 0.567 |
-| `t_trip_ns` | same: W rising to the row enable falling (the replica's trip) | 0.409 | 0.606 |
-| `t_wl_off_ns` | same: the trip to the later of W and RWL falling | 0.192 | 0.327 |
-| `t_sae_ns` | same: W and RWL fallen to SAE rising | 0.200 | 0.297 |
-| `t_write_ns` | same, write cycle: CLK to F back high | 2.25 | 2.93 |
-| `c_bl_ff` | extracted column, 10 uA discharge of BL | 56.6 | 55.4 |
-| `i_cell_ua`, `i_ref_ua` | one cell and one reference cell on lines of `c_bl_ff`, a W pulse of the row path's width and edges, mean current | 37.8, 19.0 | 20.9, 10.6 |
-| `offset_mv` | the offset bench's bisection, without mismatch | 0.16 | 0.16 |
-| `t_resolve_ns`, `t_q_ns` | amplifier and Q latch with their line and Q loads, at the model's line levels: SAE to the latch output split by VDD/2, then to Q | 0.298, 0.217 | 0.387, 0.383 |
+| `t_decode_ns` | input latches, predecode, row 15's driver, replica rows and control with the gate and extracted wire loads of 16 columns: CLK to W at 50% | 0.351 | 0.550 |
+| `t_trip_ns` | same: W rising to the row enable falling (the replica's trip) | 0.409 | 0.632 |
+| `t_wl_off_ns` | same: the trip to the later of W and RWL falling | 0.192 | 0.307 |
+| `t_sae_ns` | same: W and RWL fallen to SAE rising | 0.203 | 0.317 |
+| `t_write_ns` | same, write cycle: CLK to F back high | 2.25 | 2.86 |
+| `c_bl_ff` | extracted column, 10 uA discharge of BL | 56.6 | 56.0 |
+| `i_cell_ua`, `i_ref_ua` | one cell and one reference cell on lines of `c_bl_ff`, a W pulse of the row path's width and edges, mean current | 37.8, 19.0 | 21.6, 10.6 |
+| `offset_mv` | the offset bench's bisection, without mismatch, with the corner's PRE_b lead | 0.16 | 0.00 |
+| `t_resolve_ns`, `t_q_ns` | amplifier and Q latch with their line and Q loads, at the model's line levels: SAE to the latch output split by VDD/2, then to Q | 0.403, 0.208 | 0.508, 0.382 |
 
-The tt column is from the CI run on the 4.8 um column. The ss_cold column is from `make
-model-record` on the earlier 7.2 um column and was not rerun. Without a parameter file the model
-uses the tt set, which the engine's testbench runs on.
+The tt column is from the CI run and the ss_cold column from `make model-record`, both on the
+present design. At ss_cold the nominal amplifier is still balanced 1.4 ns after SAE at zero input,
+so the offset search ends there and gives no offset. Without a parameter file the model uses the
+tt set of its source, which the engine's testbench runs on.
 
 | Figure | Model | Extracted column | Corner |
 |---|---|---|---|
-| Read access time (ns) | 1.668 | 1.750 | tt, CI run |
-| Read access time (ns) | 2.567 | 2.734 | ss_cold, 7.2 um column |
-| Least BL - RBL at SAE (mV) | 200 | 178 | tt, CI run |
-| Least BL - RBL at SAE (mV) | 175 | 165 | ss_cold, 7.2 um column |
+| Read access time (ns) | 1.766 | 1.855 | tt, CI run |
+| Read access time (ns) | 2.696 | 2.880 | ss_cold, `make model-record` |
+| Least BL - RBL at SAE (mV) | 200 | 179 | tt, CI run |
+| Least BL - RBL at SAE (mV) | 178 | 167 | ss_cold, `make model-record` |
 
-The model reads 5 to 6% fast. Its differential is 6 to 12% larger than the transistors'. Its
+The model reads 5 to 6% fast. Its differential is 7 to 12% larger than the transistors'. Its
 currents come from one cell on a lumped line and stay constant over the pulse, and the difference
 has not been traced further. `make model-record` runs the model over 100,000 reads at tt and at
 ss_cold, with the offset, cell current and reference current drawn for every read from normal
-distributions whose sigmas come from 100-sample mismatch runs (7.55 mV, 4.5% and 3.5% at tt,
-6.39 mV, 6.1% and 5.0% at ss_cold). No read failed at either corner. That record was run on the
-7.2 um column and was not rerun.
+distributions whose sigmas come from 100-sample mismatch runs (7.82 mV, 4.5% and 3.5% at tt,
+6.79 mV, 6.1% and 5.0% at ss_cold). No read failed at either corner. The record was run on the
+present design.
 
 ![Model against transistors at tt](img/model.png)
 
@@ -353,5 +364,5 @@ corners). The largest square gives 327 mV at tt and 260 mV at fs_hot.
 A read of an all-0 word at row 15 after a read of all 1s, column 0, from the whole macro with the
 extracted column at tt (`make plots`, which runs `signoff sim signoff/retbit.toml read_waves
 --corner tt`). The replica trips and W and RWL fall, SAE follows once RWL is low, and Q0 falls about
-1.7 ns after CLK. After the decision the amplifier's kickback pulls both lines down. The precharge
+1.8 ns after CLK. After the decision the amplifier's kickback pulls both lines down. The precharge
 restores them once CLK falls.

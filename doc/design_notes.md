@@ -622,3 +622,60 @@ all four address bits, so four predecode lines and four address lines swing in e
 need to reach only their own four rows and every line could be spaced wider. Until that redraw is
 made and the energy is back under its limit, the whole-macro benches keep the decoder's schematic,
 and the drawn decoder is signed off alone in `signoff/decoder.toml`.
+
+## Amplifier offset with the bleed acting
+
+The offset bench held the amplifier's PRE_b at VDD, so the bleed never acted, and every decision
+started from pair drains that the column never gives the amplifier. In the column PRE_b is low
+through the precharge, and the bleed holds db and dr below the level where the latch NMOS alone
+would settle them: at tt 0.82 V against 1.03 V, with the outputs at 1.20 V. PRE_b rises at the
+clock edge, and SAE follows 0.86 ns later at tt and 0.65 ns later at ff_hot (access bench,
+sae_after_pre_ps). In that time the drains recover only to 0.87 V at tt and 1.06 V at ff_hot,
+against 1.03 V and 1.13 V without the bleed (nominal devices on the offset bench). Starting lower,
+they reach the latch threshold sooner after SAE, so the pair amplifies the input for less time
+before the latch decides, and the latch devices carry more of the offset. The offset bench now starts from the operating point with PRE_b low and raises it by
+that time before SAE at each corner. With the amplifier as it stood, sa_offset_worst then gave
+10.00 mV at ff_hot over 100 samples, over the 10 mV limit, and sa_offset 8.81 mV at tt.
+
+The changes below were each run on that bench at ff_hot over the same 100 samples. The read energy
+and the access time at ss_cold come from the energy and access benches with every block as a
+schematic (`signoff sim ... --schematic`), which were run only where a change looked worth keeping.
+
+| Change to the amplifier | Offset sigma at ff_hot (mV) | Read energy at tt (pJ) | Access at ss_cold (ns) |
+|---|---|---|---|
+| none | 10.00 | 2.000 | 2.417 |
+| bleed device 0.15/8 um | 9.97 | | |
+| bleed device 0.15/16 um | 9.82 | | |
+| bleed device as two diodes of 0.15/2 um in series | 10.07 | | |
+| latch NMOS 1.0/0.4 um | 10.90 | | |
+| latch NMOS 1.5/0.2 um | 9.59 | | |
+| latch NMOS 1.6/0.3 um | 9.10 | 2.076 | 2.469 |
+| latch NMOS 2.0/0.3 um | 8.83 | 2.117 | 2.509 |
+| bleed switches 0.6/0.13 um | 9.11 | 2.061 | 2.422 |
+| bleed switches 1.0/0.13 um | 8.46 | 2.113 | 2.429 |
+| tail 0.4/0.5 um | 9.21 | 2.017 | 2.480 |
+| tail 0.4/0.8 um | 8.48 | 2.063 | 2.584 |
+| tail 0.3/0.5 um (kept) | 8.69 | 2.004 | 2.521 |
+
+A weaker bleed helped little, because the drains' level moves only with the logarithm of the bleed
+current, and the stacked diodes put the bleed near threshold, where its own mismatch sets the drain
+levels. Without any bleed the offset was 8.28 mV, but after a write-0 db then stood at 1.72 V
+against 1.12 V on dr at SAE (ff_hot, nominal), which reads wrong beyond 100 mV, so the bleed stays.
+Wider latch NMOS carry the bleed current at less overdrive and match better, and wider bleed switches
+lift the drains by their channel charge as PRE_b turns them off, but both load the outputs or PRE_b
+and cost 0.06 to 0.11 pJ of the read energy. The weaker tail gives the pair back its time to amplify
+for 0.004 pJ, and slows the decision instead. On the extracted column the access time rises by
+0.10 ns at tt and 0.18 ns at ss_cold.
+
+The time from PRE_b to SAE is that of the macro with the decoder's schematic, which the whole-macro
+benches simulate. With the drawn decoder it is longer (0.91 ns at tt, 1.57 ns at ss_cold), which
+leaves the drains more time to recover.
+
+A throw-away bench that cycles the amplifier as in use (a read, a 5 ns precharge with both lines at
+VDD, then a read whose lines fall to their levels over the PRE_b lead) gave 9.29 mV before and
+8.40 mV after the change at ff_hot over 100 samples, so the gain carries over from the offset bench.
+The same bench with a write-0 on BL before the precharge showed the bleed's job unchanged at tt,
+ff_hot, sf_cold and fs_hot, where db and dr meet again by SAE. At ss_cold the bleed does not finish
+within the precharge: db stays 21 mV over dr at SAE, which shifts the first read after a write-0 by
+10.35 mV before and 9.57 mV after the change (nominal devices). That read is part of every sample of
+the sense bench, whose read_differential row holds at ss_cold. It was not pursued further.

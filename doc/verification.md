@@ -29,6 +29,16 @@ gate loads with 14 times the wire of one extracted column. In one write cycle bi
 both values at speed, a read-0 and a read-1. The column bench drives one extracted column from
 sources through 200 ohm with 100 ps edges, as the macro drives W, F, RWL, PRE_b, WDEN, SAE and D.
 
+The offset bench (`python3 -m retbit.offsetbench`, a command bench) runs `benches/offset.sp`: one
+amplifier with its Q latch and its load, the line loads of the schematic column, and BL and RBL from
+sources through 10 kohm. The amplifier's PRE_b is low at the operating point, so the bleed has
+settled the pair drains as at the end of a precharge, and rises before SAE by the least time from
+PRE_b rising to SAE rising over the access bench's reads at that corner (sae_after_pre_ps, with the
+decoder's schematic): 0.86 ns at tt, 1.36 ns at ss_cold, 0.65 ns at ff_hot, 1.08 ns at sf_cold and
+1.14 ns at fs_hot. PRE_b and SAE each come through a kit buffer from a source with 100 ps edges. The
+bench bisects the line differential at the flip to a bracket under 0.5 mV. A run at a crossing takes
+the time of the corner that it is named after.
+
 The model bench (`python3 -m retbit.modelbench`) runs its decks under the corner's models and the
 signoff netlist of the blocks it names, with the extracted column. `benches/model/row.sp` holds
 the input latches, predecode, row 15's driver, the replica rows and the control block, with the
@@ -36,7 +46,7 @@ other row drivers as gate loads and the 16 columns as their gates on W, F, RWL, 
 SAE plus 16 times the extracted wire of one column on each line. `benches/column.sp` discharges the
 extracted column with 10 uA. `benches/model/cell.sp` drives one cell and one reference cell on
 lines of that capacitance with a W pulse of the row path's 50% width and edges. `benches/offset.sp`
-gives the nominal offset, and `benches/model/sense.sp` the amplifier and Q latch delays at the line
+gives the nominal offset with the corner's PRE_b lead, and `benches/model/sense.sp` the amplifier and Q latch delays at the line
 levels of the model's equations. The whole macro (`benches/model/macro.sp`) then reads row 15 after
 row 0, with both rows set by .ic to complementary words, so every Q bit changes.
 
@@ -163,26 +173,26 @@ below. Mismatch samples and the whole macro were not run at the reference tolera
 |---|---|---|---|
 | checkerboard_tt | 0 bits | 0 | tt |
 | checkerboard | 0 bits | 0 | every corner |
-| t_access | 5 ns | 2.742 | ss_cold (tt 1.764, ff_hot 1.356, sf_cold 2.222, fs_hot 2.298) |
-| t_access_stretch | 3 ns | 2.742 | ss_cold |
+| t_access | 5 ns | 2.922 | ss_cold (tt 1.871, ff_hot 1.459, sf_cold 2.283, fs_hot 2.417) |
+| t_access_stretch | 3 ns | 2.922 | ss_cold |
 | snm_read | 90 mV | 219.7 | fs_hot, mean - 3 sigma of 200 |
 | write_margin | 80 mV | 210.8 | sf_cold, mean - 3 sigma of 200 |
 | write_margin_ss_cold | 80 mV | 196.8 | ss_cold, mean - 3 sigma of 200 |
-| sa_offset | 10 mV | 7.55 | tt, sigma of 100 |
-| sa_offset_worst | 10 mV | 8.98 | ff_hot, sigma of 100 |
+| sa_offset | 10 mV | 7.82 | tt, sigma of 100 |
+| sa_offset_worst | 10 mV | 8.69 | ff_hot, sigma of 100 |
 | leakage | 15 nA | 8.99 | ff_hot |
-| read_energy | 2.5 pJ | 2.334 | tt |
+| read_energy | 2.5 pJ | 2.357 | tt |
 | standby_retention (stretch) | 0 bits | 0 | ss_cold, 0 C |
-| read_differential | 60 mV | 103.3 | ss_cold, mean - 3 sigma of 200 (sf_cold 114.7, fs_hot 138.0) |
+| read_differential | 60 mV | 106.4 | ss_cold, mean - 3 sigma of 200 (sf_cold 117.1, fs_hot 142.3) |
 | write_at_speed | 0 errors | 0 | fs_hot, every one of 200 samples |
 | write_pulse | 1 ns | 1.60 | ff_hot |
 | write_pulse_ff_cold | 1 ns | 1.16 | ff_hot at -40 C |
 | read_pulse | 0.25 ns | 0.463 | ff_hot |
-| sae_after_w | 0 ps | 148.8 | ff_hot (ss_cold 320.4) |
+| sae_after_w | 0 ps | 152.3 | ff_hot (ss_cold 323.8) |
 | addressing | 0 bits | 0 | tt |
 | q_hold | 0 bits | 0 | every corner |
 | f_excursion | 120 mV | 49.3 | ff_hot (tt 48.7, ss_cold 41.1, sf_cold 43.6, fs_hot 43.1) |
-| model_access | 15% | 4.69% | tt (model 1.668 ns, extracted column 1.750 ns) |
+| model_access | 15% | 4.78% | tt (model 1.766 ns, extracted column 1.855 ns) |
 | reference_ratio | 0.45 to 0.55 | 0.502 | tt |
 | bist_failures | 0 failures | 0 | Icarus, 10 cases |
 | bist_reset | 0 outputs | 0 | Icarus |
@@ -199,15 +209,15 @@ sense bench prints BL at SAE in its read-0.
 
 | Corner | Access, least BL - RBL (mV) | Checkerboard, least BL - RBL (mV) | Access, lowest BL at SAE (V) | Checkerboard, lowest BL at SAE (V) | BL at SAE, sense bench (V) | VDD - 0.4 V |
 |---|---|---|---|---|---|---|
-| tt | 175.8 | 177.7 | 0.819 | 0.815 | 0.812 | 0.80 |
-| ss_cold | 164.2 | 164.5 | 0.731 | 0.725 | 0.729 | 0.68 |
-| ff_hot | 196.0 | 197.0 | 0.919 | 0.917 | 0.913 | 0.92 |
-| sf_cold | 160.3 | 161.4 | 0.750 | 0.746 | 0.738 | 0.68 |
-| fs_hot | 189.2 | 190.7 | 0.691 | 0.689 | 0.689 | 0.68 |
+| tt | 176.7 | 178.7 | 0.820 | 0.816 | 0.813 | 0.80 |
+| ss_cold | 164.4 | 164.7 | 0.732 | 0.725 | 0.729 | 0.68 |
+| ff_hot | 198.2 | 198.9 | 0.920 | 0.919 | 0.914 | 0.92 |
+| sf_cold | 160.5 | 161.8 | 0.750 | 0.746 | 0.739 | 0.68 |
+| fs_hot | 190.6 | 192.2 | 0.692 | 0.690 | 0.690 | 0.68 |
 
 The access and checkerboard benches run under gear, the sense bench under the trapezoidal rule.
-BL minus RBL meets the budget at every corner. BL at SAE lies at its floor at ff_hot: 1 mV under
-it in the access bench, 3 mV under it in the checkerboard and 7 mV under it in the sense bench,
+BL minus RBL meets the budget at every corner. BL at SAE lies at its floor at ff_hot: on it in the access
+bench (0.920 V), 1 mV under it in the checkerboard and 6 mV under it in the sense bench,
 whose other columns are lumped loads. On the 7.2 um column the reference run above put the sense
 bench 0.8 mV under it, and the crossing of fs at 1.08 V and -40 C put BL 11 mV under it in the
 access bench (not rerun). The budget stays in the pending list with these figures.
@@ -220,17 +230,21 @@ each kind of block has its own supply (`python3 -m retbit.stimulus` writes it fr
 and of the all-0 word (cycle 5) at tt. The Q loads have their own supply and are left out, as in
 the energy bench. Each column was run once, by hand, on the design named:
 
-| Block, all-1 word (pJ) | 7.2 um column, schematic decoder | 4.8 um column, schematic decoder | 4.8 um column, extracted decoder |
-|---|---|---|---|
-| input latches | 0.075 | 0.075 | 0.141 |
-| decoder | 0.255 | 0.242 | 0.475 |
-| control | 0.469 | 0.455 | 0.491 |
-| 16 columns | 1.632 | 1.578 | 1.584 |
-| total | 2.431 | 2.350 | 2.690 |
-| total, all-0 word | 2.330 | 2.332 | 2.512 |
+| Block, all-1 word (pJ) | 7.2 um column, schematic decoder | 4.8 um column, schematic decoder | 4.8 um column, extracted decoder | tail 0.3/0.5 um, schematic decoder | tail 0.3/0.5 um, extracted decoder |
+|---|---|---|---|---|---|
+| input latches | 0.075 | 0.075 | 0.141 | 0.075 | 0.141 |
+| decoder | 0.255 | 0.242 | 0.475 | 0.219 | 0.474 |
+| control | 0.469 | 0.455 | 0.491 | 0.464 | 0.499 |
+| 16 columns | 1.632 | 1.578 | 1.584 | 1.584 | 1.592 |
+| total | 2.431 | 2.350 | 2.690 | 2.342 | 2.706 |
+| total, all-0 word | 2.330 | 2.332 | 2.512 | 2.357 | 2.478 |
 
 The first column is the design before the column was made tile-ready and narrowed, and its total
-repeats the energy row of the earlier CI run (2.43 pJ). The narrower column saves 0.08 pJ, mostly in
+repeats the energy row of the earlier CI run (2.43 pJ). The last two are the present amplifier, with
+its weaker tail, and were run with the commit that made it (the extracted decoder's run with the
+decoder's layout key added to a copy of `signoff/retbit.toml` and the row enable's wire estimate
+taken out of the control block). With the weaker tail the all-0 word takes more than the all-1 word,
+and the energy row's figure rose from 2.334 to 2.357 pJ between the two CI runs. The narrower column saves 0.08 pJ, mostly in
 the columns' row and control wires. The drawn decoder adds 0.34 pJ, because its predecode lines
 (about 39 fF each) and address lines (about 10 fF each) run the decoder's full height on a dense
 bus and four of each swing in every read of this bench. That puts the read energy over its 2.5 pJ
@@ -305,16 +319,22 @@ write_margin_ss_cold adds 200 mismatch samples there to the locked row's two cor
 
 ### Amplifier offset over corners, `make offset-corners`
 
-Each corner was run with 30 mismatch samples (`signoff sim ... offset --samples 30`) with the
-3.2/0.5 um pair.
+Each corner was run with 30 mismatch samples (`signoff sim ... offset --samples 30`) on the
+amplifier as committed (tail 0.3/0.5 um), with PRE_b rising before SAE by the corner's time from
+the access bench.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Offset sigma (mV) | 6.70 | 5.55 | 8.33 | 5.69 | 7.29 |
-| Least and greatest sample (mV) | -16.1, 12.3 | -12.0, 9.2 | -22.6, 16.4 | -13.0, 10.5 | -17.7, 13.3 |
+| PRE_b to SAE (ns) | 0.86 | 1.36 | 0.65 | 1.08 | 1.14 |
+| Offset sigma (mV) | 9.47 | 8.13 | 10.4 | 8.16 | 9.78 |
+| Least and greatest sample (mV) | -18.9, 15.5 | -15.5, 13.6 | -20.9, 16.9 | -15.8, 13.6 | -19.6, 15.1 |
 
-The sigma is largest at ff_hot, where the pair's overdrive is largest, so the project row
-sa_offset_worst takes 100 samples there beside the locked row at tt.
+The sigma is largest at ff_hot, where the pair's overdrive is largest and PRE_b leads SAE by the
+least, so the project row sa_offset_worst takes 100 samples there beside the locked row at tt.
+These are the first 30 of the rows' 100 seeds, and they happen to spread wider than the whole set:
+over 100 samples the sigma is 7.82 mV at tt, 6.79 mV at ss_cold (`make model-record`) and 8.69 mV at
+ff_hot. A sigma from 30 samples has a standard error of about 13%, so the 30-sample figure at ff_hot,
+over the 10 mV limit, does not contradict the row.
 
 ### Read differential under mismatch, `make sense-corners`
 
@@ -363,11 +383,11 @@ the measured relative sigma, afresh for every read (`benches/model/record_tb.sv`
 
 | Corner | Offset sigma (mV) | Cell current sigma | Reference current sigma | Reads | Failed read-0 | Failed read-1 |
 |---|---|---|---|---|---|---|
-| tt | 7.55 | 4.47% | 3.53% | 100,000 | 0 | 0 |
-| ss_cold | 6.39 | 6.06% | 5.00% | 100,000 | 0 | 0 |
+| tt | 7.82 | 4.47% | 3.53% | 100,000 | 0 | 0 |
+| ss_cold | 6.79 | 6.06% | 5.03% | 100,000 | 0 | 0 |
 
-At ss_cold the model put the access time at 2.567 ns against 2.734 ns in the whole macro (6.1%)
-and BL - RBL at SAE at 174.6 mV against 164.7 mV. No read failed, which is what a differential of
+At ss_cold the model put the access time at 2.696 ns against 2.880 ns in the whole macro (6.4%)
+and BL - RBL at SAE at 177.9 mV against 166.6 mV. Both corners were run on the present design. No read failed, which is what a differential of
 more than 170 mV against a combined sigma of 20 mV (tt) to 24 mV (ss_cold) predicts. The draws treat the offset and the
 two currents as independent and leave out the replica's own mismatch.
 
