@@ -12,8 +12,9 @@ xdt tail vss vss vss sg13_lv_nmos w=0.80u l=0.50u
 xdb tail vss vss vss sg13_lv_nmos w=0.80u l=0.50u
 
 * cross-coupled latch
-* db and dr have no reset device. They settle one latch threshold below the reset outputs, which
-* cancels most of the latch nmos threshold mismatch, and a reset to vdd raised the offset sigma by a third.
+* db and dr have no reset device. The latch nmos pull them up towards one threshold below the reset
+* outputs, so each holds its own nmos threshold and part of the latch mismatch cancels; a reset to vdd
+* raised the offset sigma by a third. The bleed below holds them lower, so the tail is weak.
 xnb outb out db vss sg13_lv_nmos w=1.00u l=0.30u      $ largest offset term after the pair, its gate loads the outputs
 xnr out outb dr vss sg13_lv_nmos w=1.00u l=0.30u      $ largest offset term after the pair, its gate loads the outputs
 xpb outb out vdd vdd sg13_lv_pmos w=0.30u l=0.13u     $ engages late, so small

@@ -73,16 +73,15 @@ Icarus and the routed block.
 | line_match | column.bl_rbl_cap_ratio | 0.98 to 1.02 | 0.9975 to 1.0063 | 1.0063 at tt and sf_cold | extracted column | CI run, `signoff/column.toml` |
 | decoder_lines | decoder.wrong_lines | 0 | 0 | all five | extracted decoder | CI run, `signoff/decoder.toml` |
 
-Every row is met, and every configuration ends in SIGNOFF PASS. The CI run took 30.1 minutes on
-the wall and 177.0 CPU minutes, under the 180-minute budget, and a second run on the later
-documentation commits took 183.2 CPU minutes with other simulations beside it, over the budget (see
-the verification record and the pending list). The
+Every row is met, and every configuration ends in SIGNOFF PASS. The CI run took 40.5 minutes on
+the wall and 241.5 CPU minutes, over the 180-minute budget, on a machine on which the same work ran
+about a third slower than in the previous record (see the verification record and the pending list). The
 column is 4.8 by 82.75 um, so the array takes 10.4 um2 a bit, and the decoder is 29.94 by
 57.58 um. Three items stand in the pending list. The timing budget at SAE (at least 140 mV, both
 lines above VDD - 0.4 V) is not met everywhere: BL minus RBL is at least 160 mV in every run without
-mismatch, but BL at SAE lies 1 to 3 mV under its floor at ff_hot in the access and checkerboard
-benches. The drawn decoder is not yet simulated in the whole-macro benches, because its predecode
-bus raises the read energy to 2.69 pJ. The datasheet gives the main figures at every corner, the
+mismatch, but BL at SAE lies on its floor at ff_hot in the access bench and 1 mV under it in the
+checkerboard. The drawn decoder is not yet simulated in the whole-macro benches, because its
+predecode bus raises the read energy to 2.71 pJ. The datasheet gives the main figures at every corner, the
 layout, the model and the March C- engine, and the verification record gives every run, the CPU
 time of each bench, the crossing runs and what was not run. The macro holds no feedback amplifier
 and no self-biased block, so no stability or start-up figure applies.
@@ -98,7 +97,8 @@ OPEN means that every failing check stands in `signoff/pending`, which lists wha
 On a fresh machine, the main job writes and reads the checkerboard on the whole macro at typical,
 with the columns extracted from their drawing. It first writes the netlists, the
 stimuli (`build/stimuli/`), the layouts (`build/layout/`) and the decoder bench's row loads, which
-take under a minute, and then runs one ngspice simulation of about 14 CPU minutes on one core:
+take under a minute, and then runs one ngspice simulation of 15 to 24 CPU minutes on one core, by
+the machine:
 
     make checkerboard
 

@@ -265,7 +265,7 @@ simulates the whole macro with the extracted column in the same run.
 The tt column is from the CI run and the ss_cold column from `make model-record`, both on the
 present design. At ss_cold the nominal amplifier is still balanced 1.4 ns after SAE at zero input,
 so the offset search ends there and gives no offset. Without a parameter file the model uses the
-tt set of its source, which the engine's testbench runs on.
+tt set written in its source, which the engine's testbench runs on.
 
 | Figure | Model | Extracted column | Corner |
 |---|---|---|---|

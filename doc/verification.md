@@ -98,51 +98,54 @@ without a contact, which the project's script flags. Antenna and density rules a
 ## Benches and rows
 
 `signoff run signoff/retbit.toml` runs every row below at its corners, with fixed seeds. The
-whole `.ci/run` on a clean clone with an empty HOME, at the commit that kept the whole-macro benches
-on the decoder's schematic (the last change to a circuit, bench or configuration), took 177.0 CPU
-minutes (user and system time of all its processes, from `/usr/bin/time`) and 30.1 minutes on the
-wall with eight cores, 3.0 minutes under the CI budget of 180. Every figure below names this run.
-A second run on the commits after it, which change only documents, plots and one layout routine
-whose GDS compares equal, gave the same verdicts in 183.2 CPU minutes and 31.4 minutes on the wall,
-over the budget, while `make plots` ran beside it on the same machine for about 4 CPU minutes. The
-budget is not held with margin, and it stands in the pending list.
+whole `.ci/run` on a clean clone with an empty HOME, at the commit that gave each checkerboard run
+45 minutes (the last change to a circuit, bench or configuration), took 241.5 CPU minutes (user and
+system time of all its processes, from `/usr/bin/time`) and 40.5 minutes on the wall with eight
+cores, over the CI budget of 180 CPU minutes. Every figure below names this run. An earlier run at
+the commit that halved the amplifier's tail gave the same figures in 284.3 CPU minutes and
+47.9 minutes on the wall. The budget stands in the pending list.
+
+The same work ran slower on this machine than in the previous record, which took 177.0 CPU minutes:
+a checkerboard corner took 19.6 to 21.7 CPU minutes against about 15.7, and the wm bench, whose
+circuit did not change, 7.0 against 6.7. Run side by side on this machine, the amplifier with its
+earlier tail and the present one took the same time: 1306 and 1298 s for the checkerboard at tt,
+1333 and 1335 s at ss_cold, and 167 and 171 s for the access bench at tt. The offset bench runs
+longer than before, since each decision now waits for PRE_b's lead on SAE and every sample goes
+through a Python command: 16 samples at ff_hot took 76 s of CPU against 50 s for the earlier deck.
 The CPU minutes of a bench below are the times of its single-threaded runs, from the start of each
-run's deck (or command) to the end of its log, summed over its runs in that CI run. The flow runs
+run's deck (or command) to the end of its log, summed over its runs in the CI run. The flow runs
 with two threads.
 
 | Configuration | Bench | Circuit | Rows | Runs | CPU min |
 |---|---|---|---|---|---|
-| retbit | checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 78.4 |
-| retbit | sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 50.1 |
-| retbit | access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold, f_excursion | 5 corners | 10.0 |
-| retbit | addressing | whole macro | addressing | tt | 7.9 |
-| retbit | offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 7.6 |
-| retbit | wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 6.7 |
-| retbit | retention | whole macro | standby_retention | ss_cold at 0 C | 5.0 |
-| retbit | snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.5 |
-| decoder | decoder | the extracted decoder with the row-line loads of 16 columns | decoder_lines | 5 corners | 2.2 |
-| retbit | energy | whole macro | read_energy | tt | 1.4 |
-| retbit | flow | the engine through the OpenROAD flow | flow_violations, flow_setup_slack, flow_hold_slack | none | about 1 (wall) |
-| retbit | model | row path, column, cells, amplifier and whole macro | model_access, reference_ratio | tt | about 1 |
-| retbit | leakage | array | leakage | ff_hot | 0.5 |
-| column | column | one extracted column | column_write_read, line_match | 5 corners | 0.3 |
+| retbit | checkerboard | whole macro | checkerboard_tt, checkerboard | 5 corners | 104.1 |
+| retbit | sense | two columns with predecode, row driver and control | read_differential, write_at_speed, write_pulse, write_pulse_ff_cold, read_pulse | fs_hot, sf_cold and ss_cold, 200 samples each, and nominal at five corners and at ff_hot at -40 C | 67.9 |
+| retbit | offset | one amplifier with its line loads | sa_offset, sa_offset_worst | tt and ff_hot, 100 samples each | 13.8 |
+| retbit | access | whole macro | t_access, t_access_stretch, sae_after_w, q_hold, f_excursion | 5 corners | 11.5 |
+| retbit | addressing | whole macro | addressing | tt | 10.8 |
+| retbit | wm | one cell | write_margin, write_margin_ss_cold | sf_cold, fs_hot and ss_cold, 200 samples each | 7.0 |
+| retbit | retention | whole macro | standby_retention | ss_cold at 0 C | 6.9 |
+| retbit | snm | one cell | snm_read | sf_cold and fs_hot, 200 samples each | 3.1 |
+| decoder | decoder | the extracted decoder with the row-line loads of 16 columns | decoder_lines | 5 corners | 2.7 |
+| retbit | energy | whole macro | read_energy | tt | 2.0 |
+| retbit | flow | the engine through the OpenROAD flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 1.5 |
+| retbit | model | row path, column, cells, amplifier and whole macro | model_access, reference_ratio | tt | 1.3 |
+| retbit | leakage | array | leakage | ff_hot | 0.7 |
+| column | column | one extracted column | column_write_read, line_match | 5 corners | 0.4 |
 | retbit | bist | the engine over the model in Icarus | bist_failures, bist_reset | none | 0.02 |
 
-DRC, LVS and extraction of the column, the array and the decoder took 34 s on the wall in the CI
-run (the array's DRC 19 s and LVS 7 s of CPU when run alone), and the planted faults 70 s on the
-wall, seven in `signoff/retbit.toml` and one in `signoff/column.toml`. The checkerboard runs under gear
-since the column was narrowed (design notes), which made it 14.5 CPU minutes higher than under the
-trapezoidal rule in the previous CI run (63.9); it takes about 15.7 CPU minutes a corner and is
-given 30. The runs of a CI share the eight cores, and the previous record found the same work to
-vary by several percent from run to run, so the margin of 3 minutes under the budget is small. The
-CPU time was cut earlier by a sense bench that covers read-0, read-1 and both writes in two cycles
-of two columns, with 15 of the 16 row drivers standing as their loads, by a 1 ns step limit on the
-whole-macro benches, by a 0.5 mV end of the offset search, by a model bench whose whole-macro run
-starts from cells set by .ic and reads twice, and by the trapezoidal rule in the sense deck. A
-profile of one sense sample at ss_cold (ngspice's rusage) gave 1.8 s of netlist expansion, 0.9 s of
-operating point and 2.8 s of transient, nearly all of it in the PSP devices' loads at about 4 Newton
-iterations a time point, and a whole-macro run spends 12 s on expansion and 13 s on its operating
-point before the transient.
+DRC, LVS and extraction of the column, the array and the decoder took 55 s on the wall in the CI
+run, and the planted faults 80 s on the wall, seven in `signoff/retbit.toml` and one in
+`signoff/column.toml`. The checkerboard runs under gear since the column was narrowed (design
+notes), and each of its runs is given 45 minutes. The runs of a CI share the eight cores, and two
+runs of the same work on this machine differed by 18%. The CPU time was cut earlier by a sense
+bench that covers read-0, read-1 and both writes in two cycles of two columns, with 15 of the 16
+row drivers standing as their loads, by a 1 ns step limit on the whole-macro benches, by a 0.5 mV
+end of the offset search, by a model bench whose whole-macro run starts from cells set by .ic and
+reads twice, and by the trapezoidal rule in the sense deck. A profile of one sense sample at
+ss_cold (ngspice's rusage) gave 1.8 s of netlist expansion, 0.9 s of operating point and 2.8 s of
+transient, nearly all of it in the PSP devices' loads at about 4 Newton iterations a time point,
+and a whole-macro run spends 12 s on expansion and 13 s on its operating point before the transient.
 
 ### Integration accuracy
 
