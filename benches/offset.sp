@@ -14,7 +14,7 @@ rrbl srbl rbl 10k
 * PRE_b is low at the operating point, so the bleed has settled the pair drains as in a long
 * precharge, and rises pre_lead before SAE. The offset bench sets pre_lead to the access bench's
 * time from PRE_b rising to SAE rising at the corner.
-.param pre_lead = 0.93n
+.param pre_lead = 0.86n
 .csparam lead={pre_lead}
 vpre spre 0 pulse(0 {vdd} 0.1n 100p 100p 10n 20n)
 rpre spre prein 1k
